@@ -1,0 +1,48 @@
+"""Block benches: a plain deck run at one corner with the kit's models in front of it."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from . import corners, ngspice
+
+INCLUDE = re.compile(r"^(\.include|\.inc)\s+(\S+)", re.M | re.I)
+
+
+def prepare(path, point, seed=None):
+    """The deck with the corner's header after its title and its includes made absolute."""
+    path = Path(path).resolve()
+    text = path.read_text()
+    title, _, body = text.partition("\n")
+
+    def absolute(match):
+        name = match[2].strip("\"'")
+        return f"{match[1]} {(path.parent / name).resolve()}" if not Path(name).is_absolute() else match[0]
+
+    return f"{title}\n{corners.header(point, seed)}{INCLUDE.sub(absolute, body)}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="run a block bench at one corner")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt_27C_1v80")
+    parser.add_argument("--seed", type=int, help="mismatch sample (kit's _mm section)")
+    parser.add_argument("--out", help="run folder (default build/blocks/DECK/CORNER)")
+    args = parser.parse_args(argv)
+    try:
+        point = corners.corner(args.corner)
+    except corners.UnknownCorner as error:
+        sys.exit(str(error))
+    name = Path(args.deck).stem
+    folder = args.out or f"build/blocks/{name}/{args.corner}" + (f"_s{args.seed}" if args.seed else "")
+    try:
+        log = ngspice.run(prepare(args.deck, point, args.seed), folder, name)
+    except ngspice.SimulationError as error:
+        sys.exit(str(error))
+    for key, value in ngspice.values(log).items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
