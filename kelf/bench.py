@@ -8,6 +8,8 @@ from pathlib import Path
 from . import corners, ngspice
 
 INCLUDE = re.compile(r"^(\.include|\.inc)\s+(\S+)", re.M | re.I)
+SPICE = Path(__file__).resolve().parent.parent / "spice"
+LEAVES = ["kelf_bias.spice", "kelf_ref.spice", "kelf_core.spice"]
 
 
 def prepare(path, point, seed=None):
@@ -20,7 +22,12 @@ def prepare(path, point, seed=None):
         name = match[2].strip("\"'")
         return f"{match[1]} {(path.parent / name).resolve()}" if not Path(name).is_absolute() else match[0]
 
-    return f"{title}\n{corners.header(point, seed)}{INCLUDE.sub(absolute, body)}"
+    body = INCLUDE.sub(absolute, body)
+
+    # signoff supplies the leaf cells under the top level; a run outside it includes them here
+    if str(SPICE / "kelf.spice") in body:
+        body = "".join(f".include {SPICE / leaf}\n" for leaf in LEAVES) + body
+    return f"{title}\n{corners.header(point, seed)}{body}"
 
 
 def main(argv=None):

@@ -39,3 +39,62 @@ def values(log):
         except ValueError:
             pass
     return found
+
+
+class Session:
+    """One interactive ngspice process, so that a search loads the kit's models once."""
+
+    MARK = "kelf-session-mark"
+
+    def __init__(self, deck, folder, name="session", timeout=1800):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck if deck.rstrip().endswith(".end") else deck.rstrip() + "\n.end\n")
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.timeout = timeout
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.send(f"source {path.name}")
+
+    def send(self, *commands):
+        """Run commands and return what ngspice printed. Any error stops the session."""
+        for command in commands:
+            self.log.write(f"> {command}\n")
+            self.process.stdin.write(command + "\n")
+        self.process.stdin.write(f"echo {self.MARK}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.close()
+                raise SimulationError(f"ngspice stopped in {self.folder}: {''.join(lines[-5:])}")
+            if line.strip() == self.MARK:
+                break
+            lines.append(line)
+        text = "".join(lines)
+        self.log.write(text)
+        self.log.flush()
+        found = ERROR.search(text)
+        if found:
+            self.close()
+            raise SimulationError(f"ngspice failed in {self.folder}: {found[0]} after {commands[-1]!r}")
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            try:
+                self.process.wait(timeout=30)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()

@@ -1,0 +1,25 @@
+* kelf output offset against vdd/2 at code 16
+.include ../spice/kelf.spice
+
+vdd vdd 0 {vdd}
+vsource source 0 dc {vdd/2}
+rsource source in 1k
+vtrim4 drive4 0 pwl(0 0 10n 0 11n {vdd})
+vtrim0 drive0 0 dc 0
+rtrim4 drive4 trim4 1k
+rtrim3 drive0 trim3 1k
+rtrim2 drive0 trim2 1k
+rtrim1 drive0 trim1 1k
+rtrim0 drive0 trim0 1k
+xkelf vdd 0 in out trim4 trim3 trim2 trim1 trim0 kelf
+cload out 0 0.2p
+
+.control
+save v(out) v(vdd)
+tran 20n 20u 0 20n
+meas tran level avg v(out) from=15u to=20u
+meas tran supply avg v(vdd) from=15u to=20u
+let vos = 1000*(level - supply/2)
+echo "vos_mv = $&vos"
+.endc
+.end

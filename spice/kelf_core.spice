@@ -1,0 +1,32 @@
+* kelf_core: vddiba resonator with its trim dac and capacitor arrays
+.include kelf_ota.spice
+.include kelf_dda.spice
+.include kelf_dac.spice
+.include kelf_c1.spice
+.include kelf_carray.spice
+
+.subckt kelf_core vdd vss in out vref nbias pbias trim4 trim3 trim2 trim1 trim0
+
+* transconductor: v+ at vref, v- at out, current into z
+xota vdd vss vref out z tail kelf_ota
+xdac vdd vss nbias tail trim4 trim3 trim2 trim1 trim0 kelf_dac
+xc1 z vss kelf_c1
+
+* buffer: w = vref + z - in
+xdda vdd vss nbias pbias z in w vref w kelf_dda
+
+* r1, four matched segments of 5 kohm, same 1.41 um width as the bias resistor
+xr1a w r1ab vss sky130_fd_pr__res_high_po_1p41 l=19.5
+xr1b r1ab r1bc vss sky130_fd_pr__res_high_po_1p41 l=19.5
+xr1c r1bc r1cd vss sky130_fd_pr__res_high_po_1p41 l=19.5
+xr1d r1cd out vss sky130_fd_pr__res_high_po_1p41 l=19.5
+
+* c with its switched units
+xc vdd vss out trim4 trim3 trim2 trim1 trim0 kelf_carray
+
+* wire loads
+cwire_out out vss 60f
+cwire_z z vss 40f
+cwire_w w vss 30f
+cwire_tail tail vss 20f
+.ends kelf_core
