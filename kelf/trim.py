@@ -28,8 +28,10 @@ STEP = 2e-9
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
 
-# Output phase at the gain peak, from the schematic's AC run at tt_27C_1v80 (doc/trim_law.rst gives the run).
-TARGET_PHASE = -1.5
+# Output phase at the 40 mVpp tone when the small-signal gain peak sits on it, from
+# `python3 -m kelf.trim target --corner tt_27C_1v80` on the schematic. It holds the
+# pair's compression at this amplitude as well as the lags, so it differs from the AC phase.
+TARGET_PHASE = -3.20
 
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
 
@@ -51,7 +53,7 @@ class Conditions:
             return
         point = corners.corner(corner_name)
         self.name = point.name + (f"_seed{seed}" if seed else "")
-        self.folder = Path(folder or ROOT / "build/trim" / self.name)
+        self.folder = Path(folder or ROOT / "build/trim" / self.name).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.header = self.folder / "header.spice"
         self.header.write_text(corners.header(point, seed))
@@ -174,6 +176,24 @@ def run_trim(conditions, log=print):
     log(f"code = {code}")
 
 
+def run_target(conditions, log=print, codes=range(14, 21)):
+    """The output phase at the tone for a die whose gain peak sits exactly on it, by interpolation over codes."""
+    macro = Macro(conditions)
+    try:
+        rows = []
+        for code in codes:
+            value = macro.phase(code)
+            f0 = centre(macro, code, TRIM_VDD, TRIM_TEMP)[0]
+            rows.append((f0, value))
+            log(f"  code {code:2d}: f0 {f0 / 1e6:.4f} MHz, phase {value:+7.2f} deg")
+    finally:
+        macro.close()
+    centres, phases = np.array(rows).T
+    slope, offset = np.polyfit(np.log(centres / TONE), phases, 1)
+    log(f"phase against ln(f0/tone): slope {slope:.1f} deg, largest residual {np.max(np.abs(np.polyval([slope, offset], np.log(centres / TONE)) - phases)):.2f} deg")
+    log(f"target phase {offset:+.3f} deg")
+
+
 def run_operate(conditions, log=print):
     macro = Macro(conditions)
     try:
@@ -200,14 +220,15 @@ def run_operate(conditions, log=print):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="production trim of the KELF macro")
-    parser.add_argument("job", choices=["trim", "operate"])
+    parser.add_argument("job", choices=["trim", "operate", "target"])
     parser.add_argument("--corner", default="tt_27C_1v80")
     parser.add_argument("--seed", type=int, help="mismatch sample (kit's _mm section)")
     parser.add_argument("--folder", help="run folder (default build/trim/CORNER)")
     args = parser.parse_args(argv)
     try:
         conditions = Conditions(args.corner, args.seed, args.folder)
-        (run_trim if args.job == "trim" else run_operate)(conditions, lambda text: print(text, flush=True))
+        job = {"trim": run_trim, "operate": run_operate, "target": run_target}[args.job]
+        job(conditions, lambda text: print(text, flush=True))
     except corners.UnknownCorner as error:
         sys.exit(f"error: {error}")
     except (ngspice.SimulationError, measure.MeasurementError, FileNotFoundError) as error:
