@@ -17,7 +17,7 @@ junction areas and estimated wire loads).
 Term  Value    Basis
 ===== ======== ====================================================
 k     0.0275   least-squares fit of Gm(code)/Gm(0), 32 codes
-m     0.0135   least-squares fit of C(code)/C(0), 32 codes
+m     0.0151   least-squares fit of C(code)/C(0) on the C-array bench
 ===== ======== ====================================================
 
 The tail current itself rises by 0.0302 of its code-0 value per code, which is
@@ -47,37 +47,60 @@ C against code
 --------------
 
 Total C on the output node at 2.5 MHz and tt_27C_1v80. The total holds the
-array (6.28 pF at code 0) plus 0.35 pF for the 0.2 pF output load and the core
+array (5.81 pF at code 0) plus 0.35 pF for the 0.2 pF output load and the core
 wiring, which the testbench adds as a fixed value.
 
 ==== ======== ============= ============
 Code C (pF)   C(code)/C(0)  1 − m·code
 ==== ======== ============= ============
-0    6.629    1.000         1.000
-1    6.540    0.987         0.987
-8    5.912    0.892         0.892
-16   5.194    0.784         0.784
-24   4.477    0.675         0.676
-31   3.851    0.581         0.582
+0    6.156    1.000         1.000
+1    6.063    0.985         0.985
+8    5.412    0.879         0.879
+16   4.668    0.758         0.758
+24   3.925    0.638         0.638
+31   3.275    0.532         0.532
 ==== ======== ============= ============
 
-One code removes 89.6 fF on average. The largest step of C is 1.022 times the
-smallest. The series resistance of the switches costs at most 0.10% of R1's
-conductance at code 0.
+One code removes 92.9 fF on average, and the largest step of C is 1.021 times
+the smallest. In the macro the OTA's input (about 0.3 pF) also sits on the
+output node, so m falls to about 0.0144 there.
 
-Steps of f0
------------
+Centre frequency against code
+-----------------------------
 
-With k = 0.0275 and m = 0.0135, the law spans 1.785 from code 0 to code 31. Its
-largest step is 2.06% (code 0 to 1) and its smallest 1.83% (code 18 to 19).
-Taken directly from the measured Gm and C of each code, the steps lie between
-1.81% and 2.09% and the span is 1.783.
+The codes bench runs the whole macro (schematic) at all 32 codes and reads f0
+at the gain peak of each AC run.
+
+============== ============= ============== ============== ======
+Corner         f0, code 0    f0, code 31    Largest step   Span
+============== ============= ============== ============== ======
+tt_27C_1v80    1.826 MHz     3.311 MHz      2.08%          1.813
+ss_0C_1v62     1.424 MHz     2.605 MHz      2.10%          1.830
+ff_85C_1v98    2.388 MHz     4.291 MHz      2.06%          1.797
+============== ============= ============== ============== ======
+
+Target phase
+------------
+
+The search keeps a bit when the output phase at the 40 mVpp tone is at most
+the target phase. The target is the phase that a die whose small-signal gain
+peak sits exactly on the tone shows at that amplitude. At 40 mVpp the OTA pair
+compresses, which lowers the phase by about 1.3 degrees against a 4 mVpp tone,
+so the target is taken from transients and not from the AC phase.
+``python3 -m kelf.trim target --corner tt_27C_1v80`` measures codes 14 to 20,
+fits the phase against ln(f0/2.5 MHz) (slope 177.5 degrees, largest residual
+0.05 degrees) and gives -3.20 degrees (schematic). The model is to replace this
+run once it exists.
 
 Corners
 -------
 
-The same testbenches at the other two signoff corners, with the unit current
-held at 0.218 uA by the testbench, give:
+The block benches were first run with 89.6 fF units (m = 0.0135). That array
+gave a span of only 1.738 in the whole macro at tt_27C_1v80, too little for
+code 31 to reach 2.575 MHz at ss_0C_1v62 (2.514 MHz), so the units were
+enlarged to the values above. The same block benches at the other two signoff
+corners, with the first units and the unit current held at 0.218 uA by the
+testbench, gave:
 
 ============== ======= ======= ================= ==========
 Corner         k       m       f0 steps (%)      Span
@@ -97,6 +120,7 @@ The figures come from these commands, run from the project root::
 
    python3 -m kelf.bench benches/blocks/ota_gm.sp --corner tt_27C_1v80
    python3 -m kelf.bench benches/blocks/carray.sp --corner tt_27C_1v80
+   make codes CORNER=tt_27C_1v80
 
 The testbenches print every code, the fits (k_dc, m_fit) and the largest
 deviation from the straight line (law_error_pct).

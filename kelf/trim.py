@@ -132,7 +132,7 @@ class Macro:
         return frequency, gain, angle
 
     def noise(self, frequency):
-        text = self._run(f"noise v(out) vtone lin 1 {frequency} {frequency}", "setplot noise1",
+        text = self._run("delete all", f"noise v(out) vtone lin 1 {frequency} {frequency}",
                          "print onoise_spectrum")
         found = re.findall(r"onoise_spectrum\s*=\s*([-+0-9.eE]+)", text)
         if not found:

@@ -1,0 +1,48 @@
+.subckt kelf_ref_buffer vdd vss nbias inp fb out
+
+* input pair
+xma mirror inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for gain, denser for gm over gds
+xmb out fb tail vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* mirror
+xmc mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for a low vsg
+xmd out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* tail, 10 units of iu
+xmt0 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt1 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt3 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt4 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt5 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt6 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt7 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt8 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt9 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output capacitor for phase margin
+xcc out vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* wire loads
+cw1 tail vss 10f
+cw2 mirror vss 10f
+cw3 out vss 20f
+.ends kelf_ref_buffer
+
+.subckt kelf_ref vdd vss nbias vref
+
+* divider, about 100k a half
+xrt vdd half vss sky130_fd_pr__res_high_po_0p69 l=210
+xrb half vss vss sky130_fd_pr__res_high_po_0p69 l=210
+
+* filter, pole near 100 khz
+xrf half filtered vss sky130_fd_pr__res_high_po_0p69 l=210
+xcf filtered vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+xbuf vdd vss nbias filtered vref vref kelf_ref_buffer
+
+* wire loads
+cw1 half vss 10f
+cw2 filtered vss 10f
+cw3 vref vss 20f
+.ends kelf_ref
