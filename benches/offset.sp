@@ -1,6 +1,8 @@
 * kelf output offset against vdd/2 at code 16
 .include ../spice/kelf.spice
 
+.csparam supply={vdd}
+
 vdd vdd 0 {vdd}
 vsource source 0 dc {vdd/2}
 rsource source in 1k
@@ -15,10 +17,11 @@ xkelf vdd 0 in out trim4 trim3 trim2 trim1 trim0 kelf
 cload out 0 0.2p
 
 .control
-save v(out) v(vdd)
+save v(out)
 tran 20n 20u 0 20n
-meas tran level avg v(out) from=15u to=20u
-meas tran supply avg v(vdd) from=15u to=20u
+linearize v(out)
+let last = length(v(out)) - 1
+let level = mean(v(out)[floor(0.75*last),last])
 let vos = 1000*(level - supply/2)
 echo "vos_mv = $&vos"
 .endc

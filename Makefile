@@ -1,0 +1,31 @@
+CORNER ?= tt_27C_1v80
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all gmid trim operate codes offset test check
+
+all: check
+
+gmid:
+	$(PYTHON) -m kelf.gmid --corner $(CORNER)
+
+trim:
+	$(PYTHON) -m kelf.trim trim --corner $(CORNER)
+
+operate:
+	$(PYTHON) -m kelf.trim operate --corner $(CORNER)
+
+codes:
+	$(PYTHON) -m kelf.bench benches/codes.sp --corner $(CORNER) --out build/codes/$(CORNER)
+	$(PYTHON) -m kelf.codes build/codes/$(CORNER)
+
+offset:
+	$(PYTHON) -m kelf.bench benches/offset.sp --corner $(CORNER) --out build/offset/$(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

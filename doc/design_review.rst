@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan of KELF was read against its specification before design work, by
+hand calculation from the kit's model files and without simulation. A second
+reading of the plan followed, with five more cases (R1 to R5 below). Each
+finding gives its failing case, its severity, the fix or the reason for none,
+and the test or run that covers it. A covering test that does not exist yet is
+marked as not built, and its item stands in signoff/pending.
+
+First reading
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 12 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The passive corners move untrimmed f0 by a span of 1.66 at 27 C (1.73
+       for the brackets at the corners' own temperatures). A current-only DAC
+       with a first step of 2.5% or less spans at most 1.60, so the brackets
+       miss at ss and ff.
+     - blocks f0_trim and both brackets
+     - The same bits raise the OTA tail and take binary MIM units out of C, so
+       f0 follows the law of the trim-law note. Measured on the block benches:
+       k = 0.0275, m = 0.0135, span 1.785, steps 1.81% to 2.09% (schematic).
+     - codes bench at every corner, trim bench, OTA and C-array block benches
+   * - DR2
+     - At gm/ID near 20, Gm follows the tail current to a power of about 0.8
+       and the current half of the law loses about a tenth of its span.
+     - blocks the trim law
+     - The OTA pair runs at gm/ID 24.8 to 26.0 over the codes at tt. k was
+       taken from the measured Gm against tail current (0.0275, not the 0.03
+       of the plan) before the C array was sized.
+     - OTA block bench (ota_gm, recorded in the trim-law note), codes bench
+   * - DR3
+     - The OTA's output conductance and the buffer's lag put the gain peak away
+       from the phase zero, so a trim to zero phase leaves f0 high at every
+       corner.
+     - blocks f0_trim
+     - f0 is the gain peak of an AC run everywhere. The search tests
+       phi <= phi_t, where phi_t is the phase at the gain peak at typical, a
+       constant of the procedure.
+     - trim bench (f0_mhz at the gain peak), phase-reader tests; the model
+       against the transistors is not built
+   * - DR4
+     - With an 8% OTA loss, Q is 1.47 at tt and 1.14 at ff after trim. R·C
+       spans more than the Q window.
+     - blocks q_trim
+     - Q is centred at typical by the ratio of C to C1. Switching the trim
+       units out of C rather than C1 (R4 below) keeps R1·C nearly constant
+       after trim.
+     - trim bench (q at every corner)
+   * - DR5
+     - A two-stage Miller buffer cannot give the 0.9 GHz that a 0.4° excess
+       phase budget needs once the OTA mirror's doublet is counted.
+     - risks q_trim
+     - A res_high_po Rs in series with C1 leads against the net lag and tracks
+       R·C. The OTA alone lags 2.6° at code 16, more than the plan's estimate
+       (see the OTA phase note).
+     - q_trim on the trim bench; the buffer_loop bench is not built
+   * - DR6
+     - Half a step at the ff code plus res_high_po's -3.3% at 85 C and 0.7% for
+       the rest gives -5.2% of drift.
+     - blocks f0_drift at ff, 85 C
+     - The trim residual is 1.1% with the finer steps. Gm is to get a slope of
+       about +0.1 %/K against 1/Rb from the bias device's inversion level.
+     - operate bench at 0 and 85 C, 1.62 and 1.98 V, every corner
+   * - DR7
+     - A five-transistor OTA balances at VDD minus its mirror's VSG while the
+       loop holds its output at the input's level, so the gap divided by the
+       gain reaches the output. The reference buffer has the same term.
+     - blocks offset
+     - The OTA mirror balances within 60 mV of mid-rail at tt (23.6 mV
+       measured), the reference buffer's gain is at least 300, and each
+       source's sigma is budgeted at 2.5 mV.
+     - offset bench (40 samples); the run with the input at VDD/2 ± 50 mV has
+       not been made
+   * - DR8
+     - 1° of phase is about 0.55% of f0 at Q = 1.6, and the third harmonic is
+       divided by 8 or more.
+     - minor
+     - Both corrected in the budgets.
+     - phase-reader tests, operate bench (thd_dbc)
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 12 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Every transistor row but the core's code step judges schematics. If the
+       drawn core adds 0.3 pF at out and z, f0 falls by about 5.5% at every
+       code and code 31 at ss misses its bracket, while the steps still pass.
+     - blocks release
+     - Not built: once the core is drawn, the trim, codes and operate benches
+       run on the extracted kelf_core with the bias and reference as
+       schematics, and every transistor row is held to those figures.
+     - signoff/pending (extracted_core_rows)
+   * - R2
+     - The trim logic resets to code 16 and has no input for a stored code, so
+       a die trimmed to code 1 comes back 34% high after a power cycle.
+     - blocks the trim logic
+     - Not built: kelf_trim gets a stored-code input that drives trim[4:0]
+       after reset; code 16 is only the first trial once start is asserted.
+     - signoff/pending (trim_logic_stored_code)
+   * - R3
+     - The start-up figure is the time to settle within 5 mV of the output's
+       own final value, so a bias that stays in its zero-current state settles
+       at once near vss and passes.
+     - blocks startup
+     - Not built: the start-up bench fails unless, after each ramp, the output
+       ends within 15 mV of VDD/2 and the bias current within 10% of its live
+       operating-point value.
+     - signoff/pending (startup_live_check)
+   * - R4
+     - With the trim units switched out of C1, R1·C after trim grows with R·C
+       of the corner. With the f0 residual and the net phase, Q spans 1.69
+       against a window of 1.667.
+     - blocks q_trim
+     - Fixed: the binary MIM units are switched out of C. The f0 law is
+       unchanged and Q after trim varies with (1 + k·code)(1 - m·code), under
+       10% over the codes.
+     - trim bench (q at every corner), C-array block bench
+   * - R5
+     - kelf_trim has only a phase word and a valid strobe, so a free-running
+       detector can hand it a word measured at the previous code. A die whose
+       right code is 12 then ends at code 7.
+     - blocks the trim logic
+     - Not built: kelf_trim gets a measure output that it pulses 2 us after
+       each code change, and accepts only a valid word whose measurement
+       window began after that pulse.
+     - signoff/pending (trim_logic_measure_strobe)

@@ -1,0 +1,32 @@
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def run(*arguments):
+    return subprocess.run([sys.executable, "-m", *arguments], cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def test_trim_stops_on_an_unknown_corner():
+    done = run("kelf.trim", "trim", "--corner", "tt_99C_9v99")
+    assert done.returncode != 0
+    assert "unknown corner 'tt_99C_9v99'" in done.stderr
+    for name in ("tt_27C_1v80", "ss_0C_1v62", "ff_85C_1v98"):
+        assert name in done.stderr
+
+
+def test_codes_post_step_fails_without_its_runs(tmp_path):
+    done = run("kelf.codes", str(tmp_path))
+    assert done.returncode != 0
+    assert "missing" in done.stderr
+    assert "f0_code0_mhz" not in done.stdout
+
+
+def test_codes_post_step_fails_on_a_garbled_run(tmp_path):
+    for code in range(32):
+        (tmp_path / f"ac_{code}.txt").write_text("1e6 0.5\n2e6 nan\n")
+    done = run("kelf.codes", str(tmp_path))
+    assert done.returncode != 0
+    assert "step_max_pct" not in done.stdout
