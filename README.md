@@ -1,0 +1,73 @@
+# KELF
+
+KELF is a trimmed 2.5 MHz second-order band-pass hard macro in SKY130. It picks
+the supervisory pilot tone out of the monitor-photodiode path of an optical-link
+transceiver and runs from 1.62 V to 1.98 V over 0 C to 85 C. Its resonator is
+the grounded parallel R-L simulator of Fig. 5 in "Compact Lossy Inductance
+Simulators With Electronic Control" (M. Srivastava and K. Bhardwaj), built from
+one VDDIBA, completed by a grounded capacitor C. A constant-gm bias makes the
+transconductance follow 1/R, and a 5-bit code, set once in production at 27 C,
+trims the centre frequency. Each bit raises the OTA's tail current and takes a
+binary group of MIM units out of C, so that
+
+    f0(code) = f0(0)·sqrt((1 + k·code)/(1 − m·code))
+
+with k = 0.0275 and m about 0.0144 in the macro (see doc/trim_law.rst).
+
+```
+ in ──────────────────► V ┐
+                          │ DDA: W = vref + Z − V ──► R1 (20 k) ──┬──► out
+ vref ──► V+ ┐     Z ──►  ┘                                       │
+             │ OTA ──► Z ──Rs──┤C1                                ├──┤C array
+ out ───► V− ┘                                                    │
+ trim[4:0] ──► current DAC ──► OTA tail, and C array switches      (0.2 pF load)
+ bias ──► DAC, DDA, reference
+```
+
+## Results
+
+RESULTS
+
+## Blocks
+
+| Cell | Ports | Contents |
+|---|---|---|
+| kelf | vdd vss in out trim4 trim3 trim2 trim1 trim0 | bias, reference and core |
+| kelf_bias | vdd vss nbias pbias | beta multiplier on res_high_po with a self-disabling start-up |
+| kelf_ref | vdd vss nbias vref | res_high_po divider, RC filter, unity-gain five-transistor buffer |
+| kelf_core | vdd vss in out vref nbias pbias trim4 trim3 trim2 trim1 trim0 | OTA, DDA, trim DAC, C1 with Rs, R1 and the C array |
+| kelf_ota | vdd vss vp vn z tail | five-transistor OTA, nfet_01v8_lvt pair at gm/ID near 25 |
+| kelf_dda | vdd vss nbias pbias z v fb vref w | two-stage Miller differential-difference buffer |
+| kelf_dac | vdd vss nbias tail trim4 trim3 trim2 trim1 trim0 | 33 base units and binary groups of 1 to 16 units steered to the tail |
+| kelf_c1 | z vss | Rs (800 Ω) in series with C1 (5.5 pF) |
+| kelf_carray | vdd vss out trim4 trim3 trim2 trim1 trim0 | fixed MIM part and 31 switched 93 fF units |
+
+The input must sit within 50 mV of VDD/2, and the output may be loaded by at
+most 0.2 pF and no DC path. The circuits are hand-written SPICE in spice/, but
+kelf_bias, kelf_dac and kelf_carray, which are typed out by the script of the
+same name beside them. Each schematic carries junction areas and estimated wire
+loads. Sizes come from the gm/ID tables that `make gmid` builds from kit sweeps.
+
+## Use
+
+    make trim CORNER=tt_27C_1v80    production trim: each step (code, phase), the kept code and its f0
+    make check                      the tests, then signoff run on each configuration in signoff/
+
+`make operate`, `make codes` and `make offset` run the other macro benches at
+one corner outside signoff, and `python3 -m kelf.trim target` measures the
+target phase of the search. The corners are tt_27C_1v80, ss_0C_1v62 (res and
+cap high) and ff_85C_1v98 (res and cap low), and the crossings that the
+specification asks for outside CI.
+
+## Sign-off
+
+The project needs `signoff`, the installed sign-off command (`signoff help`),
+which runs the benches of signoff/kelf.toml at every corner and mismatch
+sample and holds each figure to the locked limits. Only its last line
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the
+pending list. signoff/pending holds every row not met yet and every part not
+built yet, with its reason, and `make check` prints it.
+
+The macro also needs ngspice and the SKY130 kit under PDK_ROOT, and NumPy and
+pytest from PyPI (requirements.txt). .ci/run installs the packages and calls
+`make check`.
