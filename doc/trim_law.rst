@@ -88,8 +88,8 @@ peak sits exactly on the tone shows at that amplitude. At 40 mVpp the OTA pair
 compresses, which lowers the phase by about 1.3 degrees against a 4 mVpp tone,
 so the target is taken from transients and not from the AC phase.
 ``python3 -m kelf.trim target --corner tt_27C_1v80`` measures codes 14 to 20,
-fits the phase against ln(f0/2.5 MHz) (slope 177.7 degrees, largest residual
-0.06 degrees) and gives -3.21 degrees (schematic). The model is to replace this
+fits the phase against ln(f0/2.5 MHz) (slope 177.5 degrees, largest residual
+0.05 degrees) and gives -3.20 degrees (schematic). The model is to replace this
 run once it exists.
 
 Corners

@@ -31,7 +31,7 @@ TRIM_VDD = 1.8
 # Output phase at the 40 mVpp tone when the small-signal gain peak sits on it, from
 # `python3 -m kelf.trim target --corner tt_27C_1v80` on the schematic. It holds the
 # pair's compression at this amplitude as well as the lags, so it differs from the AC phase.
-TARGET_PHASE = -3.21
+TARGET_PHASE = -3.20
 
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
 

@@ -4,6 +4,7 @@ from pathlib import Path
 
 UNITS = 8
 RATIO = 4
+RB_LENGTH = 142
 
 
 def junction(width):
@@ -24,16 +25,14 @@ def netlist():
         ".subckt kelf_bias vdd vss nbias pbias",
         "",
     ]
-    lines += units("mc", 1, "core", "core", "vss", "vss", "nfet_01v8", f"core diode, one unit at {UNITS} iu for a steeper slope")
-    lines += units("mk", RATIO, "pbias", "core", "degen", "vss", "nfet_01v8", f"ratio {RATIO} side")
+    lines += units("mn", UNITS, "nbias", "nbias", "vss", "vss", "nfet_01v8", "nbias diode, units at iu like the dac's")
+    lines += units("mk", UNITS * RATIO, "pbias", "nbias", "degen", "vss", "nfet_01v8", f"ratio {RATIO} side")
     lines += units("mp", UNITS, "pbias", "pbias", "vdd", "vdd", "pfet_01v8", "pbias diode, units at iu")
-    lines += units("mr", UNITS, "core", "pbias", "vdd", "vdd", "pfet_01v8", "mirror into core diode")
-    lines += units("mq", UNITS, "nbias", "pbias", "vdd", "vdd", "pfet_01v8", "output branch")
-    lines += units("mn", UNITS, "nbias", "nbias", "vss", "vss", "nfet_01v8", "nbias diode, units at iu")
+    lines += units("mr", UNITS, "nbias", "pbias", "vdd", "vdd", "pfet_01v8", "mirror into the nbias diode")
     lines += [
         "",
         "* rb, same width as r1 so both track",
-        "xrb degen vss vss sky130_fd_pr__res_high_po_1p41 l=262 $ sets iu to 0.218 ua",
+        f"xrb degen vss vss sky130_fd_pr__res_high_po_1p41 l={RB_LENGTH} $ sets iu to 0.218 ua",
         "",
         "* start-up",
         "* the pull-up always conducts, so it is kept long to bleed only about 0.1 uA",
@@ -46,7 +45,6 @@ def netlist():
         "cw1 nbias vss 20f",
         "cw2 pbias vss 20f",
         "cw3 degen vss 10f",
-        "cw4 core vss 10f",
         ".ends kelf_bias",
     ]
     return "\n".join(lines) + "\n"

@@ -14,5 +14,5 @@ small-signal response.
 
 The target is now measured by ``python3 -m kelf.trim target``, which reads the
 transient phase and the AC gain peak at codes 14 to 20 and interpolates the
-phase at which the gain peak sits on the tone. It gave -3.21 degrees at
-tt_27C_1v80 (schematic), and the trim then kept code 16 at 2.492 MHz.
+phase at which the gain peak sits on the tone. It gave -3.20 degrees at
+tt_27C_1v80 (schematic).
