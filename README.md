@@ -26,7 +26,35 @@ with k = 0.0275 and m about 0.0144 in the macro (see doc/trim_law.rst).
 
 ## Results
 
-RESULTS
+All figures below come from one `make check` run (`signoff run signoff/kelf.toml`)
+on the schematics, with junction areas and estimated wire loads, at
+tt_27C_1v80, ss_0C_1v62 and ff_85C_1v98 and fixed-seed mismatch samples at
+typical. No layout has been drawn yet, so no figure is from an extracted
+netlist, and there is no Python model yet.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| f0 after trim, every process corner | 2.4625 to 2.5375 MHz | 2.526 MHz | ss_0C_1v62 (range 2.485 to 2.526) | met, schematic |
+| f0 after trim, 10 mismatch samples | 2.4625 to 2.5375 MHz | 2.518 MHz | tt_27C_1v80 (range 2.484 to 2.518) | met, schematic |
+| Q after trim | 1.2 to 2.0 | 1.439 | ss_0C_1v62 (range 1.439 to 1.595) | met, schematic |
+| f0 at code 0 | at most 2.425 MHz | 2.388 MHz | ff_85C_1v98 | met, schematic |
+| f0 at code 31 | at least 2.575 MHz | 2.605 MHz | ss_0C_1v62 | met, schematic |
+| largest code step | at most 2.5% | 2.10% | ss_0C_1v62 | met, schematic |
+| largest code step, 10 mismatch samples | at most 2.5% | 2.12% | tt_27C_1v80 | met, schematic |
+| gain at 2.5 MHz, typical (function_tt) | -1.5 to 1.5 dB | 0.80 dB | tt_27C_1v80 | met, schematic |
+| gain at 2.5 MHz, every corner | -1.5 to 1.5 dB | 1.05 dB | ff_85C_1v98 | met, schematic |
+| f0 over 0 to 85 C and 1.62 to 1.98 V | -5% to 5% | -3.61% | tt_27C_1v80, 85 C, 1.62 V | met, schematic |
+| f0 over supply and temperature (stretch) | -3% to 3% | -3.61% | tt_27C_1v80, 85 C, 1.62 V | missed, schematic |
+| THD, 40 mVpp at f0 | at most -40 dBc | -55.7 dBc | tt_27C_1v80 | met, schematic |
+| supply current, typical, trimmed | at most 450 uA | 266.5 uA | tt_27C_1v80 | met, schematic |
+| output noise at f0 (stretch, .noise) | at most 150 nV/rtHz | 96.9 nV/rtHz | ff_85C_1v98 | met, schematic |
+| output offset, 3 sigma of 40 samples | -15 to 15 mV | -6.0 mV | tt_27C_1v80 | met, schematic |
+| buffer and reference phase margin | at least 60 deg | | | not built (pending) |
+| start-up | at most 20 us | | | not built (pending) |
+| model against transistors | -2% to 2% | | | not built (pending) |
+| trim logic bench, reset test and flow | | | | not built (pending) |
+
+The verdict of that run is SIGNOFF OPEN: every failed row is on the pending list.
 
 ## Blocks
 
