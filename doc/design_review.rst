@@ -27,8 +27,9 @@ First reading
        miss at ss and ff.
      - blocks f0_trim and both brackets
      - The same bits raise the OTA tail and take binary MIM units out of C, so
-       f0 follows the law of the trim-law note. Measured on the block benches:
-       k = 0.0275, m = 0.0135, span 1.785, steps 1.81% to 2.09% (schematic).
+       f0 follows the law of the note Trim law, with k = 0.0275 and m = 0.0151
+       on the block benches. The whole macro spans 1.813 at tt with steps of
+       at most 2.10% over the corners (codes bench, schematic).
      - codes bench at every corner, trim bench, OTA and C-array block benches
    * - DR2
      - At gm/ID near 20, Gm follows the tail current to a power of about 0.8
@@ -52,24 +53,28 @@ First reading
      - With an 8% OTA loss, Q is 1.47 at tt and 1.14 at ff after trim. R·C
        spans more than the Q window.
      - blocks q_trim
-     - Q is centred at typical by the ratio of C to C1. Switching the trim
-       units out of C rather than C1 (R4 below) keeps R1·C nearly constant
-       after trim.
+     - Q is centred at typical by the ratio of C to C1 (C1 = 5.5 pF). Switching
+       the trim units out of C rather than C1 (R4 below) keeps R1·C nearly
+       constant after trim. The trim bench gives Q from 1.44 to 1.59 over the
+       corners (schematic).
      - trim bench (q at every corner)
    * - DR5
      - A two-stage Miller buffer cannot give the 0.9 GHz that a 0.4° excess
        phase budget needs once the OTA mirror's doublet is counted.
      - risks q_trim
      - A res_high_po Rs in series with C1 leads against the net lag and tracks
-       R·C. The OTA alone lags 2.6° at code 16, more than the plan's estimate
-       (see the OTA phase note).
+       R·C. The OTA alone lags 2.6° at code 16, more than the plan's estimate,
+       so Rs is 800 Ω, whose 4.0° lead cancels the OTA and buffer lags at
+       typical (note Trim span and Q of the first assembled core).
      - q_trim on the trim bench; the buffer_loop bench is not built
    * - DR6
      - Half a step at the ff code plus res_high_po's -3.3% at 85 C and 0.7% for
        the rest gives -5.2% of drift.
      - blocks f0_drift at ff, 85 C
-     - The trim residual is 1.1% with the finer steps. Gm is to get a slope of
-       about +0.1 %/K against 1/Rb from the bias device's inversion level.
+     - The trim residual is 1.1% with the finer steps. The plan's Gm slope of
+       +0.1 %/K against 1/Rb is not reached (+0.034 %/K, see the note Bias
+       temperature slope), and the worst drift is -3.6% (operate bench,
+       schematic), inside the row.
      - operate bench at 0 and 85 C, 1.62 and 1.98 V, every corner
    * - DR7
      - A five-transistor OTA balances at VDD minus its mirror's VSG while the
