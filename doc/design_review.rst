@@ -138,7 +138,8 @@ Second reading
      - Fixed: the binary MIM units are switched out of C. The f0 law is
        unchanged and Q after trim varies with (1 + k·code)(1 - m·code), under
        10% over the codes.
-     - trim bench (q at every corner), C-array block bench
+     - trim bench (q at every corner, and the project's row q_trim_mismatch over
+       10 mismatch samples), C-array block bench
    * - R5
      - kelf_trim has only a phase word and a valid strobe, so a free-running
        detector can hand it a word measured at the previous code. A die whose
