@@ -156,7 +156,7 @@ def trim(macro, log):
 def centre(macro, code, vdd, temp):
     macro.set(code, vdd, temp, edge=False)
     frequency, gain, angle = macro.response()
-    f0, q, peak_db = measure.peak(frequency, gain)
+    f0, q, _ = measure.peak(frequency, gain)
     at_tone = float(np.interp(math.log(TONE), np.log(frequency), 20 * np.log10(gain)))
     phase_at_peak = float(np.interp(math.log(f0), np.log(frequency), np.unwrap(angle, period=360))) + 180
     return f0, q, at_tone, (phase_at_peak + 180) % 360 - 180
