@@ -72,11 +72,6 @@ def phase(time, vin, vout, frequency, cycles=8):
     return angle - 360 if angle > 180 else angle
 
 
-def amplitude(time, values, frequency, cycles=8, harmonic=1):
-    grid = _window(time, frequency, cycles)
-    return abs(_tone(time, values, grid, frequency, harmonic))
-
-
 def thd(time, values, frequency, cycles=8, harmonics=5):
     """Total harmonic distortion of harmonics 2 to HARMONICS against the fundamental, in dBc."""
     grid = _window(time, frequency, cycles)

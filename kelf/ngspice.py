@@ -13,13 +13,20 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run(deck, folder, name="run", timeout=1800):
-    """Run a deck in batch mode and return its log. Any ngspice error raises."""
+def write_deck(deck, folder, name):
+    """The deck and a one-thread .spiceinit in a run folder of its own."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.rstrip().endswith(".end") else deck.rstrip() + "\n.end\n")
+    return path
+
+
+def run(deck, folder, name="run", timeout=1800):
+    """Run a deck in batch mode and return its log. Any ngspice error raises."""
+    path = write_deck(deck, folder, name)
+    folder = path.parent
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
@@ -46,14 +53,10 @@ class Session:
 
     MARK = "kelf-session-mark"
 
-    def __init__(self, deck, folder, name="session", timeout=1800):
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / ".spiceinit").write_text(SPICEINIT)
-        path = self.folder / f"{name}.sp"
-        path.write_text(deck if deck.rstrip().endswith(".end") else deck.rstrip() + "\n.end\n")
+    def __init__(self, deck, folder, name="session"):
+        path = write_deck(deck, folder, name)
+        self.folder = path.parent
         self.log = open(self.folder / f"{name}.log", "w")
-        self.timeout = timeout
         self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.send(f"source {path.name}")
