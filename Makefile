@@ -1,10 +1,15 @@
 CORNER ?= tt_27C_1v80
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GENERATED := kelf_bias kelf_dac kelf_carray
 
-.PHONY: all gmid trim operate codes offset test check
+.PHONY: all netlists gmid trim operate codes offset test check
 
 all: check
+
+# signoff compares these with the committed netlists
+netlists:
+	@for name in $(GENERATED); do $(PYTHON) spice/$$name.py build/spice/$$name.spice || exit 1; done
 
 gmid:
 	$(PYTHON) -m kelf.gmid --corner $(CORNER)
@@ -25,7 +30,7 @@ offset:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: netlists test
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

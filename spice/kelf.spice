@@ -4,10 +4,9 @@
 .subckt kelf vdd vss in out trim4 trim3 trim2 trim1 trim0
 xbias vdd vss nbias pbias kelf_bias
 xref vdd vss nbias vref kelf_ref
-xcore vdd vss in out vref nbias pbias trim4 trim3 trim2 trim1 trim0 kelf_core
+xcore vdd vss in out vref nbias w w trim4 trim3 trim2 trim1 trim0 kelf_core
 
 * wire loads
 cwire_nbias nbias vss 20f
-cwire_pbias pbias vss 20f
 cwire_vref vref vss 30f
 .ends kelf

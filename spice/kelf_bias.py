@@ -1,5 +1,6 @@
 """Types out spice/kelf_bias.spice: the beta multiplier's unit devices are repeated instances."""
 
+import sys
 from pathlib import Path
 
 UNITS = 8
@@ -51,4 +52,6 @@ def netlist():
 
 
 if __name__ == "__main__":
-    Path(__file__).with_suffix(".spice").write_text(netlist())
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("kelf_bias.spice")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(netlist())

@@ -1,5 +1,6 @@
 """Type out spice/kelf_carray.spice: fixed MIM part plus 31 switched LSB units on five bits."""
 
+import sys
 from pathlib import Path
 
 FIXED_UNITS = 3
@@ -31,7 +32,7 @@ def netlist():
         lines += ["", f"* bit {bit}, {count} unit" + ("s" if count > 1 else "")]
         for index in range(1, count + 1):
             note = "  $ lsb, off residual included" if bit == 0 else ""
-            lines.append(f"xunit{bit}_{index} plate{bit} out {capacitor} w={UNIT_SIDE:g} l={UNIT_SIDE:g}{note}")
+            lines.append(f"xunit{bit}_{index} out plate{bit} {capacitor} w={UNIT_SIDE:g} l={UNIT_SIDE:g}{note}")
         for index in range(1, count + 1):
             note = "  $ one per unit, ron far below 1/wc" if bit == 0 else ""
             lines.append(f"xswitch{bit}_{index} plate{bit} on{bit} vss vss {mosfet(SWITCH_WIDTH, 0.15, 'nfet_01v8')}{note}")
@@ -45,4 +46,6 @@ def netlist():
 
 
 if __name__ == "__main__":
-    Path(__file__).with_name("kelf_carray.spice").write_text(netlist())
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("kelf_carray.spice")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(netlist())

@@ -5,15 +5,15 @@
 .include kelf_c1.spice
 .include kelf_carray.spice
 
-.subckt kelf_core vdd vss in out vref nbias pbias trim4 trim3 trim2 trim1 trim0
+.subckt kelf_core vdd vss in out vref nbias w fb trim4 trim3 trim2 trim1 trim0
 
 * transconductor: v+ at vref, v- at out, current into z
 xota vdd vss vref out z tail kelf_ota
 xdac vdd vss nbias tail trim4 trim3 trim2 trim1 trim0 kelf_dac
 xc1 z vss kelf_c1
 
-* buffer: w = vref + z - in
-xdda vdd vss nbias pbias z in w vref w kelf_dda
+* buffer: w = vref + z - in, its feedback joined to w in kelf so that a bench can break it
+xdda vdd vss nbias z in fb vref w kelf_dda
 
 * r1, four matched segments of 5 kohm, same 1.41 um width as the bias resistor
 xr1a w r1ab vss sky130_fd_pr__res_high_po_1p41 l=19.5

@@ -1,5 +1,6 @@
 """Type out spice/kelf_dac.spice: 33 base units and binary groups of 1 to 16 units."""
 
+import sys
 from pathlib import Path
 
 UNIT = "sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58"
@@ -34,4 +35,6 @@ def netlist():
 
 
 if __name__ == "__main__":
-    Path(__file__).with_name("kelf_dac.spice").write_text(netlist())
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("kelf_dac.spice")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(netlist())

@@ -1,6 +1,5 @@
 * kelf_dda
-.subckt kelf_dda vdd vss nbias pbias z v fb vref w
-* pbias is not used here, every current comes from nbias
+.subckt kelf_dda vdd vss nbias z v fb vref w
 
 * local bias, 8 units of iu
 xu1 pd nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
