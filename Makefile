@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := kelf_bias kelf_dac kelf_carray
 
-.PHONY: all netlists gmid trim operate codes offset test check
+.PHONY: all netlists gmid trim operate capture codes offset test check
 
 all: check
 
@@ -19,6 +19,9 @@ trim:
 
 operate:
 	$(PYTHON) -m kelf.trim operate --corner $(CORNER)
+
+capture:
+	$(PYTHON) -m kelf.trim capture --corner $(CORNER)
 
 codes:
 	$(PYTHON) -m kelf.bench benches/codes.sp --corner $(CORNER) --out build/codes/$(CORNER)

@@ -125,3 +125,12 @@ def steps(centres):
     if centres.ndim != 1 or len(centres) < 2 or not np.all(np.isfinite(centres)) or np.any(centres <= 0):
         raise MeasurementError("the centre frequencies are missing or garbled")
     return float(np.max(np.abs(centres[1:] / centres[:-1] - 1)) * 100)
+
+
+def worst_landing(landings):
+    """Largest |f0/tone - 1| in percent over (tone, f0) pairs, signed as the landing that gives it."""
+    pairs = np.asarray(landings, dtype=float)
+    if pairs.ndim != 2 or pairs.shape[1] != 2 or not len(pairs) or not np.all(np.isfinite(pairs)) or np.any(pairs <= 0):
+        raise MeasurementError("the tones and landings are missing or garbled")
+    errors = 100 * (pairs[:, 1] / pairs[:, 0] - 1)
+    return float(errors[np.argmax(np.abs(errors))])

@@ -33,13 +33,16 @@ TRIM_VDD = 1.8
 # pair's compression at this amplitude as well as the lags, so it differs from the AC phase.
 TARGET_PHASE = -3.20
 
+# eight tones over one 2.3% code step on each side of the nominal tone
+CAPTURE_TONES = [TONE * 1.023 ** share for share in np.linspace(-1, 1, 8)]
+
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
 
 
 class Conditions:
     """Where a run stands: header and netlist files, folder, and its own supply and temperature."""
 
-    def __init__(self, corner_name=None, seed=None, folder=None):
+    def __init__(self, corner_name=None, seed=None, folder=None, core=None):
         if "SIGNOFF_HEADER" in os.environ:
             self.header = Path(os.environ["SIGNOFF_HEADER"])
             self.netlist = [Path(os.environ["SIGNOFF_NETLIST"]), SPICE / "kelf.spice"]
@@ -57,7 +60,13 @@ class Conditions:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.header = self.folder / "header.spice"
         self.header.write_text(corners.header(point, seed))
-        self.netlist = [SPICE / leaf for leaf in LEAVES] + [SPICE / "kelf.spice"]
+        leaves = [SPICE / leaf for leaf in LEAVES]
+        if core:
+            leaves = [Path(core).resolve() if leaf.name == "kelf_core.spice" else leaf for leaf in leaves]
+        self.netlist = leaves + [SPICE / "kelf.spice"]
+        for path in self.netlist:
+            if not path.exists():
+                raise FileNotFoundError(f"{path} is missing")
         self.vdd = point.vdd
         self.temp = point.temp
 
@@ -120,10 +129,10 @@ class Macro:
         time, vectors = measure.read_wrdata(self.conditions.folder / "tran.txt", 3 if currents else 2)
         return time, vectors
 
-    def phase(self, code):
-        self.set(code, TRIM_VDD, TRIM_TEMP)
-        time, (vin, vout) = self.transient(TONE)
-        return measure.phase(time, vin, vout, TONE, CYCLES)
+    def phase(self, code, tone=TONE):
+        self.set(code, TRIM_VDD, TRIM_TEMP, tone=tone)
+        time, (vin, vout) = self.transient(tone)
+        return measure.phase(time, vin, vout, tone, CYCLES)
 
     def response(self, start=0.5e6, stop=12e6, points=400):
         self._run("save v(in) v(out)", f"ac dec {points} {start} {stop}", "let gain = mag(v(out)/v(in))",
@@ -140,11 +149,11 @@ class Macro:
         return float(found[-1])
 
 
-def trim(macro, log):
-    log("trim at 27 C and 1.8 V, tone 2.5 MHz, target phase {:+.2f} deg".format(TARGET_PHASE))
+def trim(macro, log, tone=TONE):
+    log(f"trim at 27 C and 1.8 V, tone {tone / 1e6:.4f} MHz, target phase {TARGET_PHASE:+.2f} deg")
 
     def measured(code):
-        value = macro.phase(code)
+        value = macro.phase(code, tone)
         log(f"  code {code:2d}: phase {value:+7.2f} deg")
         return value
 
@@ -194,6 +203,21 @@ def run_target(conditions, log=print, codes=range(14, 21)):
     log(f"target phase {offset:+.3f} deg")
 
 
+def run_capture(conditions, log=print):
+    """Trims to tones moved across one code step on either side of 2.5 MHz and reads where each lands."""
+    macro = Macro(conditions)
+    landings = []
+    try:
+        for tone in CAPTURE_TONES:
+            code = trim(macro, log, tone)
+            f0 = centre(macro, code, TRIM_VDD, TRIM_TEMP)[0]
+            landings.append((tone, f0))
+            log(f"  tone {tone / 1e6:.4f} MHz: code {code}, f0 {f0 / 1e6:.4f} MHz, {100 * (f0 / tone - 1):+.3f}%")
+    finally:
+        macro.close()
+    log(f"capture_worst_pct = {measure.worst_landing(landings):.4f}")
+
+
 def run_operate(conditions, log=print):
     macro = Macro(conditions)
     try:
@@ -220,14 +244,15 @@ def run_operate(conditions, log=print):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="production trim of the KELF macro")
-    parser.add_argument("job", choices=["trim", "operate", "target"])
+    parser.add_argument("job", choices=["trim", "operate", "target", "capture"])
     parser.add_argument("--corner", default="tt_27C_1v80")
     parser.add_argument("--seed", type=int, help="mismatch sample (kit's _mm section)")
     parser.add_argument("--folder", help="run folder (default build/trim/CORNER)")
+    parser.add_argument("--core", help="netlist of kelf_core to use in place of the schematic, such as its extraction")
     args = parser.parse_args(argv)
     try:
-        conditions = Conditions(args.corner, args.seed, args.folder)
-        job = {"trim": run_trim, "operate": run_operate, "target": run_target}[args.job]
+        conditions = Conditions(args.corner, args.seed, args.folder, args.core)
+        job = {"trim": run_trim, "operate": run_operate, "target": run_target, "capture": run_capture}[args.job]
         job(conditions, lambda text: print(text, flush=True))
     except corners.UnknownCorner as error:
         sys.exit(f"error: {error}")

@@ -143,3 +143,20 @@ def test_thd_fails_without_a_tone():
     time = np.linspace(0, 4e-6, 2001)
     with pytest.raises(measure.MeasurementError):
         measure.thd(time, np.full_like(time, 0.9), TONE)
+
+
+def test_worst_landing_reads_the_error_of_one_tone():
+    assert measure.worst_landing([(2.5e6, 2.525e6)]) == pytest.approx(1.0, abs=1e-9)
+    assert measure.worst_landing([(2.5e6, 2.475e6)]) == pytest.approx(-1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_landing_picks_the_largest_magnitude_in_either_order(order):
+    landings = [(2.5e6, 2.52e6), (2.45e6, 2.4206e6), (2.55e6, 2.56e6)][::order]
+    assert measure.worst_landing(landings) == pytest.approx(-1.2, abs=1e-9)
+
+
+@pytest.mark.parametrize("landings", [[], [(2.5e6, float("nan"))], [(2.5e6,)], [(2.5e6, 0.0)]])
+def test_worst_landing_fails_on_missing_or_garbled_landings(landings):
+    with pytest.raises(measure.MeasurementError):
+        measure.worst_landing(landings)
