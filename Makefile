@@ -28,7 +28,7 @@ codes:
 	$(PYTHON) -m kelf.codes build/codes/$(CORNER)
 
 offset:
-	$(PYTHON) -m kelf.bench benches/offset.sp --corner $(CORNER) --out build/offset/$(CORNER)
+	$(PYTHON) -m kelf.bench benches/offset.sp --corner $(CORNER) --out build/offset/$(CORNER) $(if $(SHIFT),--param shift=$(SHIFT))
 
 test:
 	$(PYTHON) -m pytest -q tests

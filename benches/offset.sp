@@ -3,8 +3,11 @@
 
 .csparam supply={vdd}
 
+* input level against vdd/2, moved only in runs outside signoff
+.param shift=0
+
 vdd vdd 0 {vdd}
-vsource source 0 dc {vdd/2}
+vsource source 0 dc {vdd/2 + shift}
 rsource source in 1k
 vtrim4 drive4 0 pwl(0 0 10n 0 11n {vdd})
 vtrim0 drive0 0 dc 0

@@ -12,8 +12,11 @@ SPICE = Path(__file__).resolve().parent.parent / "spice"
 LEAVES = ["kelf_bias.spice", "kelf_ref.spice", "kelf_core.spice"]
 
 
-def prepare(path, point, seed=None):
-    """The deck with the corner's header after its title and its includes made absolute."""
+def prepare(path, point, seed=None, params=()):
+    """The deck with the corner's header after its title and its includes made absolute.
+
+    Each NAME=VALUE of params is written after the deck's own .param lines, so it takes their place.
+    """
     path = Path(path).resolve()
     text = path.read_text()
     title, _, body = text.partition("\n")
@@ -27,6 +30,11 @@ def prepare(path, point, seed=None):
     # signoff supplies the leaf cells under the top level; a run outside it includes them here
     if str(SPICE / "kelf.spice") in body:
         body = "".join(f".include {SPICE / leaf}\n" for leaf in LEAVES) + body
+    if params:
+        lines = body.rstrip().split("\n")
+        if lines[-1].strip().lower() != ".end":
+            raise ValueError(f"{path} does not end with .end")
+        body = "\n".join(lines[:-1] + [f".param {param}" for param in params] + [".end"]) + "\n"
     return f"{title}\n{corners.header(point, seed)}{body}"
 
 
@@ -36,6 +44,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt_27C_1v80")
     parser.add_argument("--seed", type=int, help="mismatch sample (kit's _mm section)")
     parser.add_argument("--out", help="run folder (default build/blocks/DECK/CORNER)")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE", help="override a .param of the deck")
     args = parser.parse_args(argv)
     try:
         point = corners.corner(args.corner)
@@ -44,8 +53,8 @@ def main(argv=None):
     name = Path(args.deck).stem
     folder = args.out or f"build/blocks/{name}/{args.corner}" + (f"_s{args.seed}" if args.seed else "")
     try:
-        log = ngspice.run(prepare(args.deck, point, args.seed), folder, name)
-    except ngspice.SimulationError as error:
+        log = ngspice.run(prepare(args.deck, point, args.seed, args.param), folder, name)
+    except (ngspice.SimulationError, ValueError) as error:
         sys.exit(str(error))
     for key, value in ngspice.values(log).items():
         print(f"{key} = {value:.6g}")

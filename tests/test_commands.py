@@ -2,6 +2,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -30,3 +32,21 @@ def test_codes_post_step_fails_on_a_garbled_run(tmp_path):
     done = run("kelf.codes", str(tmp_path))
     assert done.returncode != 0
     assert "step_max_pct" not in done.stdout
+
+
+def test_bench_param_follows_the_decks_own(tmp_path, monkeypatch):
+    from kelf import bench, corners
+    monkeypatch.setattr(corners, "model_cards", lambda point, mismatch=False: "* models")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.param shift=0\nv1 a 0 {shift}\n.end\n")
+    text = bench.prepare(deck, corners.corner("tt_27C_1v80"), params=["shift=0.05"])
+    assert text.index(".param shift=0\n") < text.index(".param shift=0.05") < text.rindex(".end")
+
+
+def test_bench_param_needs_a_closing_end(tmp_path, monkeypatch):
+    from kelf import bench, corners
+    monkeypatch.setattr(corners, "model_cards", lambda point, mismatch=False: "* models")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.param shift=0\nv1 a 0 {shift}\n")
+    with pytest.raises(ValueError):
+        bench.prepare(deck, corners.corner("tt_27C_1v80"), params=["shift=0.05"])
