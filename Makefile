@@ -2,8 +2,11 @@ CORNER ?= tt_27C_1v80
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := kelf_bias kelf_dac kelf_carray
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+PICTURE ?= build/kelf_core.png
 
-.PHONY: all netlists gmid trim operate codes offset test check
+.PHONY: all netlists gmid trim operate codes offset layout layout-picture test check
 
 all: check
 
@@ -27,10 +30,20 @@ codes:
 offset:
 	$(PYTHON) -m kelf.bench benches/offset.sp --corner $(CORNER) --out build/offset/$(CORNER)
 
+# draws kelf_core into build/layout (GDS and .mag), log in build/layout.log
+layout:
+	@mkdir -p build
+	@$(MAGIC) layout/kelf_core.tcl < /dev/null > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	@test -s build/layout/kelf_core.gds || { echo "layout: build/layout/kelf_core.gds was not written" >&2; exit 1; }
+	@echo "layout: build/layout/kelf_core.gds"
+
+layout-picture:
+	$(LAYOUT_PYTHON) layout/picture.py build/layout/kelf_core.gds $(PICTURE)
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlists test
+check: netlists layout test
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
