@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := kelf_bias kelf_dac kelf_carray
 
-.PHONY: all netlists gmid trim operate codes offset test check
+.PHONY: all netlists gmid trim operate codes offset crossings test check
 
 all: check
 
@@ -26,6 +26,32 @@ codes:
 
 offset:
 	$(PYTHON) -m kelf.bench benches/offset.sp --corner $(CORNER) --out build/offset/$(CORNER)
+
+# crossings of the specification's ranges, run outside CI
+CROSSING := ss_85C_1v62 ff_0C_1v98 ff_85C_1v62 ss_0C_1v62_passives_low ff_85C_1v98_passives_high
+CROSSING_BENCHES := codes startup buffer_loop reference_loop
+POST_STEP = $(PYTHON) -c "import sys, tomllib; benches = tomllib.load(open('signoff/kelf.toml', 'rb'))['bench']; \
+	print(next((bench.get('post', '') for bench in benches if bench['name'] == sys.argv[1]), ''))"
+CONDITIONS = $(PYTHON) -c "import sys; from kelf.corners import corner; point = corner(sys.argv[1]); \
+	print(f'SIGNOFF_PROCESS={point.process} SIGNOFF_VDD={point.vdd:g} SIGNOFF_TEMP={point.temp:g}')"
+
+# a missing deck, a failed run or a failed post step stops the target
+crossings:
+	@for bench in $(CROSSING_BENCHES); do \
+		test -f benches/$$bench.sp || { echo "error: benches/$$bench.sp is missing"; exit 1; }; \
+	done
+	@for corner in $(CROSSING); do \
+		conditions=$$($(CONDITIONS) $$corner) || exit 1; \
+		for bench in $(CROSSING_BENCHES); do \
+			folder=build/crossings/$$corner/$$bench; \
+			echo "$$bench at $$corner ($$folder)"; \
+			$(PYTHON) -m kelf.bench benches/$$bench.sp --corner $$corner --out $$folder || exit 1; \
+			post=$$($(POST_STEP) $$bench) || exit 1; \
+			if [ -n "$$post" ]; then \
+				env $$conditions SIGNOFF_CORNER=$$corner SIGNOFF_DIR=$$folder $$post || exit 1; \
+			fi; \
+		done; \
+	done
 
 test:
 	$(PYTHON) -m pytest -q tests

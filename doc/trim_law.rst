@@ -10,74 +10,188 @@ C. The centre frequency then follows
 
    f_0(\mathrm{code}) = f_0(0)\,\sqrt{\frac{1 + k\,\mathrm{code}}{1 - m\,\mathrm{code}}}
 
-with the values below, measured on the block testbenches (schematic, with
-junction areas and estimated wire loads).
+with the values below. All figures in this document come from the schematics,
+with junction areas and estimated wire loads. No layout has been extracted yet.
 
-===== ======== ====================================================
-Term  Value    Basis
-===== ======== ====================================================
-k     0.0275   least-squares fit of Gm(code)/Gm(0), 32 codes
-m     0.0151   least-squares fit of C(code)/C(0) on the C-array bench
-===== ======== ====================================================
+========================== ======== ===============================================
+Term                       Value    Basis
+========================== ======== ===============================================
+k                          0.0292   least-squares fit of Gm(code)/Gm(0), OTA bench
+m                          0.0160   least-squares fit of C(code)/C(0), C-array bench
+k in the macro             0.0285   fit of f0(code)/f0(0), codes bench
+m in the macro             0.0152   fit of f0(code)/f0(0), codes bench
+========================== ======== ===============================================
 
-The tail current itself rises by 0.0302 of its code-0 value per code, which is
-the 1/33 of the unit count. Gm rises by less (k = 0.0275) because the input pair
-sits in moderate inversion at gm/ID 24.8 to 26.0 and Gm follows the tail
-current to a power of about 0.93. The straight line with k = 0.0275 stays within
-0.31% of the measured Gm at every code, whereas k = 0.03 would be 4.4% off at
-code 31.
+The fit in the macro holds the 32 measured centre frequencies within 0.08% at
+tt_27C_1v80. Both terms are lower there than on the block benches. The OTA's
+input (about 0.3 pF) and the core wiring sit on the output node as fixed
+capacitance beyond the 0.35 pF that the C-array bench adds, and the losses make
+f0 follow Gm to a power of about 0.47 rather than 0.5.
+
+Sizing
+------
+
+============================ ================================================== ==========================
+Part                         Size                                               Value at tt_27C_1v80
+============================ ================================================== ==========================
+DAC base                     31 unit sinks, W=2 L=8                             6.70 uA at code 0
+DAC bits                     1, 2, 4, 8 and 16 unit sinks                       0.216 uA a unit
+C array, fixed part          three 21.74 um MIM squares                         6.19 pF array at code 0
+C array, switched units      31 MIM squares of 7.14 um, top plate on out        104.8 fF a code
+C1                           four 25.08 um MIM squares                          5.11 pF
+Rs                           four res_high_po_1p41, l=13.76, in parallel        860 Ω, lead 3.96° at 2.5 MHz
+============================ ================================================== ==========================
+
+The base sets k, because the tail current rises by 1/31 of its code-0 value per
+code (0.0322 measured). The unit size against the fixed part sets m. C1 sets Q
+at a given C and Gm, and Rs keeps the product Rs·C1, and with it the lead that
+cancels the lags of the OTA and the buffer, as before. The unit sinks and the
+switches are unchanged.
 
 Gm against code
 ---------------
 
-OTA and DAC at tt_27C_1v80, unit current 0.218 uA, inputs and z at VDD/2.
+OTA and DAC at tt_27C_1v80, unit current 0.218 uA into the bias diode, inputs
+and z at VDD/2.
 
 ==== ========= ======= ================ ============== ====== ======= ===========
 Code Tail (uA) Gm (uS) Gm(code)/Gm(0)   1 + k·code     gm/ID  Rz (kΩ) Gm·Rz
 ==== ========= ======= ================ ============== ====== ======= ===========
-0    7.13      91.5    1.000            1.000          26.0   621     56.9
-1    7.35      94.1    1.028            1.028          25.9   604     56.9
-8    8.86      111.9   1.223            1.220          25.6   509     56.9
-16   10.59     132.0   1.443            1.440          25.3   432     57.1
-24   12.31     151.8   1.659            1.660          25.0   377     57.2
-31   13.82     168.9   1.846            1.853          24.8   340     57.4
+0    6.70      86.3    1.000            1.000          26.1   658     56.8
+1    6.92      88.9    1.030            1.029          26.0   639     56.9
+8    8.43      106.9   1.238            1.234          25.7   533     56.9
+16   10.16     127.0   1.471            1.468          25.3   449     57.0
+24   11.88     146.9   1.701            1.701          25.1   389     57.2
+31   13.39     164.0   1.900            1.906          24.8   350     57.3
 ==== ========= ======= ================ ============== ====== ======= ===========
+
+Gm follows the tail current to a power of about 0.93, because the input pair
+sits in moderate inversion, and the straight line stays within 0.34% of the
+measured Gm at every code.
 
 C against code
 --------------
 
 Total C on the output node at 2.5 MHz and tt_27C_1v80. The total holds the
-array (5.81 pF at code 0) plus 0.35 pF for the 0.2 pF output load and the core
-wiring, which the testbench adds as a fixed value.
+array plus 0.35 pF for the 0.2 pF output load and the core wiring, which the
+testbench adds as a fixed value.
 
 ==== ======== ============= ============
 Code C (pF)   C(code)/C(0)  1 − m·code
 ==== ======== ============= ============
-0    6.156    1.000         1.000
-1    6.063    0.985         0.985
-8    5.412    0.879         0.879
-16   4.668    0.758         0.758
-24   3.925    0.638         0.638
-31   3.275    0.532         0.532
+0    6.540    1.000         1.000
+1    6.436    0.984         0.984
+8    5.701    0.872         0.872
+16   4.862    0.743         0.744
+24   4.024    0.615         0.615
+31   3.291    0.503         0.503
 ==== ======== ============= ============
 
-One code removes 92.9 fF on average, and the largest step of C is 1.021 times
-the smallest. In the macro the OTA's input (about 0.3 pF) also sits on the
-output node, so m falls to about 0.0144 there.
+The largest step of C is 1.019 times the smallest.
 
 Centre frequency against code
 -----------------------------
 
-The codes bench runs the whole macro (schematic) at all 32 codes and reads f0
-at the gain peak of each AC run.
+The codes bench runs the whole macro at all 32 codes and reads f0 and Q at the
+gain peak of each AC run.
 
-============== ============= ============== ============== ======
-Corner         f0, code 0    f0, code 31    Largest step   Span
-============== ============= ============== ============== ======
-tt_27C_1v80    1.826 MHz     3.311 MHz      2.08%          1.813
-ss_0C_1v62     1.424 MHz     2.605 MHz      2.10%          1.830
-ff_85C_1v98    2.388 MHz     4.291 MHz      2.06%          1.797
-============== ============= ============== ============== ======
+=============================== ========== =========== =========== ============ ======
+Corner                          Code 0     Code 16     Code 31     Largest step Span
+=============================== ========== =========== =========== ============ ======
+tt_27C_1v80                     1.784 MHz  2.474 MHz   3.369 MHz   2.227%       1.889
+ss_0C_1v62                      1.391 MHz  1.936 MHz   2.651 MHz   2.283%       1.906
+ff_85C_1v98                     2.333 MHz  3.226 MHz   4.367 MHz   2.199%       1.872
+tt_27C_1v80, 10 mismatch runs   1.750 to               3.296 to    2.217% to
+                                1.805 MHz              3.416 MHz   2.280%
+=============================== ========== =========== =========== ============ ======
+
+The step is largest at the two ends of the code range and smallest near
+code 16 (1.99% at tt), since the current term flattens and the capacitance term
+steepens as the code rises. The passive corners move the steps because the MIM
+moves while the load and the OTA's input on the output node do not. With res
+and cap high the step from code 30 to 31 grows by 0.06% to 0.07% against tt.
+DAC unit mismatch moves single steps by up to 0.14% at the binary carries
+(codes 7 to 8 and 15 to 16), where the steps are small, and by up to 0.07% at
+the low codes, where they are large. These two effects set the span, since
+every step must stay at most 2.3% at the three corners and over the mismatch
+runs.
+
+Code 16 sits 1% below 2.5 MHz at tt, so that the two worst temperature
+crossings below keep equal margins. It is re-centred on the extracted core.
+
+After the production trim (``make trim``), the kept codes are:
+
+============== ===== ========== ======
+Corner         Code  f0         Q
+============== ===== ========== ======
+tt_27C_1v80    17    2.5236 MHz 1.632
+ss_0C_1v62     28    2.5057 MHz 1.491
+ff_85C_1v98    3     2.5102 MHz 1.672
+============== ===== ========== ======
+
+Over 10 mismatch runs at tt_27C_1v80 the trim kept codes 16 to 18, with f0 from
+2.482 to 2.522 MHz and Q from 1.600 to 1.661.
+
+Brackets over temperature
+-------------------------
+
+Code 0 must stay at or below 2.40 MHz and code 31 at or above 2.60 MHz (the
+design budgets, 1% inside the specification's 2.425 and 2.575 MHz) at 0 C and
+85 C of every corner, with the corner's own supply. The rows
+code0_bracket_temps and code31_bracket_temps hold the limits at both
+temperatures. The margin is the distance from the budget, and that from the
+limit in parentheses.
+
+=========== ====== ====== =========== =========== ===========================
+Corner      Temp   Supply Code 0      Code 31     Margin of the nearer bracket
+=========== ====== ====== =========== =========== ===========================
+tt          0 C    1.80 V 1.7941 MHz  3.3802 MHz  25.3% (26.0%), code 0
+tt          85 C   1.80 V 1.7465 MHz  3.3106 MHz  27.2% (28.0%), code 0
+ss          0 C    1.62 V 1.3906 MHz  2.6511 MHz  2.0% (3.0%), code 31
+ss          85 C   1.62 V 1.3561 MHz  2.6009 MHz  0.03% (1.00%), code 31
+ff          0 C    1.98 V 2.3992 MHz  4.4639 MHz  0.03% (1.06%), code 0
+ff          85 C   1.98 V 2.3328 MHz  4.3669 MHz  2.8% (3.8%), code 0
+=========== ====== ====== =========== =========== ===========================
+
+The two temperature crossings (ss at 85 C and ff at 0 C) meet their budgets
+with almost nothing to spare. They gain about 1% each when the supply term of
+f0 is cut, since ss runs at the low supply and ff at the high one, and more
+when the temperature slope of untrimmed f0 is cut.
+
+Untrimmed f0 over temperature at tt_27C_1v80 and 1.8 V:
+
+==== ========== ========== ========== ==================
+Code 0 C        27 C       85 C       Slope, 0 to 85 C
+==== ========== ========== ========== ==================
+0    1.7941 MHz 1.7838 MHz 1.7465 MHz −0.031 %/K
+31   3.3802 MHz 3.3692 MHz 3.3106 MHz −0.024 %/K
+==== ========== ========== ========== ==================
+
+The slope is taken against the 27 C value. It is steeper above 27 C
+(−0.036 %/K at code 0) than below (−0.021 %/K). The span widens slightly as
+the die warms (1.884 at 0 C, 1.896 at 85 C).
+
+Crossings
+---------
+
+``make crossings`` runs the codes, startup, buffer_loop and reference_loop
+benches once at each crossing of the specification's ranges, each in its own
+folder under build/crossings/. The startup, buffer_loop and reference_loop
+decks do not exist yet, so the target stops on them. The codes part alone was
+run with ``make crossings CROSSING_BENCHES=codes``:
+
+============================== ========== ========== ============ ========= ===========================
+Crossing                       Code 0     Code 31    Largest step Q at 2.5  Margin of the nearer bracket
+============================== ========== ========== ============ ========= ===========================
+ss_85C_1v62                    1.3561 MHz 2.6009 MHz 2.299%       1.469     0.03% (1.00%), code 31
+ff_0C_1v98                     2.3992 MHz 4.4639 MHz 2.170%       1.680     0.03% (1.06%), code 0
+ff_85C_1v62                    2.2791 MHz 4.2719 MHz 2.202%       1.662     5.0% (6.0%), code 0
+ss_0C_1v62_passives_low        2.3681 MHz 4.4116 MHz 2.174%       1.644     1.3% (2.4%), code 0
+ff_85C_1v98_passives_high      1.3694 MHz 2.6256 MHz 2.299%       1.496     1.0% (2.0%), code 31
+============================== ========== ========== ============ ========= ===========================
+
+Q at 2.5 is the Q of the code whose f0 lies nearest 2.5 MHz. Every crossing
+meets the bracket and step limits.
 
 Target phase
 ------------
@@ -88,39 +202,26 @@ peak sits exactly on the tone shows at that amplitude. At 40 mVpp the OTA pair
 compresses, which lowers the phase by about 1.3 degrees against a 4 mVpp tone,
 so the target is taken from transients and not from the AC phase.
 ``python3 -m kelf.trim target --corner tt_27C_1v80`` measures codes 14 to 20,
-fits the phase against ln(f0/2.5 MHz) (slope 177.5 degrees, largest residual
-0.05 degrees) and gives -3.20 degrees (schematic). The model is to replace this
-run once it exists.
-
-Corners
--------
-
-The block benches were first run with 89.6 fF units (m = 0.0135). That array
-gave a span of only 1.738 in the whole macro at tt_27C_1v80, too little for
-code 31 to reach 2.575 MHz at ss_0C_1v62 (2.514 MHz), so the units were
-enlarged to the values above. The same block benches at the other two signoff
-corners, with the first units and the unit current held at 0.218 uA by the
-testbench, gave:
-
-============== ======= ======= ================= ==========
-Corner         k       m       f0 steps (%)      Span
-============== ======= ======= ================= ==========
-tt_27C_1v80    0.0275  0.0135  1.81 to 2.09      1.783
-ss_0C_1v62     0.0272  0.0138  1.83 to 2.09      1.791
-ff_85C_1v98    0.0279  0.0133  1.79 to 2.09      1.777
-============== ======= ======= ================= ==========
-
-The shift of m at the corners comes from the fixed 0.35 pF of the testbench,
-which does not follow the MIM corner.
+fits the phase against ln(f0/2.5 MHz) and gives −3.32 degrees (slope 184.1
+degrees, largest residual 0.06 degrees). The procedure uses −3.20 degrees,
+taken before the span was widened. The difference moves a trim by about 0.06%
+of f0, and the target is re-measured on the extracted core.
 
 Source
 ------
 
 The figures come from these commands, run from the project root::
 
-   python3 -m kelf.bench benches/blocks/ota_gm.sp --corner tt_27C_1v80
-   python3 -m kelf.bench benches/blocks/carray.sp --corner tt_27C_1v80
-   make codes CORNER=tt_27C_1v80
+   python3 -m kelf.bench benches/blocks/ota_gm.sp --corner CORNER
+   python3 -m kelf.bench benches/blocks/carray.sp --corner CORNER
+   signoff sim signoff/kelf.toml codes -j 2 --samples 0
+   signoff sim signoff/kelf.toml codes --corner tt_27C_1v80 --samples 10 -j 2
+   signoff sim signoff/kelf.toml trim --corner tt_27C_1v80 --samples 10 -j 2
+   make trim CORNER=CORNER
+   make crossings CROSSING_BENCHES=codes
+   python3 -m kelf.trim target --corner tt_27C_1v80
 
-The testbenches print every code, the fits (k_dc, m_fit) and the largest
-deviation from the straight line (law_error_pct).
+The block testbenches print every code, the fits (k_dc, m_fit) and the largest
+deviation from the straight line (law_error_pct). The codes bench prints f0 and
+Q at every code. The fit of the law in the macro is a least-squares fit of the
+printed f0 values at tt_27C_1v80.

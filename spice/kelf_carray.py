@@ -4,8 +4,8 @@ import sys
 from pathlib import Path
 
 FIXED_UNITS = 3
-FIXED_SIDE = 21.68
-UNIT_SIDE = 6.72
+FIXED_SIDE = 21.74
+UNIT_SIDE = 7.14
 SWITCH_WIDTH = 1.0
 BITS = 5
 
