@@ -73,6 +73,9 @@ proc kelf::model {devices names} {
 # sky130A extraction counts metal4 over metal3 across a MIM even where capm shields it.
 proc kelf::sized {devices names args} {
     set model [model $devices $names]
+    if {$model eq "sky130_fd_pr__res_high_po"} {
+        return [poly_resistor [same $devices $names w] [same $devices $names l] $args]
+    }
     if {[regexp {res_high_po_(\d)p(\d+)$} $model -> whole fraction]} {
         set parameters [list w $whole.$fraction l [same $devices $names l]]
     } else {
@@ -156,6 +159,27 @@ proc kelf::device {model parameters} {
     select cell $instance
     delete
     select clear
+    cellname filepath $def $kelf::out
+    writeall force $def
+    dict set kelf::defs $key $def
+    load $edit
+    return $def
+}
+
+# res_high_po of a width between the generator's fixed ones, drawn by the kit's own draw procedure,
+# because the generator clamps w to the five widths it offers
+proc kelf::poly_resistor {w l parameters} {
+    set key [list sky130_fd_pr__res_high_po $w $l $parameters]
+    if {[dict exists $kelf::defs $key]} {
+        return [dict get $kelf::defs $key]
+    }
+    set def sky130_fd_pr__res_high_po_[string map {. p} w${w}_l$l]
+    set edit [cellname list self]
+    cellname create $def
+    pushstack $def
+    sky130::sky130_fd_pr__res_high_po_0p69_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p69_defaults] \
+        [list w $w l $l wmax $w] $parameters]
+    popstack
     cellname filepath $def $kelf::out
     writeall force $def
     dict set kelf::defs $key $def
@@ -301,4 +325,308 @@ proc kelf::finish {cell} {
         writeall force $name
     }
     gds write [file join $kelf::out $cell.gds]
+}
+
+# schematic structure that a drawing relies on
+
+proc kelf::expect {devices pattern nodes} {
+    set names [matching $devices $pattern]
+    if {[llength $names] == 0} {
+        error "no device matches $pattern"
+    }
+    foreach name $names {
+        if {[dict get $devices $name nodes] ne $nodes} {
+            error "$name is on [dict get $devices $name nodes], the drawing expects $nodes"
+        }
+    }
+    return $names
+}
+
+# every device but the wire loads must be drawn
+proc kelf::covered {devices patterns} {
+    foreach name [dict keys $devices] {
+        if {[string match c* $name]} continue
+        set found 0
+        foreach pattern $patterns {
+            if {[string match $pattern $name]} {
+                set found 1
+            }
+        }
+        if {!$found} {
+            error "$name is not drawn"
+        }
+    }
+}
+
+# interdigitated rows
+
+# each place goes to the group furthest behind its share
+proc kelf::interleave {counts} {
+    set total 0
+    dict for {name count} $counts {
+        incr total $count
+    }
+    set placed [dict map {name count} $counts {expr 0}]
+    set order {}
+    for {set index 0} {$index < $total} {incr index} {
+        set best ""
+        dict for {name count} $counts {
+            set lag [expr {double($count) * ($index + 1) / $total - [dict get $placed $name]}]
+            if {[dict get $placed $name] < $count && ($best eq "" || $lag > $best_lag + 1e-9)} {
+                set best $name
+                set best_lag $lag
+            }
+        }
+        dict incr placed $best
+        lappend order $best
+    }
+    return $order
+}
+
+# finger order in one diffusion, where each drain column is shared by a pair of fingers and the
+# sources lie between pairs; returns the fingers and the columns (a group's drain or "source")
+# The pairs are mirror-symmetric about the middle. With ends set, a group of odd count keeps one
+# finger at an end of the row, so that its centroid is off the middle.
+proc kelf::arrange {counts {ends 0}} {
+    set singles {}
+    set middle {}
+    set halves [dict create]
+    dict for {name count} $counts {
+        if {$count % 2} {
+            lappend singles $name
+        }
+        set pairs [expr {$count / 2}]
+        if {$pairs % 2} {
+            lappend middle $name
+        }
+        dict set halves $name [expr {$pairs / 2}]
+    }
+    if {[llength $singles] > ($ends ? 2 : 0) || [llength $middle] > 1} {
+        error "no symmetric finger order for $counts"
+    }
+    set half [interleave $halves]
+    set fingers {}
+    set columns {}
+    if {[llength $singles] > 0} {
+        lappend fingers [lindex $singles 0]
+        lappend columns [lindex $singles 0]
+    }
+    lappend columns source
+    foreach name [concat $half $middle [lreverse $half]] {
+        lappend fingers $name $name
+        lappend columns $name source
+    }
+    if {[llength $singles] > 1} {
+        lappend fingers [lindex $singles 1]
+        lappend columns [lindex $singles 1]
+    }
+    return [list $fingers $columns]
+}
+
+# the fewest fingers for each instance that keep a finger at most widest um wide and allow an order;
+# returns the finger count, the finger width and the order
+proc kelf::fingers {devices groups widest {ends 0}} {
+    set width [same $devices [concat {*}[dict values $groups]] w]
+    foreach fingers {1 2 3 4 5 6 8 10 12 16} {
+        set finger [expr {double($width) / $fingers}]
+        if {$finger > $widest || $finger < 0.42 || abs($finger * 200 - round($finger * 200)) > 1e-6} continue
+        set counts [dict map {name names} $groups {expr {[llength $names] * $fingers}}]
+        if {![catch {arrange $counts $ends} order]} {
+            return [list $fingers [ongrid $finger] $order]
+        }
+    }
+    error "no finger split for [dict keys $groups]"
+}
+
+# the kit device of a row, gates contacted on one side, the guard ring's metal1 on its left and right
+proc kelf::row_device {devices groups finger count side} {
+    set names [concat {*}[dict values $groups]]
+    set contacts [expr {$side eq "top" ? {topc 1 botc 0} : {topc 0 botc 1}}]
+    return [device [model $devices $names] [concat [list w $finger l [same $devices $names l] nf $count] \
+        $contacts {guard 1 viagl 100 viagr 100}]]
+}
+
+# a row's kit device and finger order
+proc kelf::row_plan {devices groups widest ends side} {
+    lassign [fingers $devices $groups $widest $ends] - width order
+    return [list [row_device $devices $groups $width [expr {[llength [lindex $order 0]] + 2}] $side] $order]
+}
+
+# a planned row with its guard ring's lower left corner at x y
+proc kelf::put_row {plan name x y nets source ring rails gate_rails} {
+    lassign $plan def order
+    lassign [ring_of $def] a b
+    return [row $def $name [expr {$x - $a}] [expr {$y - $b}] $order $nets $source $ring $rails $gate_rails]
+}
+
+# some rails of a stack under the nets that land on them, as pairs of net and rail name
+proc kelf::pick {rails pairs} {
+    set picked [dict create]
+    foreach {net name} $pairs {
+        dict set picked $net [dict get $rails $name]
+    }
+    return $picked
+}
+
+# rails at a 1 um pitch above bottom; returns them and the lowest edge for what comes next
+proc kelf::stack {bottom nets} {
+    set rails [dict create]
+    set y [expr {$bottom + 0.75}]
+    foreach net $nets {
+        dict set rails $net $y
+        set y [expr {$y + 1.0}]
+    }
+    return [list $rails [expr {$y - 0.25}]]
+}
+
+proc kelf::ring_of {def} {
+    set tap [expr {[string match *pfet* $def] ? "nsubdiffcont" : "psubdiffcont"}]
+    return [extent [shapes $def $tap]]
+}
+
+# rails: metal3 lines that contacts drop onto, drawn once every landing is known
+
+variable kelf::landings [dict create]
+
+proc kelf::land {net y x {width 0.5}} {
+    set key [list $net [ongrid $y]]
+    set xs {}
+    if {[dict exists $kelf::landings $key]} {
+        set xs [dict get $kelf::landings $key xs]
+        set width [expr {max($width, [dict get $kelf::landings $key width])}]
+    }
+    lappend xs $x
+    dict set kelf::landings $key [dict create xs $xs width $width]
+}
+
+proc kelf::draw_rails {} {
+    set drawn {}
+    dict for {key rail} $kelf::landings {
+        lassign $key net y
+        set xs [lsort -real [dict get $rail xs]]
+        set half [expr {[dict get $rail width] / 2.0}]
+        set line [list $net [expr {[lindex $xs 0] - 0.25}] [expr {$y - $half}] [expr {[lindex $xs end] + 0.25}] [expr {$y + $half}]]
+        foreach other $drawn {
+            lassign $other name a b c d
+            if {$name ne $net && [lindex $line 1] < $c + 0.3 && $a < [lindex $line 3] + 0.3 \
+                    && [lindex $line 2] < $d + 0.3 && $b < [lindex $line 4] + 0.3} {
+                error "rails $net and $name are too close at y $y"
+            }
+        }
+        lappend drawn $line
+        rect metal3 {*}[lrange $line 1 end]
+    }
+    set kelf::landings [dict create]
+}
+
+# a metal1 point taken on metal2 to its net's rail
+# A landing next to one of its own net, as where rows on both sides share a rail, joins it on metal2.
+proc kelf::drop {net x y rail} {
+    via via1 $x $y
+    wire metal2 0.2 $x $y $x $rail
+    set key [list $net [ongrid $rail]]
+    if {[dict exists $kelf::landings $key]} {
+        foreach other [dict get $kelf::landings $key xs] {
+            if {abs($other - $x) < 0.6} {
+                rect metal2 [expr {min($x, $other) - 0.1}] [expr {$rail - 0.185}] [expr {max($x, $other) + 0.1}] [expr {$rail + 0.185}]
+                return
+            }
+        }
+    }
+    via via2 $x $rail
+    land $net $rail $x
+}
+
+# two rails of one net tied on metal2
+proc kelf::tie {net x y1 y2} {
+    via via2 $x $y1
+    wire metal2 0.3 $x $y1 $x $y2
+    via via2 $x $y2
+    land $net $y1 $x
+    land $net $y2 $x
+}
+
+# a pin on metal2 at a cell edge, on a rail
+proc kelf::rail_pin {name index net x y} {
+    via via2 $x $y
+    land $net $y $x
+    terminal $name metal2 $index [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+
+proc kelf::rail_at {rails net} {
+    if {![dict exists $rails $net]} {
+        error "no rail for $net"
+    }
+    return [dict get $rails $net]
+}
+
+# one row of a kit device with a dummy finger at each end, every terminal of which is on the net of
+# its outer column, so that the match drops it; each other column and gate drops to its net's rail
+proc kelf::row {def name x y order nets source ring rails {gate_rails ""}} {
+    if {$gate_rails eq ""} {
+        set gate_rails $rails
+    }
+    lassign $order fingers columns
+    place $def $name $x $y
+    set device [mos $def $x $y]
+    set contacts [dict get $device columns]
+    set pads [dict get $device gates]
+    set count [expr {[llength $fingers] + 2}]
+    if {[llength $pads] != $count || [llength $contacts] != $count + 1} {
+        error "$name has [llength $pads] gates and [llength $contacts] columns for $count fingers"
+    }
+    set roles [concat [lindex $columns 0] $columns [lindex $columns end]]
+    set column_nets [lmap role $roles {expr {$role eq "source" ? $source : [dict get $nets $role drain]}}]
+    set gate_nets [concat [lindex $column_nets 0] [lmap group $fingers {dict get $nets $group gate}] [lindex $column_nets end]]
+    lassign [dict get $device ring] left bottom right top
+    set middle [expr {($bottom + $top) / 2.0}]
+
+    # columns, from the end nearer their rail
+    foreach contact $contacts net $column_nets {
+        lassign $contact a b c d
+        set rail [rail_at $rails $net]
+        drop $net [expr {($a + $c) / 2.0}] [expr {$rail > $middle ? $d - 0.16 : $b + 0.16}] $rail
+    }
+
+    # gates, each pad lengthened away from the channel for its contact
+    for {set index 1} {$index < $count - 1} {incr index} {
+        lassign [lindex $pads $index] a b c d
+        set x [expr {($a + $c) / 2.0}]
+        if {$b > $middle} {
+            rect metal1 [expr {$x - 0.13}] $b [expr {$x + 0.13}] [expr {$b + 0.4}]
+            set via_y [expr {$b + 0.24}]
+        } else {
+            rect metal1 [expr {$x - 0.13}] [expr {$d - 0.4}] [expr {$x + 0.13}] $d
+            set via_y [expr {$d - 0.24}]
+        }
+        drop [lindex $gate_nets $index] $x $via_y [rail_at $gate_rails [lindex $gate_nets $index]]
+    }
+
+    # dummy gates tied to their outer column
+    foreach index [list 0 [expr {$count - 1}]] column [list 0 end] {
+        lassign [lindex $pads $index] a b c d
+        lassign [lindex $contacts $column] ca cb cc cd
+        if {$b > $middle} {
+            rect metal1 [expr {$ca - 0.03}] $cd [expr {$cc + 0.03}] $d
+        } else {
+            rect metal1 [expr {$ca - 0.03}] $b [expr {$cc + 0.03}] $cb
+        }
+        if {$index == 0} {
+            rect metal1 [expr {$ca - 0.03}] $b $a $d
+        } else {
+            rect metal1 $c $b [expr {$cc + 0.03}] $d
+        }
+    }
+
+    # guard ring on both sides, joined on metal1 to an outer column of its own net
+    foreach side [list [expr {$left + 0.085}] [expr {$right - 0.085}]] column [list 0 end] net [list [lindex $column_nets 0] [lindex $column_nets end]] {
+        if {$net eq $ring} {
+            lassign [centre [lindex $contacts $column]] x y
+            rect metal1 $side [expr {$y - 0.2}] $x [expr {$y + 0.2}]
+        } else {
+            set rail [rail_at [dict merge $gate_rails $rails] $ring]
+            drop $ring $side [expr {$rail > $middle ? $top - 0.35 : $bottom + 0.35}] $rail
+        }
+    }
+    return $device
 }

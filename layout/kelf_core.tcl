@@ -4,6 +4,9 @@ source layout/common.tcl
 source layout/r1.tcl
 source layout/c1.tcl
 source layout/carray.tcl
+source layout/dac.tcl
+source layout/ota.tcl
+source layout/dda.tcl
 cd $kelf::out
 drc off
 
@@ -11,6 +14,9 @@ if {[catch {
     kelf::draw_carray
     kelf::draw_c1
     kelf::draw_r1
+    kelf::draw_dac
+    kelf::draw_ota
+    kelf::draw_dda
     kelf::start kelf_core
 
     # C array at the origin, R1 left of its out pin, C1 left of R1
@@ -42,6 +48,16 @@ if {[catch {
         lappend trunk $x
     }
     kelf::wire metal2 0.6 [tcl::mathfunc::min {*}$trunk] $trunk_y [tcl::mathfunc::max {*}$trunk] $trunk_y
+
+    # DAC, OTA and DDA in a row below the trunk, not wired yet
+    set x 0.0
+    foreach block {dac ota dda} {
+        kelf::place kelf_$block $block 0 0
+        lassign [kelf::bounds $block] - bottom right top
+        kelf::remove $block
+        kelf::place kelf_$block $block $x [expr {$trunk_y - 6.0 - $top}]
+        set x [expr {$x + $right + 6.0}]
+    }
 
     # the core's ports that these blocks carry, numbered in the schematic's order
     foreach {name index block} {
