@@ -484,7 +484,7 @@ proc kelf::ring_of {def} {
     return [extent [shapes $def $tap]]
 }
 
-# rails: metal3 lines that contacts drop onto, drawn once every landing is known
+# rails: metal3 lines that contacts reach down or up to, drawn once every landing is known
 
 variable kelf::landings [dict create]
 
@@ -521,7 +521,7 @@ proc kelf::draw_rails {} {
 
 # a metal1 point taken on metal2 to its net's rail
 # A landing next to one of its own net, as where rows on both sides share a rail, joins it on metal2.
-proc kelf::drop {net x y rail} {
+proc kelf::reach {net x y rail} {
     via via1 $x $y
     wire metal2 0.2 $x $y $x $rail
     set key [list $net [ongrid $rail]]
@@ -537,13 +537,14 @@ proc kelf::drop {net x y rail} {
     land $net $rail $x
 }
 
-# two rails of one net tied on metal2
-proc kelf::tie {net x y1 y2} {
-    via via2 $x $y1
-    wire metal2 0.3 $x $y1 $x $y2
-    via via2 $x $y2
-    land $net $y1 $x
-    land $net $y2 $x
+# rails of one net tied on metal2
+proc kelf::tie {net x args} {
+    set ys [lsort -real $args]
+    wire metal2 0.3 $x [lindex $ys 0] $x [lindex $ys end]
+    foreach y $ys {
+        via via2 $x $y
+        land $net $y $x
+    }
 }
 
 # a pin on metal2 at a cell edge, on a rail
@@ -562,10 +563,7 @@ proc kelf::rail_at {rails net} {
 
 # one row of a kit device with a dummy finger at each end, every terminal of which is on the net of
 # its outer column, so that the match drops it; each other column and gate drops to its net's rail
-proc kelf::row {def name x y order nets source ring rails {gate_rails ""}} {
-    if {$gate_rails eq ""} {
-        set gate_rails $rails
-    }
+proc kelf::row {def name x y order nets source ring rails gate_rails} {
     lassign $order fingers columns
     place $def $name $x $y
     set device [mos $def $x $y]
@@ -585,7 +583,7 @@ proc kelf::row {def name x y order nets source ring rails {gate_rails ""}} {
     foreach contact $contacts net $column_nets {
         lassign $contact a b c d
         set rail [rail_at $rails $net]
-        drop $net [expr {($a + $c) / 2.0}] [expr {$rail > $middle ? $d - 0.16 : $b + 0.16}] $rail
+        reach $net [expr {($a + $c) / 2.0}] [expr {$rail > $middle ? $d - 0.16 : $b + 0.16}] $rail
     }
 
     # gates, each pad lengthened away from the channel for its contact
@@ -599,7 +597,7 @@ proc kelf::row {def name x y order nets source ring rails {gate_rails ""}} {
             rect metal1 [expr {$x - 0.13}] [expr {$d - 0.4}] [expr {$x + 0.13}] $d
             set via_y [expr {$d - 0.24}]
         }
-        drop [lindex $gate_nets $index] $x $via_y [rail_at $gate_rails [lindex $gate_nets $index]]
+        reach [lindex $gate_nets $index] $x $via_y [rail_at $gate_rails [lindex $gate_nets $index]]
     }
 
     # dummy gates tied to their outer column
@@ -625,7 +623,7 @@ proc kelf::row {def name x y order nets source ring rails {gate_rails ""}} {
             rect metal1 $side [expr {$y - 0.2}] $x [expr {$y + 0.2}]
         } else {
             set rail [rail_at [dict merge $gate_rails $rails] $ring]
-            drop $ring $side [expr {$rail > $middle ? $top - 0.35 : $bottom + 0.35}] $rail
+            reach $ring $side [expr {$rail > $middle ? $top - 0.35 : $bottom + 0.35}] $rail
         }
     }
     return $device

@@ -2,6 +2,7 @@
 # point-symmetric about it; an odd base count pairs its last unit with an inner dummy
 proc kelf::dac_map {base bits pitch_x pitch_y} {
     set need [expr {$base + (1 << $bits) - 1 + $base % 2}]
+
     # odd rows and columns, fewest spare cells within a factor of 2 of square
     set best ""
     for {set columns 1} {$columns <= 15} {incr columns 2} {
@@ -77,13 +78,13 @@ proc kelf::draw_dac {} {
     set pitch_x [expr {$rx2 - $rx1 - 0.17}]
     set pitch_y [expr {$ry2 - $ry1 - 0.17}]
     lassign [lsort -real -index 0 [shapes $unit ndiffc]] source drain
-    lassign [lindex [dict get [mos $unit 0 0] gates] 0] pad_a pad_b pad_c pad_d
+    lassign [lindex [dict get [mos $unit 0 0] gates] 0] - pad_b - -
     set mid [lindex [centre $source] 1]
     set bottom [expr {[lindex $source 1] - 0.06}]
     set strap [list [expr {$bottom - 0.345}] [expr {$bottom - 0.145}]]
 
     # drain and gate tracks on metal2 over the right of each unit, so that the left stays free for the switches
-    set nets {tail group0 group1 group2 group3 group4 nbias}
+    set nets {nbias group4 group3 group2 group1 group0 tail}
     set last [expr {[lindex $drain 0] - 0.03 - 0.45}]
     set first [expr {$last - 0.6 * ([llength $nets] - 1)}]
     if {$first < [lindex $source 2] + 0.03 + 0.45} {
@@ -99,7 +100,7 @@ proc kelf::draw_dac {} {
     # rows from the bottom: vss rail, inverters, vdd rail, switches, buses, array, nbias bus
     set nfet [sized $devices [matching $devices xinvn*] topc 1 botc 0 guard 1 viagl 100 viagr 100]
     set pfet [sized $devices [matching $devices xinvp*] topc 0 botc 1 guard 1 viagl 100 viagr 100]
-    set switch [sized $devices [matching $devices xo*] topc 0 botc 1 guard 1 viagl 100 viagr 100]
+    set switch [sized $devices [concat [matching $devices xon?] [matching $devices xoff?]] topc 0 botc 1 guard 1 viagl 100 viagr 100]
     lassign [ring_of $nfet] na nb nc nd
     lassign [ring_of $pfet] pa pb pc pd
     lassign [ring_of $switch] sa sb sc sd
@@ -167,7 +168,7 @@ proc kelf::draw_dac {} {
     }
     rect metal1 [expr {$spine - 0.145}] [expr {$ay - $ry1 + [lindex $strap 0]}] [expr {$spine + 0.145}] \
         [expr {$ay - $ry1 + ($rows + 2) * $pitch_y + [lindex $strap 1]}]
-    drop vss $spine [expr {$ay - $ry1 + [lindex $strap 0] + 0.16}] $vss_y
+    reach vss $spine [expr {$ay - $ry1 + [lindex $strap 0] + 0.16}] $vss_y
 
     # tracks down to the buses, nbias up to its bus
     set nbias_y [expr {$array_top + 0.75}]
@@ -226,14 +227,14 @@ proc kelf::draw_dac {} {
                 side [list left right] input [list $trim_x $trimb_x] {
             foreach column [dict get $device columns] net $nets {
                 lassign [centre $column] x
-                drop $net $x [expr {[lindex $column 3] - 0.16}] [dict get $bus_y $net]
+                reach $net $x [expr {[lindex $column 3] - 0.16}] [dict get $bus_y $net]
             }
             lassign [lindex [dict get $device gates] 0] a b c d
             rect metal1 [expr {$input - 0.13}] [expr {$d - 0.4}] [expr {$input + 0.13}] $d
             via via1 $input [expr {$d - 0.24}]
             lassign [dict get $device ring] left lower right upper
             set ring_x [expr {$side eq "left" ? $left + 0.085 : $right - 0.085}]
-            drop vss $ring_x [expr {$lower + 0.35}] $vss_y
+            reach vss $ring_x [expr {$lower + 0.35}] $vss_y
         }
         lassign [lindex [dict get $on gates] 0] - - - on_gate
         lassign [lindex [dict get $off gates] 0] - - - off_gate
@@ -248,15 +249,13 @@ proc kelf::draw_dac {} {
         rect metal1 [expr {$inverter_x - 0.15}] [expr {$n_top - 0.2}] [expr {$inverter_x + 0.15}] [expr {$p_bottom + 0.2}]
         wire metal1 0.3 $trim_x $gap_y $inverter_x $gap_y
         foreach device [list $n $p] {
-            lassign [dict get $device columns] supply output
-            lassign [dict get $device ring] left lower right upper
-            lassign [centre $supply] x y
-            rect metal1 [expr {$left + 0.085}] [expr {$y - 0.1}] $x [expr {$y + 0.1}]
+            lassign [centre [lindex [dict get $device columns] 0]] x y
+            rect metal1 [expr {[lindex [dict get $device ring] 0] + 0.085}] [expr {$y - 0.1}] $x [expr {$y + 0.1}]
         }
-        lassign [dict get $n ring] left - - -
-        drop vss [expr {$left + 0.085}] [expr {[lindex [dict get $n ring] 1] + 0.35}] $vss_y
+        lassign [dict get $n ring] left lower - -
+        reach vss [expr {$left + 0.085}] [expr {$lower + 0.35}] $vss_y
         lassign [dict get $p ring] - - right upper
-        drop vdd [expr {$right - 0.085}] [expr {$upper - 0.35}] $vdd_y
+        reach vdd [expr {$right - 0.085}] [expr {$upper - 0.35}] $vdd_y
 
         # trim from the bottom edge to the inverter and the on switch
         via via1 $trim_x $gap_y

@@ -34,20 +34,20 @@ proc kelf::draw_dda {} {
         set height($name) [expr {$d - $b}]
     }
 
-    # supplies and bias nets tied at the left edge, the signal nets right of the rows
-    set left_ties [dict create]
+    # supply and bias nets tied left of the rows, signal nets right of them
+    set ties [dict create]
     foreach net {vdd vss nbias pd nd t1} {
-        dict set left_ties $net [expr {1.3 + 0.7 * [dict size $left_ties]}]
+        dict set ties $net [expr {1.3 + 0.7 * [dict size $ties]}]
     }
-    set left [expr {1.3 + 0.7 * [dict size $left_ties] + 0.5}]
-    # the pfet rows keep their wells apart
+    set left [expr {1.3 + 0.7 * [dict size $ties] + 0.5}]
     set gap 1.5
+
+    # wells of pfet rows side by side need 1.27 um between them
     set well_gap 2.0
     set main [expr {max($width(sinks), $width(pair1) + $gap + $width(pair2), \
         $width(mirror) + $well_gap + $width(stage), $width(bias))}]
-    set right_ties [dict create]
-    foreach net {t2 m a w} {
-        dict set right_ties $net [expr {$left + $main + 1.0 + 0.7 * [dict size $right_ties]}]
+    foreach net {t2 m a w} index {0 1 2 3} {
+        dict set ties $net [expr {$left + $main + 1.0 + 0.7 * $index}]
     }
 
     # rails of each row, between the rows
@@ -95,9 +95,8 @@ proc kelf::draw_dda {} {
     # Miller capacitor right of the ties, top plate first as written; nulling resistor above it
     set cap [sized $devices xcc]
     lassign [extent [shapes $cap metal3]] px1 py1 px2 py2
-    lassign [extent [shapes $cap mimcap]] cx1 cy1 cx2 cy2
     lassign [centre [extent [shapes $cap mimcapcontact]]] tx ty
-    set cap_x [expr {[dict get $right_ties w] + 2.0 - $px1}]
+    set cap_x [expr {[dict get $ties w] + 2.0 - $px1}]
     set cap_y [expr {$bottom_s + 1.0 - $py1}]
     place $cap cc $cap_x $cap_y
     set plate_top [expr {$cap_y + $py2}]
@@ -120,7 +119,7 @@ proc kelf::draw_dda {} {
 
     # a: upper end to a rail over the resistor
     set a_y [expr {$rz_y + $ry2 + 0.75}]
-    drop a $ux $uy $a_y
+    reach a $ux $uy $a_y
 
     # resistor ring to vss, down the right of the capacitor to the sinks' vss rail
     set ring_x [expr {$rz_x + $rx2 - 0.115}]
@@ -132,15 +131,13 @@ proc kelf::draw_dda {} {
     via via2 $vss_x [dict get $above_b vss]
     land vss [dict get $above_b vss] $vss_x
 
-    # w: top plate on metal4 to the tie
-    set w_x [dict get $right_ties w]
+    # w: top plate on metal4 to its tie
     set strip_y [expr {$cap_y + $ty}]
-    via via2 $w_x $strip_y
-    via via3 $w_x $strip_y
-    wire metal4 1.0 $w_x $strip_y [expr {$cap_x + $tx}] $strip_y
+    via via3 [dict get $ties w] $strip_y
+    wire metal4 1.0 [dict get $ties w] $strip_y [expr {$cap_x + $tx}] $strip_y
 
-    # ties
-    set tie_rails [dict create \
+    # rails of one net tied beside the rows
+    set tied [dict create \
         vdd [list [dict get $above_m vdd] $vdd_y] \
         vss [list $vss_y [dict get $above_a vss] [dict get $above_b vss] [dict get $above_s vss]] \
         nbias [list [dict get $above_a nbias] [dict get $above_b nbias]] \
@@ -151,15 +148,8 @@ proc kelf::draw_dda {} {
         m [list [dict get $above_p m] [dict get $above_m m]] \
         a [list [dict get $above_p a] [dict get $above_p gate] [dict get $above_m a] $a_y] \
         w [list [dict get $above_b w] $strip_y [dict get $above_m w]]]
-    dict for {net ys} $tie_rails {
-        set x [expr {[dict exists $left_ties $net] ? [dict get $left_ties $net] : [dict get $right_ties $net]}]
-        set ys [lsort -real $ys]
-        wire metal2 0.3 $x [lindex $ys 0] $x [lindex $ys end]
-        foreach y $ys {
-            if {$net eq "w" && $y == $strip_y} continue
-            via via2 $x $y
-            land $net $y $x
-        }
+    dict for {net ys} $tied {
+        tie $net [dict get $ties $net] {*}$ys
     }
 
     # pins, w at the right edge below the capacitor

@@ -13,31 +13,26 @@ proc kelf::draw_ota {} {
     lassign [ring_of $pair] pa pb pc pd
     lassign [ring_of $mirror] ma mb mc md
 
-    # each row has rails of its own, so that no drop from one row crosses a drop from the other
+    # each row has rails of its own, since drops from both rows onto two shared rails would cross
     set left 2.0
-    set pair_bottom 3.5
-    set pair_top [expr {$pair_bottom + $pd - $pb}]
     set low [dict create vss 0.5 vn 1.75 vp 2.75]
-    set pair_rails [dict create tail [expr {$pair_top + 0.75}] mirror [expr {$pair_top + 1.75}] \
-        z [expr {$pair_top + 2.75}] vss 0.5]
-    set mirror_rails [dict create z [expr {$pair_top + 3.75}] mirror [expr {$pair_top + 4.75}] \
-        vdd [expr {$pair_top + 5.75}]]
-    set mirror_bottom [expr {$pair_top + 6.5}]
+    set pair_bottom 3.5
+    lassign [stack [expr {$pair_bottom + $pd - $pb}] {tail mirror z}] pair_rails -
+    lassign [stack [expr {[dict get $pair_rails z] + 0.25}] {z mirror vdd}] mirror_rails mirror_bottom
+    dict set pair_rails vss [dict get $low vss]
     set mirror_left [expr {$left + (($pc - $pa) - ($mc - $ma)) / 2.0}]
-    set mirror_top [expr {$mirror_bottom + $md - $mb}]
-    set gate_rail [expr {$mirror_top + 0.75}]
+    set gate_rail [expr {$mirror_bottom + $md - $mb + 0.75}]
 
     set nets [dict create plus {gate vp drain mirror} minus {gate vn drain z}]
-    row $pair pair [expr {$left - $pa}] [expr {$pair_bottom - $pb}] $pair_order $nets tail vss $pair_rails $low
+    put_row [list $pair $pair_order] pair $left $pair_bottom $nets tail vss $pair_rails $low
     set nets [dict create diode {gate mirror drain mirror} output {gate mirror drain z}]
-    row $mirror mirror [expr {$mirror_left - $ma}] [expr {$mirror_bottom - $mb}] $mirror_order $nets vdd vdd \
+    put_row [list $mirror $mirror_order] mirror $mirror_left $mirror_bottom $nets vdd vdd \
         $mirror_rails [dict create mirror $gate_rail]
 
     # z and mirror tied beside the rows
     set right [expr {$left + max($pc - $pa, $mirror_left - $left + $mc - $ma)}]
     tie z [expr {$right + 1.0}] [dict get $pair_rails z] [dict get $mirror_rails z]
-    tie mirror [expr {$right + 1.8}] [dict get $pair_rails mirror] [dict get $mirror_rails mirror]
-    tie mirror [expr {$right + 1.8}] [dict get $mirror_rails mirror] $gate_rail
+    tie mirror [expr {$right + 1.8}] [dict get $pair_rails mirror] [dict get $mirror_rails mirror] $gate_rail
 
     # pins
     set edge [expr {$right + 3.2}]

@@ -37,6 +37,20 @@ against its schematic. layout/common.tcl holds the shared procedures.
   central contact strip on metal4 (see the note on MIM top plates). Top plates
   that join run on metal5. Plate lines are metal2 and bit buses metal3. Any
   metal3 that is not a bottom plate keeps 1.34 um from capm.
+- A matched group of transistors is one generator device, a row of fingers
+  with a dummy finger at each end. Two fingers of one device share each drain
+  column, and ``kelf::arrange`` places these pairs mirror-symmetric about the
+  middle of the row. ``kelf::fingers`` splits an instance into the fewest
+  fingers that allow such an order, and the match merges them again. Every
+  terminal of a dummy is on the net of its outer column, so the match drops it.
+- Each column and gate of a row reaches a horizontal metal3 rail of its net
+  through a metal2 stub, the columns on one side of the row and the gates on
+  the other. Rows keep rails of their own, and rails of one net are tied on
+  metal2 beside the rows (see the note on shared rails). vss runs along the
+  bottom edge and vdd across the whole width, both on metal3, so that the top
+  level can join them at either end.
+- Low-threshold devices get their LVTN layer from Magic's own device types when
+  the GDS is written, so no implant is drawn by hand.
 
 Blocks
 ------
@@ -55,12 +69,66 @@ Blocks
 | kelf_r1      | 12.5 x 27.5    | w out vss  | the 4 segments of R1 in series between 2 dummies, in one     |
 |              |                |            | guard ring                                                   |
 +--------------+----------------+------------+--------------------------------------------------------------+
+| kelf_dac     | 69.7 x 68.7    | vdd vss    | 64 unit sinks in a 5 by 13 common-centroid array inside a    |
+|              |                | nbias tail | ring of 40 dummies, with one inner dummy beside bit 0; buses |
+|              |                | trim4..0   | below the array, then one slice of switches and inverter for |
+|              |                |            | each bit                                                     |
++--------------+----------------+------------+--------------------------------------------------------------+
+| kelf_ota     | 29.7 x 29.9    | vdd vss    | input pair as 16 fingers between 2 dummies, pfet mirror as   |
+|              |                | vp vn z    | 24 fingers of half width between 2 dummies                   |
+|              |                | tail       |                                                              |
++--------------+----------------+------------+--------------------------------------------------------------+
+| kelf_dda     | 63.5 x 74.2    | vdd vss    | bias units in 2 rows, sinks and tails in 1 row, each input   |
+|              |                | nbias z v  | pair as 8 fingers, lvt mirror as 8 fingers and second stage  |
+|              |                | fb vref w  | as 4, each row between 2 dummies; Miller MIM with Rz above   |
++--------------+----------------+------------+--------------------------------------------------------------+
+
+The pins of the three transistor blocks lie on these edges.
+
++--------------+----------------------------------------------+----------------------+
+| Cell         | Left edge                                    | Other edges          |
++==============+==============================================+======================+
+| kelf_dac     | vdd, vss (bottom rail), nbias (top bus)      | tail right, trim4 to |
+|              |                                              | trim0 at the bottom  |
++--------------+----------------------------------------------+----------------------+
+| kelf_ota     | vdd, vss (bottom rail), vp, vn, tail         | z right              |
++--------------+----------------------------------------------+----------------------+
+| kelf_dda     | vdd (top rail), vss (bottom rail), nbias, z, | w right              |
+|              | v, fb, vref                                  |                      |
++--------------+----------------------------------------------+----------------------+
 
 In kelf_carray every bit's units are point-symmetric about the centre of the
 array. The bottom plates of the switched units are on their bit's plate net and
 the top plates on out, so out carries top plates only. Dummies have both plates
 on vss, so the match drops them. The trim pins and switch gates are at the
 bottom edge, away from out, which leaves at the top left.
+
+In kelf_dac, bit 0 sits at the centre of the unit array and every other
+group is placed in pairs point-symmetric about it, the pairs spread over the
+distance from the centre. The odd base unit pairs with an inner dummy next to
+the centre, which moves the base's centroid by 0.1 um. Each unit's drain and
+gate reach metal2 tracks over the right of the unit, the tail track nearest
+the drain and the nbias track farthest from it (see the note on the DAC's
+track order). The drain tracks run down to the buses and the nbias tracks up
+to theirs. Sources, dummies and the shared unit rings are tied by a metal1
+strap under each row. The switch slices sit below the buses where no track
+comes down, and each trim line ends at its switch gates, so it meets the tail
+only at the on switch.
+
+The OTA's pair is ABAB BABA by pairs of fingers, which share a drain, and the
+mirror alternates diode and output pairs the same way. Its end dummies sit on
+tail and on vdd. In kelf_dda each input pair is ABBA, the lvt mirror ABBA, and
+the sink row places the two tails and the output sinks symmetric about its
+middle, with the sink diode at one end beside a dummy on nd. The Miller MIM has
+w on its top plate, as written, and cm on its bottom plate, which reaches Rz
+through a metal3 tab.
+
+Rz is written as sky130_fd_pr__res_high_po with w = 1 um. The kit's generator
+draws res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um, and the kit's
+Magic technology file states that only these widths are allowed, so
+``kelf::poly_resistor`` draws it with the generator's own draw procedure at the
+written width. Magic extracts it as written and both decks pass it, but it
+should move to one of the kit's widths.
 
 Checks
 ------
@@ -79,6 +147,12 @@ kelf_core), with ``signoff run CONFIG --only drc,lvs`` and
 | kelf_c1      | no violation                | match              |
 +--------------+-----------------------------+--------------------+
 | kelf_r1      | no violation                | match              |
++--------------+-----------------------------+--------------------+
+| kelf_dac     | no violation                | match              |
++--------------+-----------------------------+--------------------+
+| kelf_ota     | no violation                | match              |
++--------------+-----------------------------+--------------------+
+| kelf_dda     | no violation                | match              |
 +--------------+-----------------------------+--------------------+
 
 Magic extracts the wiring capacitances below from each block alone (nominal
@@ -112,15 +186,80 @@ values, extracted layout). Couplings under 2 fF are left out.
 +--------------+---------------------------+-----------+------------------------+
 | kelf_r1      | w and vss, out and vss    | 1.0 fF    | none                   |
 +--------------+---------------------------+-----------+------------------------+
+| kelf_dac     | tail, all                 | 64.2 fF   | 30 fF                  |
++--------------+---------------------------+-----------+------------------------+
+| kelf_dac     | tail and vss              | 27.1 fF   |                        |
++--------------+---------------------------+-----------+------------------------+
+| kelf_dac     | tail and nbias            | 17.3 fF   | none                   |
++--------------+---------------------------+-----------+------------------------+
+| kelf_dac     | tail and group4..group0   | 7.2, 2.6, | none                   |
+|              |                           | 3.1, 3.4, |                        |
+|              |                           | 3.0 fF    |                        |
++--------------+---------------------------+-----------+------------------------+
+| kelf_ota     | z, all                    | 28.2 fF   | 20 fF                  |
++--------------+---------------------------+-----------+------------------------+
+| kelf_ota     | z and vdd, mirror, tail,  | 9.3, 7.4, | none                   |
+|              | vn                        | 5.4,      |                        |
+|              |                           | 4.4 fF    |                        |
++--------------+---------------------------+-----------+------------------------+
+| kelf_ota     | mirror, all               | 46.0 fF   | 15 fF                  |
++--------------+---------------------------+-----------+------------------------+
+| kelf_ota     | tail, all                 | 27.5 fF   | 20 fF                  |
++--------------+---------------------------+-----------+------------------------+
+| kelf_dda     | w, all                    | 43.4 fF   | 10 fF                  |
++--------------+---------------------------+-----------+------------------------+
+| kelf_dda     | w and vss, cm, nd, a,     | 15.3,     | none                   |
+|              | vdd, t2                   | 8.0, 7.3, |                        |
+|              |                           | 4.1, 4.0, |                        |
+|              |                           | 2.7 fF    |                        |
++--------------+---------------------------+-----------+------------------------+
+| kelf_dda     | fb, all                   | 12.0 fF   | none                   |
++--------------+---------------------------+-----------+------------------------+
+| kelf_dda     | fb and vss, vref, t2      | 3.2, 3.1, | none                   |
+|              |                           | 2.0 fF    |                        |
++--------------+---------------------------+-----------+------------------------+
 
-The capacitance on out and on the C1 plate includes the metal4 contact strip
-over each MIM's own bottom plate, which Magic counts although capm shields it in
-silicon (see the note on MIM top plates). The plate-to-plate couplings come from
+The capacitance on out and on the C1 plate, and that between w and cm, includes
+the metal4 contact strip over each MIM's own bottom plate, which Magic counts
+although capm shields it in silicon (see the note on MIM top plates). The plate-to-plate couplings come from
 the shared plate nets, which are open (see the note on the C array's plate
 lines).
+
+With the extracted kelf_ota and kelf_dac, or the extracted kelf_dda, in place
+of their schematics, the block benches gave the figures below at tt_27C_1v80
+(``python3 -m kelf.bench DECK --corner tt_27C_1v80`` on copies of
+benches/blocks/ota_gm.sp, dda.sp and dda_loop.sp whose includes name the
+extracted netlists, with ideal bias as in those benches). No other corner was
+run on the extraction.
+
++----------------------------------------+-------------+-------------+
+| Figure                                 | Schematic   | Extracted   |
++========================================+=============+=============+
+| OTA Gm at code 0, 16, 31 (uS)          | 91.3, 131.9,| 91.3, 131.9,|
+|                                        | 168.8       | 168.8       |
++----------------------------------------+-------------+-------------+
+| OTA Gm phase at 2.5 MHz, code 0, 16,   | -3.65,      | -3.80,      |
+| 31 (deg)                               | -2.59,      | -2.69,      |
+|                                        | -2.05       | -2.13       |
++----------------------------------------+-------------+-------------+
+| OTA Gm·Rz, code 16                     | 57.1        | 56.7        |
++----------------------------------------+-------------+-------------+
+| OTA mirror balance against VDD/2,      | 14.0, -8.4, | 19.8, -2.6, |
+| code 0, 16, 31 (mV)                    | -23.6       | -17.9       |
++----------------------------------------+-------------+-------------+
+| DDA lag at 2.5 MHz from z, from v (deg)| 1.27, 1.28  | 1.31, 1.32  |
++----------------------------------------+-------------+-------------+
+| DDA loop phase margin, R1 into 5.4 pF  | 82.8        | 80.0        |
+| (deg)                                  |             |             |
++----------------------------------------+-------------+-------------+
+
+The extra OTA lag comes from the mirror node, which carries 31 fF more than its
+wire load, and the mirror balance moves by 6 mV because the mirror is drawn as
+fingers of half width.
 
 signoff/kelf_core.toml lists kelf_core with this layout and spice/kelf_core.spice,
 whose .include lines signoff reads in, relative to the file that holds them.
 Its codes bench runs with kelf_bias and kelf_ref from their schematics through
-``[spice] include``. The core's own match, extraction and row need the OTA, the
-DDA and the DAC drawn, and the wire loads taken out of the core's schematics.
+``[spice] include``. kelf_core places the DAC, the OTA and the DDA below the
+other blocks but does not wire them yet. The core's own match, extraction and
+row need that wiring and the wire loads taken out of the core's schematics.
