@@ -79,8 +79,9 @@ Blocks
 |              |                | tail       |                                                              |
 +--------------+----------------+------------+--------------------------------------------------------------+
 | kelf_dda     | 63.5 x 74.2    | vdd vss    | bias units in 2 rows, sinks and tails in 1 row, each input   |
-|              |                | nbias z v  | pair as 8 fingers, lvt mirror as 8 fingers and second stage  |
-|              |                | fb vref w  | as 4, each row between 2 dummies; Miller MIM with Rz above   |
+|              |                | nbias z v  | pair as 8 fingers, the lvt mirror as 8 and the second stage  |
+|              |                | fb vref w  | as 4, every row between 2 dummies, and the Miller MIM with   |
+|              |                |            | Rz above it                                                  |
 +--------------+----------------+------------+--------------------------------------------------------------+
 
 The pins of the three transistor blocks lie on these edges.
