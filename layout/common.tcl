@@ -324,6 +324,12 @@ proc kelf::finish {cell} {
     foreach name [tree $cell] {
         writeall force $name
     }
+}
+
+# Only the first GDS that Magic writes in a session is whole: a later one loses the poly
+# resistors' rpm layer, so they extract as res_generic_po. One GDS is written a session.
+proc kelf::write_gds {cell} {
+    load $cell
     gds write [file join $kelf::out $cell.gds]
 }
 
