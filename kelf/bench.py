@@ -12,7 +12,18 @@ SPICE = Path(__file__).resolve().parent.parent / "spice"
 LEAVES = ["kelf_bias.spice", "kelf_ref.spice", "kelf_core.spice"]
 
 
-def prepare(path, point, seed=None, params=()):
+def leaves(core=None):
+    """The leaf cells' netlists, with another netlist of kelf_core (such as its extraction) if given."""
+    paths = [SPICE / leaf for leaf in LEAVES]
+    if core:
+        paths = [Path(core).resolve() if path.name == "kelf_core.spice" else path for path in paths]
+    for path in paths:
+        if not path.exists():
+            raise FileNotFoundError(f"{path} is missing")
+    return paths
+
+
+def prepare(path, point, seed=None, params=(), core=None):
     """The deck with the corner's header after its title and its includes made absolute.
 
     Each NAME=VALUE of params is written after the deck's own .param lines, so it takes their place.
@@ -29,7 +40,7 @@ def prepare(path, point, seed=None, params=()):
 
     # signoff supplies the leaf cells under the top level; a run outside it includes them here
     if str(SPICE / "kelf.spice") in body:
-        body = "".join(f".include {SPICE / leaf}\n" for leaf in LEAVES) + body
+        body = "".join(f".include {leaf}\n" for leaf in leaves(core)) + body
     if params:
         lines = body.rstrip().split("\n")
         if lines[-1].strip().lower() != ".end":
@@ -44,6 +55,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt_27C_1v80")
     parser.add_argument("--seed", type=int, help="mismatch sample (kit's _mm section)")
     parser.add_argument("--out", help="run folder (default build/blocks/DECK/CORNER)")
+    parser.add_argument("--core", help="netlist of kelf_core to use in place of the schematic, such as its extraction")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE", help="override a .param of the deck")
     args = parser.parse_args(argv)
     try:
@@ -53,8 +65,8 @@ def main(argv=None):
     name = Path(args.deck).stem
     folder = args.out or f"build/blocks/{name}/{args.corner}" + (f"_s{args.seed}" if args.seed else "")
     try:
-        log = ngspice.run(prepare(args.deck, point, args.seed, args.param), folder, name)
-    except (ngspice.SimulationError, ValueError) as error:
+        log = ngspice.run(prepare(args.deck, point, args.seed, args.param, args.core), folder, name)
+    except (ngspice.SimulationError, ValueError, FileNotFoundError) as error:
         sys.exit(str(error))
     for key, value in ngspice.values(log).items():
         print(f"{key} = {value:.6g}")

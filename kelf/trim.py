@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from . import corners, measure, ngspice
-from .bench import LEAVES, SPICE
+from .bench import SPICE, leaves
 from .search import BITS, search
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -60,13 +60,7 @@ class Conditions:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.header = self.folder / "header.spice"
         self.header.write_text(corners.header(point, seed))
-        leaves = [SPICE / leaf for leaf in LEAVES]
-        if core:
-            leaves = [Path(core).resolve() if leaf.name == "kelf_core.spice" else leaf for leaf in leaves]
-        self.netlist = leaves + [SPICE / "kelf.spice"]
-        for path in self.netlist:
-            if not path.exists():
-                raise FileNotFoundError(f"{path} is missing")
+        self.netlist = leaves(core) + [SPICE / "kelf.spice"]
         self.vdd = point.vdd
         self.temp = point.temp
 
