@@ -3,7 +3,7 @@
 
 .subckt kelf vdd vss in out trim4 trim3 trim2 trim1 trim0
 xbias vdd vss nbias pbias kelf_bias
-xref vdd vss nbias vref kelf_ref
+xref vdd vss nbias vref vref kelf_ref
 xcore vdd vss in out vref nbias w w trim4 trim3 trim2 trim1 trim0 kelf_core
 
 * wire loads

@@ -29,7 +29,7 @@ cw2 mirror vss 10f
 cw3 out vss 20f
 .ends kelf_ref_buffer
 
-.subckt kelf_ref vdd vss nbias vref
+.subckt kelf_ref vdd vss nbias vref fb
 
 * divider, about 100k a half
 xrt vdd half vss sky130_fd_pr__res_high_po_0p69 l=210
@@ -39,7 +39,8 @@ xrb half vss vss sky130_fd_pr__res_high_po_0p69 l=210
 xrf half filtered vss sky130_fd_pr__res_high_po_0p69 l=210
 xcf filtered vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
-xbuf vdd vss nbias filtered vref vref kelf_ref_buffer
+* feedback joined to vref in kelf, so that a bench can break it
+xbuf vdd vss nbias filtered fb vref kelf_ref_buffer
 
 * wire loads
 cw1 half vss 10f

@@ -1,0 +1,45 @@
+* kelf start-up after supply ramps from zero of 1 us and 100 us
+
+.param ramp=1u
+
+* the input and trim4 rise with the supply, as from a stage on the same rail
+vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vsource source 0 dc {vdd/2} pwl(0 0 {ramp} {vdd/2})
+rsource source in 1k
+vtrim4 drive4 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+rtrim4 drive4 trim4 1k
+rtrim3 0 trim3 1k
+rtrim2 0 trim2 1k
+rtrim1 0 trim1 1k
+rtrim0 0 trim0 1k
+
+* the macro as in kelf, with nbias reachable
+xbias vdd 0 nbias pbias kelf_bias
+xref vdd 0 nbias vref vref kelf_ref
+xcore vdd 0 in out vref nbias w w trim4 trim3 trim2 trim1 trim0 kelf_core
+cwire_nbias nbias 0 20f
+cwire_vref vref 0 30f
+cload out 0 0.2p
+
+* unit copy of the bias current
+vcopy vdd copy dc 0
+xcopy copy nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.control
+save v(out) v(vdd) i(vcopy)
+
+* live value, with every source at its dc level
+op
+let live = i(vcopy)
+echo $&live > live.txt
+
+* each transient starts from its own operating point at zero supply
+tran 10n 61u
+wrdata ramp_1.txt v(out) v(vdd) i(vcopy)
+
+alterparam ramp=100u
+reset
+tran 10n 160u
+wrdata ramp_100.txt v(out) v(vdd) i(vcopy)
+.endc
+.end

@@ -1,0 +1,92 @@
+"""Post step of the start-up bench: the settling time after each supply ramp, or an error for a macro that never comes up."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasurementError, read_wrdata
+
+BAND = 5e-3
+MID_RAIL = 15e-3
+CURRENT = 0.10
+QUIET = 5e-6
+
+
+def settling(time, out, supply, copy, live, ramp):
+    """Time from the end of the ramp until out stays within BAND of its final value.
+
+    The final value must lie within MID_RAIL of half the final supply, the bias copy must end within
+    CURRENT of its live value, and out must be still over the last QUIET of the record.
+    """
+    time, out, supply, copy = (np.asarray(value, dtype=float) for value in (time, out, supply, copy))
+    if time.ndim != 1 or len(time) < 10 or any(value.shape != time.shape for value in (out, supply, copy)):
+        raise MeasurementError("the start-up record is missing, too short or garbled")
+    if not all(np.all(np.isfinite(value)) for value in (time, out, supply, copy)) or np.any(np.diff(time) <= 0):
+        raise MeasurementError("the start-up record is garbled")
+    if not (np.isfinite(live) and live > 0):
+        raise MeasurementError(f"the live operating point has no bias current ({live:.3g} A)")
+    if time[-1] - ramp < 2 * QUIET:
+        raise MeasurementError("the record ends too soon after the ramp")
+
+    final = out[-1]
+    if abs(final - supply[-1] / 2) > MID_RAIL:
+        raise MeasurementError(f"out ends at {final:.4f} V, not within {MID_RAIL * 1e3:.0f} mV of "
+                               f"{supply[-1] / 2:.4f} V")
+    if abs(copy[-1] / live - 1) > CURRENT:
+        raise MeasurementError(f"the bias copy ends at {copy[-1] * 1e6:.4f} uA against {live * 1e6:.4f} uA live")
+    tail = time >= time[-1] - QUIET
+    if np.ptp(out[tail]) > BAND / 5:
+        raise MeasurementError(f"out still moves {np.ptp(out[tail]) * 1e3:.2f} mV over the last "
+                               f"{QUIET * 1e6:.0f} us, so its final value is not known")
+
+    outside = np.nonzero(np.abs(out - final) > BAND)[0]
+    if not len(outside):
+        return 0.0
+    last = outside[-1]
+    # interpolate the return into the band between the last sample outside it and the next one
+    edge = final + np.sign(out[last] - final) * BAND
+    share = (out[last] - edge) / (out[last] - out[last + 1])
+    settled = time[last] + share * (time[last + 1] - time[last])
+    return max(settled - ramp, 0.0)
+
+
+def read_live(path):
+    path = Path(path)
+    if not path.exists():
+        raise MeasurementError(f"{path} is missing")
+    try:
+        return float(path.read_text().split()[0])
+    except (ValueError, IndexError):
+        raise MeasurementError(f"{path} is garbled") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="settling time from the runs of the start-up bench")
+    parser.add_argument("ramps", nargs="+", type=float, help="ramp times in us, one run each (ramp_T.txt)")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    if not args.folder:
+        sys.exit("error: no run folder (--folder or SIGNOFF_DIR)")
+    folder = Path(args.folder)
+    try:
+        live = read_live(folder / "live.txt")
+        results = {}
+        for ramp in args.ramps:
+            name = f"{ramp:g}"
+            time, (out, supply, copy) = read_wrdata(folder / f"ramp_{name}.txt", 3)
+            try:
+                results[name] = settling(time, out, supply, copy, live, ramp * 1e-6)
+            except MeasurementError as error:
+                raise MeasurementError(f"ramp of {name} us: {error}") from None
+    except MeasurementError as error:
+        sys.exit(f"error: {error}")
+    for name, value in results.items():
+        print(f"ramp of {name} us: out settled {value * 1e6:.3f} us after the ramp")
+    print(f"settle_us = {max(results.values()) * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    main()
