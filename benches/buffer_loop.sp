@@ -1,4 +1,6 @@
 * kelf buffer loop gain, broken at the dda's fb port inside the macro
+* the macro's netlist; its leaf cells are instantiated below one by one
+.include ../spice/kelf.spice
 
 .csparam supply={vdd}
 

@@ -1,4 +1,6 @@
 * kelf reference buffer loop gain, broken at the buffer's fb port inside the macro
+* the macro's netlist; its leaf cells are instantiated below one by one
+.include ../spice/kelf.spice
 
 vdd vdd 0 {vdd}
 vsource source 0 dc {vdd/2}

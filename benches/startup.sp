@@ -1,4 +1,6 @@
 * kelf start-up after supply ramps from zero of 1 us and 100 us
+* the macro's netlist; its leaf cells are instantiated below one by one
+.include ../spice/kelf.spice
 
 .param ramp=1u
 

@@ -16,7 +16,8 @@ QUIET = 5e-6
 
 
 def settling(time, out, supply, copy, live, ramp):
-    """Time from the end of the ramp until out stays within BAND of its final value.
+    """Time from the end of the ramp until out stays within BAND of its final value and MID_RAIL of half
+    the supply while the bias copy stays within CURRENT of its live value.
 
     The final value must lie within MID_RAIL of half the final supply, the bias copy must end within
     CURRENT of its live value, and out must be still over the last QUIET of the record.
@@ -42,15 +43,27 @@ def settling(time, out, supply, copy, live, ramp):
         raise MeasurementError(f"out still moves {np.ptp(out[tail]) * 1e3:.2f} mV over the last "
                                f"{QUIET * 1e6:.0f} us, so its final value is not known")
 
-    outside = np.nonzero(np.abs(out - final) > BAND)[0]
+    # the run settles once out stays near its final value and near mid-rail and the copy near its live value
+    bands = [
+        (out, final, BAND),
+        (out, supply / 2, MID_RAIL),
+        (copy / live, 1.0, CURRENT),
+    ]
+    return max(max(entry(time, value, centre, band) for value, centre, band in bands) - ramp, 0.0)
+
+
+def entry(time, value, centre, band):
+    """Time after which value stays within band of centre (a number or a trace), interpolated."""
+    centre = np.broadcast_to(centre, value.shape)
+    offset = value - centre
+    outside = np.nonzero(np.abs(offset) > band)[0]
     if not len(outside):
-        return 0.0
+        return time[0]
     last = outside[-1]
     # interpolate the return into the band between the last sample outside it and the next one
-    edge = final + np.sign(out[last] - final) * BAND
-    share = (out[last] - edge) / (out[last] - out[last + 1])
-    settled = time[last] + share * (time[last + 1] - time[last])
-    return max(settled - ramp, 0.0)
+    edge = np.sign(offset[last]) * band
+    share = (offset[last] - edge) / (offset[last] - offset[last + 1])
+    return time[last] + share * (time[last + 1] - time[last])
 
 
 def read_live(path):

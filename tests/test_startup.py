@@ -121,3 +121,12 @@ def test_garbled_live_value_fails(tmp_path):
     done = run(tmp_path, "1")
     assert done.returncode != 0
     assert "settle_us" not in done.stdout
+
+
+@pytest.mark.parametrize("late", [4e-6, 12e-6])
+def test_a_late_bias_copy_sets_the_time(late):
+    # out settles about 4.7 us after a 1 us ramp; the copy reaches its live value only at ramp + late
+    time, out, supply, copy = record(1e-6, 0, 1e-6)
+    copy = LIVE * np.clip((time - 1e-6) / late, 0, 1)
+    value = startup.settling(time, out, supply, copy, LIVE, 1e-6)
+    assert value == pytest.approx(max(expected(0, 1e-6), 0.9 * late), rel=0.01)
