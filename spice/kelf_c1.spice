@@ -12,7 +12,4 @@ xc1b plate vss sky130_fd_pr__cap_mim_m3_1 w=25.08 l=25.08
 xc1c plate vss sky130_fd_pr__cap_mim_m3_1 w=25.08 l=25.08
 xc1d plate vss sky130_fd_pr__cap_mim_m3_1 w=25.08 l=25.08
 
-* wire loads
-cwplate plate vss 10f
-
 .ends kelf_c1

@@ -4,8 +4,8 @@ import sys
 from pathlib import Path
 
 FIXED_UNITS = 3
-FIXED_SIDE = 21.74
-UNIT_SIDE = 7.14
+FIXED_SIDE = 20.68
+UNIT_SIDE = 6.80
 SWITCH_WIDTH = 1.0
 BITS = 5
 
@@ -39,8 +39,6 @@ def netlist():
         note = "  $ minimum inverter" if bit == 0 else ""
         lines.append(f"xinvn{bit} on{bit} trim{bit} vss vss {mosfet(0.42, 0.15, 'nfet_01v8')}{note}")
         lines.append(f"xinvp{bit} on{bit} trim{bit} vdd vdd {mosfet(0.84, 0.15, 'pfet_01v8')}")
-    lines += ["", "* wire loads", "cwout out vss 20f"]
-    lines += [f"cwplate{bit} plate{bit} vss {0.5 * 2 ** bit + 0.5:g}f" for bit in range(BITS)]
     lines += ["", ".ends kelf_carray"]
     return "\n".join(lines) + "\n"
 

@@ -23,10 +23,4 @@ xr1d r1cd out vss sky130_fd_pr__res_high_po_1p41 l=19.5
 
 * c with its switched units
 xc vdd vss out trim4 trim3 trim2 trim1 trim0 kelf_carray
-
-* wire loads
-cwire_out out vss 60f
-cwire_z z vss 40f
-cwire_w w vss 30f
-cwire_tail tail vss 20f
 .ends kelf_core

@@ -67,11 +67,4 @@ xcc w cm sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * rz of about 3.6k sets the zero near the output pole. Larger values lose
 * margin when w is lightly loaded.
 xrz a cm vss sky130_fd_pr__res_high_po w=1 l=10
-
-* wire loads
-cwa a vss 5f
-cwm m vss 5f
-cww w vss 10f
-cwt1 t1 vss 3f
-cwt2 t2 vss 3f
 .ends kelf_dda

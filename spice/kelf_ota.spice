@@ -32,9 +32,4 @@ xmiro4 z mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24
 xmiro5 z mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmiro6 z mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* wire loads
-cwz z vss 20f
-cwmirror mirror vss 15f
-cwtail tail vss 20f
-
 .ends kelf_ota
