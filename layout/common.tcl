@@ -73,9 +73,6 @@ proc kelf::model {devices names} {
 # sky130A extraction counts metal4 over metal3 across a MIM even where capm shields it.
 proc kelf::sized {devices names args} {
     set model [model $devices $names]
-    if {$model eq "sky130_fd_pr__res_high_po"} {
-        return [poly_resistor [same $devices $names w] [same $devices $names l] $args]
-    }
     if {[regexp {res_high_po_(\d)p(\d+)$} $model -> whole fraction]} {
         set parameters [list w $whole.$fraction l [same $devices $names l]]
     } else {
@@ -159,27 +156,6 @@ proc kelf::device {model parameters} {
     select cell $instance
     delete
     select clear
-    cellname filepath $def $kelf::out
-    writeall force $def
-    dict set kelf::defs $key $def
-    load $edit
-    return $def
-}
-
-# res_high_po of a width between the generator's fixed ones, drawn by the kit's own draw procedure,
-# because the generator clamps w to the five widths it offers
-proc kelf::poly_resistor {w l parameters} {
-    set key [list sky130_fd_pr__res_high_po $w $l $parameters]
-    if {[dict exists $kelf::defs $key]} {
-        return [dict get $kelf::defs $key]
-    }
-    set def sky130_fd_pr__res_high_po_[string map {. p} w${w}_l$l]
-    set edit [cellname list self]
-    cellname create $def
-    pushstack $def
-    sky130::sky130_fd_pr__res_high_po_0p69_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p69_defaults] \
-        [list w $w l $l wmax $w] $parameters]
-    popstack
     cellname filepath $def $kelf::out
     writeall force $def
     dict set kelf::defs $key $def

@@ -66,5 +66,5 @@ xs14 w nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16
 xcc w cm sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * rz of about 3.6k sets the zero near the output pole. Larger values lose
 * margin when w is lightly loaded.
-xrz a cm vss sky130_fd_pr__res_high_po w=1 l=10
+xrz a cm vss sky130_fd_pr__res_high_po_0p69 l=6.4
 .ends kelf_dda

@@ -124,12 +124,11 @@ middle, with the sink diode at one end beside a dummy on nd. The Miller MIM has
 w on its top plate, as written, and cm on its bottom plate, which reaches Rz
 through a metal3 tab.
 
-Rz is written as sky130_fd_pr__res_high_po with w = 1 um. The kit's generator
-draws res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um, and the kit's
-Magic technology file states that only these widths are allowed, so
-``kelf::poly_resistor`` draws it with the generator's own draw procedure at the
-written width. Magic extracts it as written and both decks pass it, but it
-should move to one of the kit's widths.
+Rz was first written as the generic sky130_fd_pr__res_high_po with w = 1 um,
+a width that the kit's generator does not offer. It is now
+sky130_fd_pr__res_high_po_0p69 with l = 6.4 um (3.54 kohm at tt in a one-line
+operating-point run against 3.55 kohm before), drawn by the generator like
+every other resistor.
 
 Checks
 ------
