@@ -5,8 +5,12 @@ GENERATED := kelf_bias kelf_dac kelf_carray
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PICTURE ?= build/kelf_core.png
+# the benches run on the extracted core; CORE= runs them on the schematic
+EXTRACTED := build/extracted/kelf_core.spice
+CORE ?= $(EXTRACTED)
+ON_CORE = $(if $(CORE),--core $(CORE))
 
-.PHONY: all netlists gmid trim operate capture codes offset crossings layout layout-picture test check
+.PHONY: all netlists gmid trim operate capture codes offset crossings layout layout-picture extract test check
 
 all: check
 
@@ -17,21 +21,21 @@ netlists:
 gmid:
 	$(PYTHON) -m kelf.gmid --corner $(CORNER)
 
-trim:
-	$(PYTHON) -m kelf.trim trim --corner $(CORNER)
+trim: $(CORE)
+	$(PYTHON) -m kelf.trim trim --corner $(CORNER) $(ON_CORE)
 
-operate:
-	$(PYTHON) -m kelf.trim operate --corner $(CORNER)
+operate: $(CORE)
+	$(PYTHON) -m kelf.trim operate --corner $(CORNER) $(ON_CORE)
 
-capture:
-	$(PYTHON) -m kelf.trim capture --corner $(CORNER)
+capture: $(CORE)
+	$(PYTHON) -m kelf.trim capture --corner $(CORNER) $(ON_CORE)
 
-codes:
-	$(PYTHON) -m kelf.bench benches/codes.sp --corner $(CORNER) --out build/codes/$(CORNER)
+codes: $(CORE)
+	$(PYTHON) -m kelf.bench benches/codes.sp --corner $(CORNER) --out build/codes/$(CORNER) $(ON_CORE)
 	$(PYTHON) -m kelf.codes build/codes/$(CORNER)
 
-offset:
-	$(PYTHON) -m kelf.bench benches/offset.sp --corner $(CORNER) --out build/offset/$(CORNER) $(if $(SHIFT),--param shift=$(SHIFT))
+offset: $(CORE)
+	$(PYTHON) -m kelf.bench benches/offset.sp --corner $(CORNER) --out build/offset/$(CORNER) $(if $(SHIFT),--param shift=$(SHIFT)) $(ON_CORE)
 
 # draws kelf_core into build/layout (GDS and .mag), log in build/layout.log
 layout:
@@ -39,6 +43,10 @@ layout:
 	@$(MAGIC) layout/kelf_core.tcl < /dev/null > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
 	@test -s build/layout/kelf_core.gds || { echo "layout: build/layout/kelf_core.gds was not written" >&2; exit 1; }
 	@echo "layout: build/layout/kelf_core.gds"
+
+# the flat netlist of the drawn core with its wiring capacitance, by signoff's own extraction
+extract $(EXTRACTED): layout
+	signoff extract signoff/kelf_core.toml kelf_core
 
 layout-picture:
 	$(LAYOUT_PYTHON) layout/picture.py build/layout/kelf_core.gds $(PICTURE)
@@ -52,7 +60,7 @@ CONDITIONS = $(PYTHON) -c "import sys; from kelf.corners import corner; point = 
 	print(f'SIGNOFF_PROCESS={point.process} SIGNOFF_VDD={point.vdd:g} SIGNOFF_TEMP={point.temp:g}')"
 
 # a missing deck, a failed run or a failed post step stops the target
-crossings:
+crossings: $(CORE)
 	@for bench in $(CROSSING_BENCHES); do \
 		test -f benches/$$bench.sp || { echo "error: benches/$$bench.sp is missing"; exit 1; }; \
 	done
@@ -61,7 +69,7 @@ crossings:
 		for bench in $(CROSSING_BENCHES); do \
 			folder=build/crossings/$$corner/$$bench; \
 			echo "$$bench at $$corner ($$folder)"; \
-			$(PYTHON) -m kelf.bench benches/$$bench.sp --corner $$corner --out $$folder || exit 1; \
+			$(PYTHON) -m kelf.bench benches/$$bench.sp --corner $$corner --out $$folder $(ON_CORE) || exit 1; \
 			post=$$($(POST_STEP) $$bench) || exit 1; \
 			if [ -n "$$post" ]; then \
 				env $$conditions SIGNOFF_CORNER=$$corner SIGNOFF_DIR=$$folder $$post || exit 1; \
