@@ -216,7 +216,9 @@ if {[catch {
     kelf::terminal vdd metal3 1 1.0 [expr {$y(vdd) - 0.25}] [expr {1.0 + $port}] [expr {$y(vdd) + 0.25}]
     kelf::terminal vss metal3 2 1.0 [expr {$rail - 0.5}] [expr {1.0 + $port}] [expr {$rail + 0.5}]
     kelf::terminal in metal3 3 1.0 [expr {$y(in) - 0.25}] [expr {1.0 + $port}] [expr {$y(in) + 0.25}]
-    kelf::terminal out metal2 4 {*}[kelf::pin r1 out]
+    lassign [kelf::bounds carray] - - - top
+    lassign [kelf::pin r1 out] x1 y1 x2
+    kelf::terminal out metal2 4 $x1 $y1 $x2 $top
     kelf::terminal vref metal3 5 1.0 [expr {$y(vref) - 0.25}] [expr {1.0 + $port}] [expr {$y(vref) + 0.25}]
     kelf::terminal nbias metal3 6 1.0 [expr {$y(nbias) - 0.25}] [expr {1.0 + $port}] [expr {$y(nbias) + 0.25}]
     kelf::terminal w metal3 7 [expr {$right - $port}] [expr {$y(w) - 0.25}] $right [expr {$y(w) + 0.25}]
