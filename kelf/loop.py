@@ -14,22 +14,12 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasurementError
+from .measure import MeasurementError, read_table
 
 
 def read_complex(path, vectors):
     """Frequency and complex vectors of an ngspice wrdata file of an AC plot."""
-    path = Path(path)
-    if not path.exists():
-        raise MeasurementError(f"{path} is missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"{path} is garbled: {error}") from None
-    if data.shape[0] < 5 or data.shape[1] != 3 * vectors:
-        raise MeasurementError(f"{path}: expected {3 * vectors} columns and rows of data, found shape {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path} holds values that are not finite")
+    data = read_table(path, 3 * vectors, rows=5)
     frequency = data[:, 0]
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise MeasurementError(f"{path}: the frequencies do not rise")

@@ -12,8 +12,8 @@ class MeasurementError(ValueError):
     pass
 
 
-def read_wrdata(path, vectors):
-    """Columns of an ngspice wrdata file: the scale, then each vector's values."""
+def read_table(path, columns, rows=2):
+    """The numbers of an ngspice wrdata file, checked for their count of columns and rows."""
     path = Path(path)
     if not path.exists():
         raise MeasurementError(f"{path} is missing")
@@ -21,10 +21,16 @@ def read_wrdata(path, vectors):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasurementError(f"{path} is garbled: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != 2 * vectors:
-        raise MeasurementError(f"{path}: expected {2 * vectors} columns and rows of data, found shape {data.shape}")
+    if data.shape[0] < rows or data.shape[1] != columns:
+        raise MeasurementError(f"{path}: expected {columns} columns and rows of data, found shape {data.shape}")
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path} holds values that are not finite")
+    return data
+
+
+def read_wrdata(path, vectors):
+    """Columns of an ngspice wrdata file: the scale, then each vector's values."""
+    data = read_table(path, 2 * vectors)
     scale = data[:, 0]
     if np.any(np.diff(scale) <= 0):
         raise MeasurementError(f"{path}: the scale does not rise")
