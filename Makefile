@@ -10,7 +10,7 @@ EXTRACTED := build/extracted/kelf_core.spice
 CORE ?= $(EXTRACTED)
 ON_CORE = $(if $(CORE),--core $(CORE))
 
-.PHONY: all netlists gmid trim operate capture codes offset crossings layout layout-picture extract test check
+.PHONY: all netlists gmid trim operate capture codes offset supply-trace supply-split crossings layout layout-picture extract test check
 
 all: check
 
@@ -36,6 +36,16 @@ codes: $(CORE)
 
 offset: $(CORE)
 	$(PYTHON) -m kelf.bench benches/offset.sp --corner $(CORNER) --out build/offset/$(CORNER) $(if $(SHIFT),--param shift=$(SHIFT)) $(ON_CORE)
+
+# f0 at code 16 between 1.62 V and 1.98 V with each leaf on a rail of its own, and over temperature (tt)
+supply-trace: $(CORE)
+	$(PYTHON) -m kelf.bench benches/supply_trace.sp --corner tt_27C_1v80 --out build/supply $(ON_CORE)
+	$(PYTHON) -m kelf.supply build/supply
+
+# the core's share split over its blocks, each on a rail of its own (schematic, tt)
+supply-split:
+	$(PYTHON) -m kelf.bench benches/core_supply_split.sp --corner tt_27C_1v80 --out build/supply_split
+	$(PYTHON) -m kelf.supply build/supply_split --parts ota,dac,dda,carray
 
 # draws kelf_core into build/layout (GDS and .mag), log in build/layout.log
 layout:

@@ -5,7 +5,9 @@ from pathlib import Path
 
 UNITS = 8
 RATIO = 4
-RB_LENGTH = 142
+RB_LENGTH = 116
+RX_SEGMENTS = 46
+RX_LENGTH = 210
 
 
 def junction(width):
@@ -33,7 +35,18 @@ def netlist():
     lines += [
         "",
         "* rb, same width as r1 so both track",
-        f"xrb degen vss vss sky130_fd_pr__res_high_po_1p41 l={RB_LENGTH} $ sets iu to 0.218 ua",
+        f"xrb degen vss vss sky130_fd_pr__res_high_po_1p41 l={RB_LENGTH} $ sets iu to 0.217 ua",
+        "",
+        "* rx, about 4.6 mohm from vdd into rb",
+        "* its current rises with vdd and takes a fifth of the ptat drop on rb, so iu falls 2.6% from 1.62 v",
+        "* to 1.98 v instead of rising 2.4%, which also covers the core's own rise of gm with its supply.",
+        "* the fixed part it takes steepens iu's temperature slope, and as rx and rb are both high_po the",
+        "* part is a resistor ratio.",
+    ]
+    nodes = ["vdd"] + [f"rx{index}" for index in range(1, RX_SEGMENTS)] + ["degen"]
+    lines += [f"xrx{index} {nodes[index]} {nodes[index + 1]} vss sky130_fd_pr__res_high_po_0p69 l={RX_LENGTH}"
+              for index in range(RX_SEGMENTS)]
+    lines += [
         "",
         "* start-up",
         "* the pull-up always conducts, so it is kept long to bleed only about 0.1 uA",
