@@ -3,7 +3,9 @@ Design review
 
 The plan of KELF was read against its specification before design work, by
 hand calculation from the kit's model files and without simulation. A second
-reading of the plan followed, with five more cases (R1 to R5 below). Each
+reading of the plan followed, with five more cases (R1 to R5 below). The
+assembled schematics were then simulated at their corners and at the crossings
+of the specification's ranges, and the plan read again, which gave E1 to E10. Each
 finding gives its failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. A covering test that does not exist yet is
 marked as not built, and its item stands in signoff/pending.
@@ -66,7 +68,7 @@ First reading
        R·C. The OTA alone lags 2.6° at code 16, more than the plan's estimate,
        so Rs is 800 Ω, whose 4.0° lead cancels the OTA and buffer lags at
        typical (note Trim span and Q of the first assembled core).
-     - q_trim on the trim bench; the buffer_loop bench is not built
+     - q_trim on the trim bench, buffer_loop bench
    * - DR6
      - Half a step at the ff code plus res_high_po's -3.3% at 85 C and 0.7% for
        the rest gives -5.2% of drift.
@@ -84,8 +86,8 @@ First reading
      - The OTA mirror balances within 60 mV of mid-rail at tt (23.6 mV
        measured), the reference buffer's gain is at least 300, and each
        source's sigma is budgeted at 2.5 mV.
-     - offset bench (40 samples); the run with the input at VDD/2 ± 50 mV has
-       not been made
+     - offset bench (40 samples), and one run each with the input at
+       VDD/2 − 50 mV and + 50 mV (recorded in Results of the extracted macro)
    * - DR8
      - 1° of phase is about 0.55% of f0 at Q = 1.6, and the third harmonic is
        divided by 8 or more.
@@ -110,26 +112,29 @@ Second reading
        drawn core adds 0.3 pF at out and z, f0 falls by about 5.5% at every
        code and code 31 at ss misses its bracket, while the steps still pass.
      - blocks release
-     - Not built: once the core is drawn, the trim, codes and operate benches
-       run on the extracted kelf_core with the bias and reference as
-       schematics, and every transistor row is held to those figures.
-     - signoff/pending (extracted_core_rows)
+     - Fixed: kelf_core is drawn, and the trim, operate, codes, offset, loop
+       and start-up benches run on its extraction with the bias and reference
+       as schematics. The extraction puts 206 fF on out against an estimate
+       of 80 fF, and code 16 was re-centred on it (see Layout of the core).
+     - every macro row of signoff/kelf.toml, and signoff/kelf_core.toml
    * - R2
      - The trim logic resets to code 16 and has no input for a stored code, so
        a die trimmed to code 1 comes back 34% high after a power cycle.
      - blocks the trim logic
      - Not built: kelf_trim gets a stored-code input that drives trim[4:0]
        after reset; code 16 is only the first trial once start is asserted.
-     - signoff/pending (trim_logic_stored_code)
+     - signoff/pending (logic)
    * - R3
      - The start-up figure is the time to settle within 5 mV of the output's
        own final value, so a bias that stays in its zero-current state settles
        at once near vss and passes.
      - blocks startup
-     - Not built: the start-up bench fails unless, after each ramp, the output
-       ends within 15 mV of VDD/2 and the bias current within 10% of its live
-       operating-point value.
-     - signoff/pending (startup_live_check)
+     - Fixed: the start-up bench times from the end of each supply ramp until
+       out stays within 15 mV of VDD/2 while a copy of the bias unit current
+       stays within 10% of its live value, and a run in which either never
+       holds has no time and fails.
+     - startup bench, and the planted fault that removes the start-up kick
+       device from kelf_bias
    * - R4
      - With the trim units switched out of C1, R1·C after trim grows with R·C
        of the corner. With the f0 residual and the net phase, Q spans 1.69
@@ -148,4 +153,94 @@ Second reading
      - Not built: kelf_trim gets a measure output that it pulses 2 us after
        each code change, and accepts only a valid word whose measurement
        window began after that pulse.
-     - signoff/pending (trim_logic_measure_strobe)
+     - signoff/pending (logic)
+
+Review of the assembled macro
+-----------------------------
+
+E8 and E9 concern the trim logic and the model, which are not built yet, and
+stand in signoff/pending under logic and model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 12 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - With a span of 1.80 to 1.83, code 31 at ss_85C_1v62 and code 0 at
+       ff_0C_1v98 miss their brackets, and the passive crossings sit on them.
+       The drawn core's capacitance lowers every code further.
+     - blocks both brackets at the crossings
+     - The untrimmed corner spread was cut by the supply compensation of the
+       bias (E4) and the raised temperature slope (E3), and the trim re-sized
+       on the extracted core (30 base units, 6.80 um C units, fixed part of
+       21.11 um). Code 0 stays at or below 2.40 MHz and code 31 at or above
+       2.60 MHz at tt, ss and ff at 0 C and 85 C with at least 1.18% to spare,
+       and every step is at most 2.245% at the corners and 2.285% over the
+       mismatch samples. Code 16 is re-centred on the extraction.
+     - codes bench with ``at`` temperatures 0 C and 85 C (rows
+       code0_bracket_temps and code31_bracket_temps), ``make crossings``,
+       ``make capture`` at the three corners (see Results of the extracted
+       macro)
+   * - E2
+     - The switched C units had their bottom plates on out, so their plate
+       capacitance to the substrate stayed on out at every code.
+     - risks the span once drawn
+     - Fixed: top plates on out, bottom plates on the switch side.
+     - codes bench on the extracted core, LVS of signoff/kelf_core.toml
+   * - E3
+     - res_high_po rises +514 ppm/K in the kit's model while Gm·Rb rose only
+       +0.034 %/K, so f0 fell about 2% from 27 C to 85 C.
+     - risks f0_drift, missed the stretch row
+     - Fixed: the supply compensation resistor of the bias takes a fixed share
+       of the current in Rb as a ratio of two high_po resistors, which raises
+       the slope of Gm·Rb to +0.095 to +0.109 %/K at every corner and at both
+       passive crossings (bias block bench, schematic). Untrimmed f0 at code 16
+       now moves +0.0076 %/K at tt (supply trace, extracted core).
+     - operate bench at 0 C and 85 C, bias block bench at the corners and the
+       crossings, ``make crossings``
+   * - E4
+     - f0 moved 2.62% between 1.62 V and 1.98 V at tt, split into kelf_bias
+       1.11%, kelf_core 1.08% and kelf_ref 0.40%.
+     - risks f0_drift, widened the corner spread behind E1
+     - The core's share is the OTA's (mirror diode against mid-rail on the
+       pair's drains, see the note on the supply term of f0). The bias's new
+       resistor turns its own share to −1.24%, which cancels the others. The
+       whole term is 0.22% at tt (extracted core). The plan's 0.3% is missed by
+       0.34% at ff_85C_1v98 and 85 C, which stays in signoff/pending.
+     - ``make supply-trace``, ``make supply-split``, operate bench
+   * - E5
+     - make check built nothing, so a typed-out netlist could drift from its
+       generator unseen.
+     - blocks the CI check
+     - Fixed: make check regenerates kelf_bias, kelf_dac and kelf_carray into
+       build/spice, where signoff compares them with the committed netlists,
+       and draws the layout before sign-off. The DDA's unused pbias port is
+       gone.
+     - CI (``make check``)
+   * - E6
+     - Units written "plate out" and drawn with bottom plates on the switch
+       side fail LVS, since netgen does not permute a MIM's plates.
+     - blocks every row on the extracted core
+     - Fixed: every switched unit is written "out plate" and drawn so.
+     - LVS of signoff/kelf_core.toml
+   * - E7
+     - fb and w were one net inside kelf_core, so the buffer's loop could not
+       be broken on the extracted core.
+     - blocks buffer_stability on the extracted core
+     - Fixed: fb and w are ports of kelf_core, joined in kelf.
+     - buffer_loop bench
+   * - E10
+     - Once the core is drawn, a patch to a core schematic changes nothing
+       that the rows simulate, so such a fault is never caught.
+     - blocks the faults check
+     - Fixed: the circuit fault removes the start-up kick device from
+       kelf_bias, which stays schematic, and is caught by the startup row
+       (out ends at 1.325 V, not within 15 mV of 0.900 V). The layout fault
+       draws one DAC unit's drain onto the wrong net, and its build redraws
+       the core, so the match of signoff/kelf_core.toml catches it.
+     - the faults checks of signoff/kelf.toml and signoff/kelf_core.toml

@@ -10,23 +10,24 @@ C. The centre frequency then follows
 
    f_0(\mathrm{code}) = f_0(0)\,\sqrt{\frac{1 + k\,\mathrm{code}}{1 - m\,\mathrm{code}}}
 
-with the values below. All figures in this document come from the schematics,
-with junction areas and estimated wire loads. No layout has been extracted yet.
+with the values below. The block figures come from the schematics at
+tt_27C_1v80 with ideal bias. The macro figures come from the codes bench on
+the extracted core, with kelf_bias and kelf_ref as schematics.
 
 ========================== ======== ===============================================
 Term                       Value    Basis
 ========================== ======== ===============================================
-k                          0.0292   least-squares fit of Gm(code)/Gm(0), OTA bench
-m                          0.0160   least-squares fit of C(code)/C(0), C-array bench
-k in the macro             0.0285   fit of f0(code)/f0(0), codes bench
-m in the macro             0.0152   fit of f0(code)/f0(0), codes bench
+k                          0.0302   least-squares fit of Gm(code)/Gm(0), OTA bench
+m                          0.0158   least-squares fit of C(code)/C(0), C-array bench
+k in the macro             0.0280   fit of (f0(code)/f0(0))² to the law, codes bench
+m in the macro             0.0148   fit of (f0(code)/f0(0))² to the law, codes bench
 ========================== ======== ===============================================
 
-The fit in the macro holds the 32 measured centre frequencies within 0.08% at
-tt_27C_1v80. Both terms are lower there than on the block benches. The OTA's
-input (about 0.3 pF) and the core wiring sit on the output node as fixed
-capacitance beyond the 0.35 pF that the C-array bench adds, and the losses make
-f0 follow Gm to a power of about 0.47 rather than 0.5.
+The fit in the macro holds the 32 measured centre frequencies within 0.13% at
+tt_27C_1v80 and 27 C. Both terms are lower there than on the block benches.
+The OTA's input, the extracted wiring on out (see Layout of the core) and the
+output load sit on the output node as fixed capacitance, and the losses make f0
+follow Gm to a power a little under 0.5.
 
 Sizing
 ------
@@ -34,60 +35,65 @@ Sizing
 ============================ ================================================== ==========================
 Part                         Size                                               Value at tt_27C_1v80
 ============================ ================================================== ==========================
-DAC base                     31 unit sinks, W=2 L=8                             6.70 uA at code 0
+DAC base                     30 unit sinks, W=2 L=8                             6.49 uA at code 0
 DAC bits                     1, 2, 4, 8 and 16 unit sinks                       0.216 uA a unit
-C array, fixed part          three 21.74 um MIM squares                         6.19 pF array at code 0
-C array, switched units      31 MIM squares of 7.14 um, top plate on out        104.8 fF a code
+C array, fixed part          three 21.11 um MIM squares                         5.71 pF array at code 0
+C array, switched units      31 MIM squares of 6.80 um, top plate on out        95.7 fF a code
 C1                           four 25.08 um MIM squares                          5.11 pF
 Rs                           four res_high_po_1p41, l=13.76, in parallel        860 Ω, lead 3.96° at 2.5 MHz
 ============================ ================================================== ==========================
 
-The base sets k, because the tail current rises by 1/31 of its code-0 value per
-code (0.0322 measured). The unit size against the fixed part sets m. C1 sets Q
-at a given C and Gm, and Rs keeps the product Rs·C1, and with it the lead that
-cancels the lags of the OTA and the buffer, as before. The unit sinks and the
-switches are unchanged.
+The base sets k, because the tail current rises by 1/30 of its code-0 value per
+code (0.0333 measured). The unit size against the fixed part and the fixed
+capacitance on out sets m. C1 sets Q at a given C and Gm, and Rs keeps the
+product Rs·C1, and with it the lead that cancels the lags of the OTA and the
+buffer.
 
 Gm against code
 ---------------
 
 OTA and DAC at tt_27C_1v80, unit current 0.218 uA into the bias diode, inputs
-and z at VDD/2.
+and z at VDD/2 (``python3 -m kelf.bench benches/blocks/ota_gm.sp --corner
+tt_27C_1v80``, schematic).
 
 ==== ========= ======= ================ ============== ====== ======= ===========
 Code Tail (uA) Gm (uS) Gm(code)/Gm(0)   1 + k·code     gm/ID  Rz (kΩ) Gm·Rz
 ==== ========= ======= ================ ============== ====== ======= ===========
-0    6.70      86.3    1.000            1.000          26.1   658     56.8
-1    6.92      88.9    1.030            1.029          26.0   639     56.9
-8    8.43      106.9   1.238            1.234          25.7   533     56.9
-16   10.16     127.0   1.471            1.468          25.3   449     57.0
-24   11.88     146.9   1.701            1.701          25.1   389     57.2
-31   13.39     164.0   1.900            1.906          24.8   350     57.3
+0    6.49      83.7    1.000            1.000          26.1   679     56.8
+1    6.70      86.3    1.031            1.030          26.1   658     56.8
+8    8.21      104.3   1.246            1.242          25.7   546     56.9
+16   9.94      124.5   1.487            1.483          25.4   458     57.0
+24   11.66     144.4   1.724            1.725          25.1   396     57.2
+31   13.17     161.6   1.929            1.936          24.9   355     57.3
 ==== ========= ======= ================ ============== ====== ======= ===========
 
 Gm follows the tail current to a power of about 0.93, because the input pair
-sits in moderate inversion, and the straight line stays within 0.34% of the
+sits in moderate inversion, and the straight line stays within 0.35% of the
 measured Gm at every code.
 
 C against code
 --------------
 
-Total C on the output node at 2.5 MHz and tt_27C_1v80. The total holds the
-array plus 0.35 pF for the 0.2 pF output load and the core wiring, which the
-testbench adds as a fixed value.
+Total C on the output node at 2.5 MHz and tt_27C_1v80 (``python3 -m kelf.bench
+benches/blocks/carray.sp --corner tt_27C_1v80``, schematic). The total holds
+the array plus 0.35 pF for the output load and the wiring, which the testbench
+adds as a fixed value.
 
 ==== ======== ============= ============
 Code C (pF)   C(code)/C(0)  1 − m·code
 ==== ======== ============= ============
-0    6.540    1.000         1.000
-1    6.436    0.984         0.984
-8    5.701    0.872         0.872
-16   4.862    0.743         0.744
-24   4.024    0.615         0.615
-31   3.291    0.503         0.503
+0    6.057    1.000         1.000
+1    5.961    0.984         0.984
+8    5.291    0.874         0.874
+16   4.526    0.747         0.747
+24   3.760    0.621         0.621
+31   3.090    0.510         0.510
 ==== ======== ============= ============
 
-The largest step of C is 1.019 times the smallest.
+The steps of C are equal within 0.01% on the block bench. In the extracted
+core the floating bottom plates of the off bits couple to each other, which
+moves single steps of f0 by about ±0.05% (see the note on the C array's plate
+lines).
 
 Centre frequency against code
 -----------------------------

@@ -1,6 +1,8 @@
-"""Post step of the start-up bench: the settling time after each supply ramp, or an error for a macro that never comes up."""
+"""Post step of the start-up bench: the settling time after each supply ramp. A macro that never comes up within
+the record has no such time and reads inf, with the reason, and a record that cannot be read is an error."""
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -8,6 +10,10 @@ from pathlib import Path
 import numpy as np
 
 from .measure import MeasurementError, read_wrdata
+
+
+class NeverSettled(Exception):
+    """The record is sound, but out or the bias copy does not end where a live macro would."""
 
 BAND = 5e-3
 MID_RAIL = 15e-3
@@ -20,7 +26,8 @@ def settling(time, out, supply, copy, live, ramp):
     the supply while the bias copy stays within CURRENT of its live value.
 
     The final value must lie within MID_RAIL of half the final supply, the bias copy must end within
-    CURRENT of its live value, and out must be still over the last QUIET of the record.
+    CURRENT of its live value, and out must be still over the last QUIET of the record, or else the
+    macro never settled.
     """
     time, out, supply, copy = (np.asarray(value, dtype=float) for value in (time, out, supply, copy))
     if time.ndim != 1 or len(time) < 10 or any(value.shape != time.shape for value in (out, supply, copy)):
@@ -34,13 +41,13 @@ def settling(time, out, supply, copy, live, ramp):
 
     final = out[-1]
     if abs(final - supply[-1] / 2) > MID_RAIL:
-        raise MeasurementError(f"out ends at {final:.4f} V, not within {MID_RAIL * 1e3:.0f} mV of "
+        raise NeverSettled(f"out ends at {final:.4f} V, not within {MID_RAIL * 1e3:.0f} mV of "
                                f"{supply[-1] / 2:.4f} V")
     if abs(copy[-1] / live - 1) > CURRENT:
-        raise MeasurementError(f"the bias copy ends at {copy[-1] * 1e6:.4f} uA against {live * 1e6:.4f} uA live")
+        raise NeverSettled(f"the bias copy ends at {copy[-1] * 1e6:.4f} uA against {live * 1e6:.4f} uA live")
     tail = time >= time[-1] - QUIET
     if np.ptp(out[tail]) > BAND / 5:
-        raise MeasurementError(f"out still moves {np.ptp(out[tail]) * 1e3:.2f} mV over the last "
+        raise NeverSettled(f"out still moves {np.ptp(out[tail]) * 1e3:.2f} mV over the last "
                                f"{QUIET * 1e6:.0f} us, so its final value is not known")
 
     # the run settles once out stays near its final value and near mid-rail and the copy near its live value
@@ -92,13 +99,21 @@ def main(argv=None):
             time, (out, supply, copy) = read_wrdata(folder / f"ramp_{name}.txt", 3)
             try:
                 results[name] = settling(time, out, supply, copy, live, ramp * 1e-6)
+            except NeverSettled as error:
+                results[name] = error
             except MeasurementError as error:
                 raise MeasurementError(f"ramp of {name} us: {error}") from None
     except MeasurementError as error:
         sys.exit(f"error: {error}")
+
+    # a run that never settled has no time, so the worst figure is unbounded
     for name, value in results.items():
-        print(f"ramp of {name} us: out settled {value * 1e6:.3f} us after the ramp")
-    print(f"settle_us = {max(results.values()) * 1e6:.4f}")
+        if isinstance(value, NeverSettled):
+            print(f"ramp of {name} us: never settled, {value}")
+        else:
+            print(f"ramp of {name} us: out settled {value * 1e6:.3f} us after the ramp")
+    worst = [math.inf if isinstance(value, NeverSettled) else value * 1e6 for value in results.values()]
+    print(f"settle_us = {max(worst):.4f}")
 
 
 if __name__ == "__main__":

@@ -75,29 +75,31 @@ def test_worse_ramp_is_printed_in_either_order(tmp_path, order):
     assert figures(done)["settle_us"] == pytest.approx(expected(6e-6, 1e-6) * 1e6, rel=0.01)
 
 
-def test_dead_bias_gives_no_figure(tmp_path):
+@pytest.mark.parametrize("order", [("1", "100"), ("100", "1")])
+def test_dead_bias_reads_inf_in_either_order(tmp_path, order):
+    write(tmp_path, 100, 1e-6, 0.5e-6)
     write(tmp_path, 1, 2e-6, 1e-6)
     time, out, supply, copy = record(1e-6, 2e-6, 1e-6)
     columns = []
     for vector in (out, supply, copy * 1e-5):
         columns += [time, vector]
     np.savetxt(tmp_path / "ramp_1.txt", np.column_stack(columns))
-    done = run(tmp_path, "1")
-    assert done.returncode != 0
-    assert "bias copy" in done.stderr
-    assert "settle_us" not in done.stdout
+    done = run(tmp_path, *order)
+    assert done.returncode == 0, done.stderr
+    assert "never settled, the bias copy" in done.stdout
+    assert figures(done)["settle_us"] == math.inf
 
 
-def test_output_away_from_mid_rail_fails():
+def test_output_away_from_mid_rail_never_settles():
     time, out, supply, copy = record(1e-6, 2e-6, 1e-6)
-    with pytest.raises(MeasurementError, match="not within"):
+    with pytest.raises(startup.NeverSettled, match="not within"):
         startup.settling(time, out + 0.02, supply, copy, LIVE, 1e-6)
 
 
-def test_output_still_moving_at_the_end_fails():
+def test_output_still_moving_at_the_end_never_settles():
     time, out, supply, copy = record(1e-6, 2e-6, 1e-6)
     drift = 500 * (time - time[-1])
-    with pytest.raises(MeasurementError, match="still moves"):
+    with pytest.raises(startup.NeverSettled, match="still moves"):
         startup.settling(time, out + drift, supply, copy, LIVE, 1e-6)
 
 

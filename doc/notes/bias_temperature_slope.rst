@@ -8,3 +8,13 @@ A second cut ran the core diode as a single W=2 L=8 unit carrying 8 Iu, near str
 The bias is back at unit density, with the nbias diode itself as the multiplier's diode and the degenerated side of 32 units on Rb (res_high_po_1p41, l=142). The codes bench then gives 2.388 MHz at code 0 at ff_85C_1v98 and 2.605 MHz at code 31 at ss_0C_1v62 (schematic). The slope stays at +0.034 %/K, so f0 falls at 85 C. The drift row is met (worst -3.6% at tt, 85 C and 1.62 V, operate bench), and the plan's +0.1 %/K stays open in signoff/pending.
 
 While the core diode was removed, its wire-load capacitor was left on the now empty node. That node made the operating point singular, ngspice fell back to gmin stepping, and the codes bench showed irregular steps of up to 3.3%. Removing the capacitor restored steps of 2.08%.
+
+The slope was later raised by a means that does not follow the transistor
+corner. The supply compensation resistor rx (see the note on the supply term
+of f0) takes a fixed part of the current in Rb as a ratio of two high_po
+resistors, and Iu rises faster with temperature to make up for it. The bias
+block bench now gives +0.103 %/K for Gm·Rb at tt_27C_1v80
+(``python3 -m kelf.bench benches/blocks/bias.sp --corner tt_27C_1v80``,
+schematic), and +0.095 to +0.109 %/K over the other corners and the two passive
+crossings. The brackets were then re-checked on the extracted core at 0 C and
+85 C of every corner (see Trim law).

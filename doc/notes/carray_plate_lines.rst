@@ -43,3 +43,10 @@ This is open. A schematic that gives every unit a plate node of its own with
 its own switch, as the single switch per unit already suggests, would let
 each switch sit beside its unit, so that a floating plate carries only its own
 plate and a short stub, in proportion to the bit's units.
+
+In the whole extracted core the couplings between floating plates show as a
+small irregularity of the code steps. At tt_27C_1v80 the steps of the codes
+bench wander by about ±0.05% around the smooth law where plate3 and plate4
+(23.6 fF between them) or plate0 and plate1 (3.0 fF) change state together.
+Every step stays within its limit, so this is noted and not cured. Shielding
+the plate lines from each other with vss tracks would remove it.

@@ -38,3 +38,45 @@ about 2.38% at the passive-high corners. The 2.3% step budget and a span of
 1.93 cannot both be met with this law. The brackets at the
 two temperature crossings are met with about 0.03% to spare against the
 budgets and 1.0% against the limits.
+
+On the extracted core
+---------------------
+
+Drawing the core added about 0.13 pF of wiring and plate capacitance to out
+(see Layout of the core), which flattens m, and the bottom plates of the
+switched units moved to the switch side, which steepens it. The first
+extracted core ran with 29 base units, 6.80 um C units and a fixed part of
+three 20.68 um squares. After the bias gained its supply compensation
+resistor (see the note on the supply term of f0), the extracted core took 30
+base units, which lowers k and flattens the steps at the low codes, and the
+fixed part was re-sized to re-centre code 16. A fixed part of 21.30 um put
+code 16 too low and one of 21.03 um too high, and 21.11 um is kept. Smaller C
+units of 6.72 to 6.75 um were tried to gain span at the top codes, but each of
+them brought the C array's vss riser onto the DDA's nbias riser in the drawn
+core and broke the match. 6.76 um matched, and the units stay at 6.80 um,
+which keeps the two risers further apart.
+
+The codes bench on the extracted core (``signoff sim signoff/kelf.toml codes
+--corner tt_27C_1v80,ss_0C_1v62,ff_85C_1v98 --at temp=0,85``, with the bias
+and reference as schematics) gives:
+
+=========== ====== =========== =========== ============
+Corner      Temp   Code 0      Code 31     Largest step
+=========== ====== =========== =========== ============
+tt_27C_1v80 0 C    1.7856 MHz  3.3129 MHz  2.177%
+tt_27C_1v80 85 C   1.7907 MHz  3.3420 MHz  2.206%
+ss_0C_1v62  0 C    1.4001 MHz  2.6308 MHz  2.231%
+ss_0C_1v62  85 C   1.4032 MHz  2.6522 MHz  2.245%
+ff_85C_1v98 0 C    2.3625 MHz  4.3248 MHz  2.138%
+ff_85C_1v98 85 C   2.3716 MHz  4.3669 MHz  2.168%
+=========== ====== =========== =========== ============
+
+The span at tt_27C_1v80 and 27 C is 1.860 (1.7947 to 3.3379 MHz), lower than
+on the schematic, but the spread of untrimmed f0 over the corners is smaller
+too, since the supply term and the temperature slope are nearly cancelled.
+Both brackets keep more than the 1% asked of them: code 31 at ss_0C_1v62 and
+0 C is 1.18% above 2.60 MHz, and code 0 at ff_85C_1v98 and 85 C is 1.20%
+below 2.40 MHz. Over the 10 mismatch samples the largest step is 2.285%
+(ss_85C_1v62, sample 6). A span near 1.93 is not needed for the brackets any
+more, and the plan's figure stays open in signoff/pending with the measured
+1.860.

@@ -1,0 +1,66 @@
+Supply term of f0
+=================
+
+Before this change f0 at code 16 moved 2.62% between 1.62 V and 1.98 V at
+tt_27C_1v80. Since ss runs at the low supply and ff at the high one, the same
+term spread untrimmed f0 over the corners and took trim span that the brackets
+needed. The supply trace (benches/supply_trace.sp, ``make supply-trace``) puts
+kelf_bias, kelf_ref and kelf_core each on a rail of its own and moves one rail
+at a time between the supply's ends, at code 16 and tt_27C_1v80, reading f0 at
+the gain peak of an AC run. The split bench (benches/core_supply_split.sp,
+``make supply-split``) does the same for the blocks inside the core schematic.
+
+Causes
+------
+
+kelf_bias (+1.11% of f0 before the change). The constant-gm loop holds Iu·Rb
+near a fixed multiple of the thermal voltage only while both sides of the beta
+multiplier see the same drain voltages. Their drains follow vdd unequally, so
+Iu rose 2.4% from 1.62 V to 1.98 V and Gm with it.
+
+kelf_core (+1.08%). The split gives the OTA +1.084%, the DDA +0.019%, the DAC
++0.002% and the C array +0.003% (schematic core). The OTA's pfet mirror diode
+pins the mirror node at vdd minus its VSG (0.715 V at 1.62 V, 1.077 V at
+1.98 V), while the loop holds z at mid-rail. The two drains of the
+nfet_01v8_lvt pair (L = 1 um) then sit at different voltages, and their
+unequal output conductance moves the pair's Gm by about 2% between the
+supply's ends.
+
+kelf_ref (+0.39%). vref follows VDD/2, and with it the OTA's common mode and
+the voltage across its tail.
+
+Fix
+---
+
+A resistor rx of about 4.6 MΩ (46 segments of res_high_po_0p69, l = 210 um)
+runs from vdd into the degenerated node of the beta multiplier. Its current
+rises with vdd and carries part of the drop on Rb, so Iu falls with the
+supply instead of rising. Its size was chosen so that the bias share cancels
+the core's and the reference's shares together rather than only its own. The
+OTA's term itself was left in place. A cascode in the OTA was not tried. Rb went from l = 142 to l = 116 to keep Iu at 0.217 uA at tt.
+Because rx and Rb are both high_po, the part of the current that rx takes
+follows a resistor ratio and not the transistor corner. The same fixed part
+steepens Iu's rise with temperature, which lifted the slope of Gm·Rb from
++0.034 %/K to between +0.095 and +0.109 %/K at every corner and at both passive
+crossings (block bench benches/blocks/bias.sp, schematic).
+
+Figures after the fix, from ``make supply-trace`` on the extracted core at
+tt_27C_1v80, with the bias and reference as schematics:
+
+=============================== ============ ============ ========
+Rail moved                      f0 at 1.62 V f0 at 1.98 V Change
+=============================== ============ ============ ========
+all                             2.46868 MHz  2.47422 MHz  +0.224%
+kelf_bias only                  2.48765 MHz  2.45672 MHz  −1.243%
+kelf_ref only                   2.46692 MHz  2.47655 MHz  +0.390%
+kelf_core only                  2.45825 MHz  2.48547 MHz  +1.107%
+=============================== ============ ============ ========
+
+The same run gives f0 of 2.45631 MHz at 0 C, 2.47250 MHz at 27 C and
+2.47221 MHz at 85 C, a slope of +0.0076 %/K against −0.034 %/K before.
+Over the operate bench's corners and temperatures (``signoff sim
+signoff/kelf.toml operate --samples 0``, extracted core) f0 moves 0.17% to
+0.34% between the supply's ends. The worst, 0.34% at ff_85C_1v98 and 85 C,
+misses the plan's budget of 0.3%. The term is cancelled and not removed, so
+the residue is the difference of two shares of about 1.2% that follow the
+corner and the temperature differently.

@@ -12,7 +12,7 @@ binary group of MIM units out of C, so that
 
     f0(code) = f0(0)·sqrt((1 + k·code)/(1 − m·code))
 
-with k = 0.0275 and m about 0.0144 in the macro (see doc/trim_law.rst).
+with k = 0.0280 and m = 0.0148 in the macro with its core extracted (see doc/trim_law.rst).
 
 ```
  in ──────────────────► V ┐
@@ -61,31 +61,39 @@ The verdict of that run is SIGNOFF OPEN: every failed row is on the pending list
 | Cell | Ports | Contents |
 |---|---|---|
 | kelf | vdd vss in out trim4 trim3 trim2 trim1 trim0 | bias, reference and core |
-| kelf_bias | vdd vss nbias pbias | beta multiplier on res_high_po with a self-disabling start-up |
-| kelf_ref | vdd vss nbias vref | res_high_po divider, RC filter, unity-gain five-transistor buffer |
-| kelf_core | vdd vss in out vref nbias pbias trim4 trim3 trim2 trim1 trim0 | OTA, DDA, trim DAC, C1 with Rs, R1 and the C array |
+| kelf_bias | vdd vss nbias pbias | beta multiplier on res_high_po with a self-disabling start-up and a supply compensation resistor |
+| kelf_ref | vdd vss nbias vref fb | res_high_po divider, RC filter, unity-gain five-transistor buffer |
+| kelf_core | vdd vss in out vref nbias w fb trim4 trim3 trim2 trim1 trim0 | OTA, DDA, trim DAC, C1 with Rs, R1 and the C array; drawn (doc/layout.rst) |
 | kelf_ota | vdd vss vp vn z tail | five-transistor OTA, nfet_01v8_lvt pair at gm/ID near 25 |
-| kelf_dda | vdd vss nbias pbias z v fb vref w | two-stage Miller differential-difference buffer |
-| kelf_dac | vdd vss nbias tail trim4 trim3 trim2 trim1 trim0 | 33 base units and binary groups of 1 to 16 units steered to the tail |
-| kelf_c1 | z vss | Rs (800 Ω) in series with C1 (5.5 pF) |
-| kelf_carray | vdd vss out trim4 trim3 trim2 trim1 trim0 | fixed MIM part and 31 switched 93 fF units |
+| kelf_dda | vdd vss nbias z v fb vref w | two-stage Miller differential-difference buffer |
+| kelf_dac | vdd vss nbias tail trim4 trim3 trim2 trim1 trim0 | 30 base units and binary groups of 1 to 16 units steered to the tail |
+| kelf_c1 | z vss | Rs (860 Ω) in series with C1 (5.1 pF) |
+| kelf_carray | vdd vss out trim4 trim3 trim2 trim1 trim0 | fixed MIM part and 31 switched 96 fF units, top plates on out |
 
 The input must sit within 50 mV of VDD/2, and the output may be loaded by at
-most 0.2 pF and no DC path. The circuits are hand-written SPICE in spice/, but
-kelf_bias, kelf_dac and kelf_carray, which are typed out by the script of the
-same name beside them. Each schematic carries junction areas and estimated wire
-loads. Sizes come from the gm/ID tables that `make gmid` builds from kit sweeps.
+most 0.2 pF and no DC path. The circuits are hand-written SPICE in spice/,
+except kelf_bias, kelf_dac and kelf_carray, which are typed out by the script
+of the same name beside them. kelf_core is drawn by layout/kelf_core.tcl with
+the kit's device generators, and every macro bench simulates its extraction
+with kelf_bias and kelf_ref as schematics, which carry junction areas and
+estimated wire loads. Sizes come from the gm/ID tables that `make gmid` builds
+from kit sweeps.
 
 ## Use
 
     make trim CORNER=tt_27C_1v80    production trim: each step (code, phase), the kept code and its f0
-    make check                      the tests, then signoff run on each configuration in signoff/
+    make layout                     draw kelf_core into build/layout (make extract: its extracted netlist)
+    make check                      regenerate the typed-out netlists, draw the core, run the tests,
+                                    then signoff run on each configuration in signoff/
 
-`make operate`, `make codes` and `make offset` run the other macro benches at
-one corner outside signoff, and `python3 -m kelf.trim target` measures the
-target phase of the search. The corners are tt_27C_1v80, ss_0C_1v62 (res and
-cap high) and ff_85C_1v98 (res and cap low), and the crossings that the
-specification asks for outside CI.
+`make operate`, `make codes`, `make offset SHIFT=0.05` and `make capture` run
+the other macro benches at one corner (CORNER=) outside signoff, on the
+extracted core unless `CORE=` is given. `make crossings` runs the codes,
+startup and both loop benches at the five crossings of the specification's
+ranges, `make supply-trace` and `make supply-split` split the supply term of
+f0, and `python3 -m kelf.trim target` measures the target phase of the search.
+The corners of sign-off are tt_27C_1v80, ss_0C_1v62 (res and cap high) and
+ff_85C_1v98 (res and cap low).
 
 ## Sign-off
 
