@@ -73,10 +73,12 @@ First reading
      - Half a step at the ff code plus res_high_po's -3.3% at 85 C and 0.7% for
        the rest gives -5.2% of drift.
      - blocks f0_drift at ff, 85 C
-     - The trim residual is 1.1% with the finer steps. The plan's Gm slope of
-       +0.1 %/K against 1/Rb is not reached (+0.034 %/K, see the note Bias
-       temperature slope), and the worst drift is -3.6% (operate bench,
-       schematic), inside the row.
+     - The trim residual is 1.1% with the finer steps. The bias's supply
+       compensation resistor raises the slope of Gm·Rb to +0.103 %/K at tt
+       (bias block bench, schematic; see the note Bias temperature slope), so
+       the drift after the trim runs from -1.69% (ff_85C_1v98 at 0 C and
+       1.62 V) to +0.92% (operate bench in ``signoff run signoff/kelf.toml``,
+       extracted core), inside the row and inside the stretch goal of ±3%.
      - operate bench at 0 and 85 C, 1.62 and 1.98 V, every corner
    * - DR7
      - A five-transistor OTA balances at VDD minus its mirror's VSG while the
@@ -180,8 +182,11 @@ stand in signoff/pending under logic and model.
        on the extracted core (30 base units, 6.80 um C units, fixed part of
        21.11 um). Code 0 stays at or below 2.40 MHz and code 31 at or above
        2.60 MHz at tt, ss and ff at 0 C and 85 C with at least 1.18% to spare,
-       and every step is at most 2.245% at the corners and 2.285% over the
-       mismatch samples. Code 16 is re-centred on the extraction.
+       and every step is at most 2.245% at the corners and 2.285% over 10
+       mismatch samples at each corner and temperature. Code 16 is re-centred
+       on the extraction. Mismatch on top of the ss and ff corners spreads the
+       brackets beyond the corners' own (code 31 down to 2.5576 MHz in one
+       sample at ss_0C_1v62), which stays open in signoff/pending.
      - codes bench with ``at`` temperatures 0 C and 85 C (rows
        code0_bracket_temps and code31_bracket_temps), ``make crossings``,
        ``make capture`` at the three corners (see Results of the extracted

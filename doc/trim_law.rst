@@ -96,47 +96,51 @@ moves single steps of f0 by about ±0.05% (see the note on the C array's plate
 lines).
 
 Centre frequency against code
+Centre frequency against code
 -----------------------------
 
 The codes bench runs the whole macro at all 32 codes and reads f0 and Q at the
-gain peak of each AC run.
+gain peak of each AC run. Each corner runs at its own temperature and supply;
+figures from the extracted core with kelf_bias and kelf_ref as schematics
+(``signoff sim signoff/kelf.toml codes --corner tt_27C_1v80,ss_0C_1v62,ff_85C_1v98
+--at temp=0,85`` for ss and ff, and ``signoff run signoff/kelf_core.toml``
+for the step of each corner).
 
-=============================== ========== =========== =========== ============ ======
-Corner                          Code 0     Code 16     Code 31     Largest step Span
-=============================== ========== =========== =========== ============ ======
-tt_27C_1v80                     1.784 MHz  2.474 MHz   3.369 MHz   2.227%       1.889
-ss_0C_1v62                      1.391 MHz  1.936 MHz   2.651 MHz   2.283%       1.906
-ff_85C_1v98                     2.333 MHz  3.226 MHz   4.367 MHz   2.199%       1.872
-tt_27C_1v80, 10 mismatch runs   1.750 to               3.296 to    2.217% to
-                                1.805 MHz              3.416 MHz   2.280%
-=============================== ========== =========== =========== ============ ======
+=============================== ========== =========== ============ ======
+Corner                          Code 0     Code 31     Largest step Span
+=============================== ========== =========== ============ ======
+tt_27C_1v80                     1.7947 MHz 3.3379 MHz  2.189%       1.860
+ss_0C_1v62                      1.4001 MHz 2.6308 MHz  2.231%       1.879
+ff_85C_1v98                     2.3716 MHz 4.3669 MHz  2.168%       1.841
+=============================== ========== =========== ============ ======
 
 The step is largest at the two ends of the code range and smallest near
-code 16 (1.99% at tt), since the current term flattens and the capacitance term
-steepens as the code rises. The passive corners move the steps because the MIM
-moves while the load and the OTA's input on the output node do not. With res
-and cap high the step from code 30 to 31 grows by 0.06% to 0.07% against tt.
-DAC unit mismatch moves single steps by up to 0.14% at the binary carries
-(codes 7 to 8 and 15 to 16), where the steps are small, and by up to 0.07% at
-the low codes, where they are large. These two effects set the span, since
-every step must stay at most 2.3% at the three corners and over the mismatch
-runs.
+code 16, since the current term flattens and the capacitance term steepens as
+the code rises. The passive corners move the steps because the MIM moves while
+the load and the OTA's input on the output node do not. DAC unit mismatch
+moves single steps most at the binary carries (codes 7 to 8 and 15 to 16). The
+largest step over the 10 mismatch samples of ``signoff run signoff/kelf.toml``
+is 2.2404% (tt_27C_1v80, sample 6); the samples at 0 C and 85 C are in the note
+on widening the trim span. These set the span, since every step must stay at
+most 2.3% at every corner and over the mismatch samples.
 
-Code 16 sits 1% below 2.5 MHz at tt, so that the two worst temperature
-crossings below keep equal margins. It is re-centred on the extracted core.
+Code 16 gives 2.4725 MHz at tt_27C_1v80 on the extracted core, 1.1% below
+2.5 MHz, so that the two worst brackets below keep nearly equal margins (see
+Layout of the core for the re-centring).
 
-After the production trim (``make trim``), the kept codes are:
+After the production trim, ``signoff run signoff/kelf.toml`` (trim bench,
+extracted core) kept:
 
 ============== ===== ========== ======
 Corner         Code  f0         Q
 ============== ===== ========== ======
-tt_27C_1v80    17    2.5236 MHz 1.632
-ss_0C_1v62     28    2.5057 MHz 1.491
-ff_85C_1v98    3     2.5102 MHz 1.672
+tt_27C_1v80    17    2.5202 MHz 1.604
+ss_0C_1v62     28    2.4877 MHz 1.470
+ff_85C_1v98    2     2.4757 MHz 1.620
 ============== ===== ========== ======
 
-Over 10 mismatch runs at tt_27C_1v80 the trim kept codes 16 to 18, with f0 from
-2.482 to 2.522 MHz and Q from 1.600 to 1.661.
+Over its 10 mismatch samples at tt_27C_1v80 the trim kept codes 16 to 18, with
+f0 from 2.4837 to 2.5214 MHz and Q from 1.5665 to 1.6377.
 
 Brackets over temperature
 -------------------------
@@ -146,58 +150,34 @@ design budgets, 1% inside the specification's 2.425 and 2.575 MHz) at 0 C and
 85 C of every corner, with the corner's own supply. The rows
 code0_bracket_temps and code31_bracket_temps hold the limits at both
 temperatures. The margin is the distance from the budget, and that from the
-limit in parentheses.
+limit in parentheses. Extracted core, ``signoff sim signoff/kelf.toml codes
+--corner tt_27C_1v80,ss_0C_1v62,ff_85C_1v98 --at temp=0,85``:
 
 =========== ====== ====== =========== =========== ===========================
 Corner      Temp   Supply Code 0      Code 31     Margin of the nearer bracket
 =========== ====== ====== =========== =========== ===========================
-tt          0 C    1.80 V 1.7941 MHz  3.3802 MHz  25.3% (26.0%), code 0
-tt          85 C   1.80 V 1.7465 MHz  3.3106 MHz  27.2% (28.0%), code 0
-ss          0 C    1.62 V 1.3906 MHz  2.6511 MHz  2.0% (3.0%), code 31
-ss          85 C   1.62 V 1.3561 MHz  2.6009 MHz  0.03% (1.00%), code 31
-ff          0 C    1.98 V 2.3992 MHz  4.4639 MHz  0.03% (1.06%), code 0
-ff          85 C   1.98 V 2.3328 MHz  4.3669 MHz  2.8% (3.8%), code 0
+tt          0 C    1.80 V 1.7856 MHz  3.3129 MHz  25.6% (26.4%), code 0
+tt          85 C   1.80 V 1.7907 MHz  3.3420 MHz  25.4% (26.2%), code 0
+ss          0 C    1.62 V 1.4001 MHz  2.6308 MHz  1.18% (2.17%), code 31
+ss          85 C   1.62 V 1.4032 MHz  2.6522 MHz  2.01% (3.00%), code 31
+ff          0 C    1.98 V 2.3625 MHz  4.3248 MHz  1.56% (2.58%), code 0
+ff          85 C   1.98 V 2.3716 MHz  4.3669 MHz  1.18% (2.20%), code 0
 =========== ====== ====== =========== =========== ===========================
 
-The two temperature crossings (ss at 85 C and ff at 0 C) meet their budgets
-with almost nothing to spare. They gain about 1% each when the supply term of
-f0 is cut, since ss runs at the low supply and ff at the high one, and more
-when the temperature slope of untrimmed f0 is cut.
-
-Untrimmed f0 over temperature at tt_27C_1v80 and 1.8 V:
-
-==== ========== ========== ========== ==================
-Code 0 C        27 C       85 C       Slope, 0 to 85 C
-==== ========== ========== ========== ==================
-0    1.7941 MHz 1.7838 MHz 1.7465 MHz −0.031 %/K
-31   3.3802 MHz 3.3692 MHz 3.3106 MHz −0.024 %/K
-==== ========== ========== ========== ==================
-
-The slope is taken against the 27 C value. It is steeper above 27 C
-(−0.036 %/K at code 0) than below (−0.021 %/K). The span widens slightly as
-the die warms (1.884 at 0 C, 1.896 at 85 C).
+Every bracket keeps more than 1% to its budget. Untrimmed f0 at tt_27C_1v80 and
+1.8 V now barely moves with temperature: from 0 C to 85 C code 0 rises by
++0.003 %/K and code 31 by +0.010 %/K (taken against the 27 C value). The
+high_po resistors of the resonator rise by about +0.05 %/K in the kit's model,
+and Gm·Rb now rises by +0.103 %/K (see the note on the bias temperature
+slope); the two nearly cancel in f0.
 
 Crossings
 ---------
 
 ``make crossings`` runs the codes, startup, buffer_loop and reference_loop
-benches once at each crossing of the specification's ranges, each in its own
-folder under build/crossings/. The startup, buffer_loop and reference_loop
-decks do not exist yet, so the target stops on them. The codes part alone was
-run with ``make crossings CROSSING_BENCHES=codes``:
-
-============================== ========== ========== ============ ========= ===========================
-Crossing                       Code 0     Code 31    Largest step Q at 2.5  Margin of the nearer bracket
-============================== ========== ========== ============ ========= ===========================
-ss_85C_1v62                    1.3561 MHz 2.6009 MHz 2.299%       1.469     0.03% (1.00%), code 31
-ff_0C_1v98                     2.3992 MHz 4.4639 MHz 2.170%       1.680     0.03% (1.06%), code 0
-ff_85C_1v62                    2.2791 MHz 4.2719 MHz 2.202%       1.662     5.0% (6.0%), code 0
-ss_0C_1v62_passives_low        2.3681 MHz 4.4116 MHz 2.174%       1.644     1.3% (2.4%), code 0
-ff_85C_1v98_passives_high      1.3694 MHz 2.6256 MHz 2.299%       1.496     1.0% (2.0%), code 31
-============================== ========== ========== ============ ========= ===========================
-
-Q at 2.5 is the Q of the code whose f0 lies nearest 2.5 MHz. Every crossing
-meets the bracket and step limits.
+benches at each crossing of the specification's ranges. Their figures on the
+extracted core are in Results of the extracted macro. Every crossing meets the
+bracket and step limits.
 
 Target phase
 ------------
@@ -207,11 +187,11 @@ the target phase. The target is the phase that a die whose small-signal gain
 peak sits exactly on the tone shows at that amplitude. At 40 mVpp the OTA pair
 compresses, which lowers the phase by about 1.3 degrees against a 4 mVpp tone,
 so the target is taken from transients and not from the AC phase.
-``python3 -m kelf.trim target --corner tt_27C_1v80`` measures codes 14 to 20,
-fits the phase against ln(f0/2.5 MHz) and gives −3.32 degrees (slope 184.1
-degrees, largest residual 0.06 degrees). The procedure uses −3.20 degrees,
-taken before the span was widened. The difference moves a trim by about 0.06%
-of f0, and the target is re-measured on the extracted core.
+``python3 -m kelf.trim target --core build/extracted/kelf_core.spice`` at
+tt_27C_1v80 (extracted core, bias and reference as schematics) measures codes
+14 to 20, fits the phase against ln(f0/2.5 MHz) and gives −3.158 degrees
+(slope 181.3 degrees, largest residual 0.06 degrees). The procedure uses
+−3.16 degrees. The schematic core gave −3.20 degrees.
 
 Source
 ------
@@ -220,14 +200,14 @@ The figures come from these commands, run from the project root::
 
    python3 -m kelf.bench benches/blocks/ota_gm.sp --corner CORNER
    python3 -m kelf.bench benches/blocks/carray.sp --corner CORNER
-   signoff sim signoff/kelf.toml codes -j 2 --samples 0
-   signoff sim signoff/kelf.toml codes --corner tt_27C_1v80 --samples 10 -j 2
-   signoff sim signoff/kelf.toml trim --corner tt_27C_1v80 --samples 10 -j 2
-   make trim CORNER=CORNER
-   make crossings CROSSING_BENCHES=codes
-   python3 -m kelf.trim target --corner tt_27C_1v80
+   make extract
+   signoff sim signoff/kelf.toml codes --corner tt_27C_1v80,ss_0C_1v62,ff_85C_1v98 --at temp=0,85
+   signoff run signoff/kelf_core.toml
+   signoff run signoff/kelf.toml --only spec
+   make crossings
+   python3 -m kelf.trim target --core build/extracted/kelf_core.spice
 
 The block testbenches print every code, the fits (k_dc, m_fit) and the largest
 deviation from the straight line (law_error_pct). The codes bench prints f0 and
 Q at every code. The fit of the law in the macro is a least-squares fit of the
-printed f0 values at tt_27C_1v80.
+printed f0 values at tt_27C_1v80 and 27 C.

@@ -75,8 +75,17 @@ The span at tt_27C_1v80 and 27 C is 1.860 (1.7947 to 3.3379 MHz), lower than
 on the schematic, but the spread of untrimmed f0 over the corners is smaller
 too, since the supply term and the temperature slope are nearly cancelled.
 Both brackets keep more than the 1% asked of them: code 31 at ss_0C_1v62 and
-0 C is 1.18% above 2.60 MHz, and code 0 at ff_85C_1v98 and 85 C is 1.20%
-below 2.40 MHz. Over the 10 mismatch samples the largest step is 2.285%
-(ss_85C_1v62, sample 6). A span near 1.93 is not needed for the brackets any
+0 C is 1.18% above 2.60 MHz, and code 0 at ff_85C_1v98 and 85 C is 1.18%
+below 2.40 MHz.
+
+The same command with ``--samples 10`` adds 10 mismatch samples at each corner
+and temperature. The largest step over those 60 runs is 2.285% (ss_0C_1v62 at
+85 C, sample 6), within the 2.3% budget. The brackets of single samples spread
+much wider than the corners alone: code 31 at ss_0C_1v62 and 0 C runs from
+2.5576 to 2.6812 MHz, so one sample of ten falls below the specification's
+2.575 MHz, and code 0 at ff_85C_1v98 and 0 C runs up to 2.4116 MHz, above the
+2.40 MHz budget. The rows sample mismatch at typical only, where code 0 reaches
+1.8224 MHz and code 31 falls to 3.2217 MHz, so these samples are outside the
+rows, and the spread stays open in signoff/pending. A span near 1.93 is not needed for the brackets any
 more, and the plan's figure stays open in signoff/pending with the measured
 1.860.

@@ -12,7 +12,7 @@ binary group of MIM units out of C, so that
 
     f0(code) = f0(0)·sqrt((1 + k·code)/(1 − m·code))
 
-with k = 0.0280 and m = 0.0148 in the macro with its core extracted (see doc/trim_law.rst).
+with k = 0.0280 and m = 0.0148 in the macro with its core extracted (see Trim law).
 
 ```
  in ──────────────────► V ┐
@@ -26,35 +26,41 @@ with k = 0.0280 and m = 0.0148 in the macro with its core extracted (see doc/tri
 
 ## Results
 
-All figures below come from one `make check` run (`signoff run signoff/kelf.toml`)
-on the schematics, with junction areas and estimated wire loads, at
-tt_27C_1v80, ss_0C_1v62 and ff_85C_1v98 and fixed-seed mismatch samples at
-typical. No layout has been drawn yet, so no figure is from an extracted
-netlist, and there is no Python model yet.
+The figures below come from `signoff run signoff/kelf.toml --only spec` with
+kelf_core extracted from its layout (`make extract`, capacitance only) and
+kelf_bias and kelf_ref as schematics with junction areas and estimated wire
+loads, at tt_27C_1v80, ss_0C_1v62 and ff_85C_1v98 and fixed-seed mismatch
+samples at typical. The core's own row comes from `signoff run
+signoff/kelf_core.toml` on the same extraction. There is no Python model yet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| f0 after trim, every process corner | 2.4625 to 2.5375 MHz | 2.526 MHz | ss_0C_1v62 (range 2.485 to 2.526) | met, schematic |
-| f0 after trim, 10 mismatch samples | 2.4625 to 2.5375 MHz | 2.518 MHz | tt_27C_1v80 (range 2.484 to 2.518) | met, schematic |
-| Q after trim | 1.2 to 2.0 | 1.439 | ss_0C_1v62 (range 1.439 to 1.595) | met, schematic |
-| f0 at code 0 | at most 2.425 MHz | 2.388 MHz | ff_85C_1v98 | met, schematic |
-| f0 at code 31 | at least 2.575 MHz | 2.605 MHz | ss_0C_1v62 | met, schematic |
-| largest code step | at most 2.5% | 2.10% | ss_0C_1v62 | met, schematic |
-| largest code step, 10 mismatch samples | at most 2.5% | 2.12% | tt_27C_1v80 | met, schematic |
-| gain at 2.5 MHz, typical (function_tt) | -1.5 to 1.5 dB | 0.80 dB | tt_27C_1v80 | met, schematic |
-| gain at 2.5 MHz, every corner | -1.5 to 1.5 dB | 1.05 dB | ff_85C_1v98 | met, schematic |
-| f0 over 0 to 85 C and 1.62 to 1.98 V | -5% to 5% | -3.61% | tt_27C_1v80, 85 C, 1.62 V | met, schematic |
-| f0 over supply and temperature (stretch) | -3% to 3% | -3.61% | tt_27C_1v80, 85 C, 1.62 V | missed, schematic |
-| THD, 40 mVpp at f0 | at most -40 dBc | -55.7 dBc | tt_27C_1v80 | met, schematic |
-| supply current, typical, trimmed | at most 450 uA | 266.5 uA | tt_27C_1v80 | met, schematic |
-| output noise at f0 (stretch, .noise) | at most 150 nV/rtHz | 96.9 nV/rtHz | ff_85C_1v98 | met, schematic |
-| output offset, 3 sigma of 40 samples | -15 to 15 mV | -6.0 mV | tt_27C_1v80 | met, schematic |
-| buffer and reference phase margin | at least 60 deg | | | not built (pending) |
-| start-up | at most 20 us | | | not built (pending) |
+| f0 after trim, every process corner | 2.4625 to 2.5375 MHz | 2.4757 MHz | ff_85C_1v98, code 2 (range 2.4757 to 2.5202) | met, extracted |
+| f0 after trim, 10 mismatch samples | 2.4625 to 2.5375 MHz | 2.5214 MHz | tt_27C_1v80, codes 16 to 18 (range 2.4837 to 2.5214) | met, extracted |
+| Q after trim | 1.2 to 2.0 | 1.470 | ss_0C_1v62 (range 1.470 to 1.620) | met, extracted |
+| f0 at code 0, at 0 C and 85 C | at most 2.425 MHz | 2.3716 MHz | ff_85C_1v98, 85 C | met, extracted |
+| f0 at code 31, at 0 C and 85 C | at least 2.575 MHz | 2.6308 MHz | ss_0C_1v62, 0 C | met, extracted |
+| largest code step | at most 2.5% | 2.2305% | ss_0C_1v62 | met, extracted |
+| largest code step, 10 mismatch samples | at most 2.5% | 2.2404% | tt_27C_1v80, sample 6 | met, extracted |
+| core code step (kelf_core.toml) | at most 2.5% | 2.231% | ss_0C_1v62 | met, extracted |
+| gain at 2.5 MHz, typical (function_tt) | -1.5 to 1.5 dB | 0.875 dB | tt_27C_1v80 | met, extracted |
+| gain at 2.5 MHz, every corner | -1.5 to 1.5 dB | 1.145 dB | range 0.578 to 1.145 dB | met, extracted |
+| f0 over 0 to 85 C and 1.62 to 1.98 V | -5% to 5% | -1.69% | ff_85C_1v98 trimmed, 0 C, 1.62 V (range -1.69 to +0.92) | met, extracted |
+| f0 over supply and temperature (stretch) | -3% to 3% | -1.69% | as above | met, extracted |
+| THD, 40 mVpp at f0 | at most -40 dBc | -56.2 dBc | worst of the three corners | met, extracted |
+| supply current, typical, trimmed | at most 450 uA | 266.1 uA | tt_27C_1v80 | met, extracted |
+| output noise at f0 (stretch, .noise) | at most 150 nV/rtHz | 98.4 nV/rtHz | worst of the three corners | met, extracted |
+| output offset, 3 sigma of 40 samples | -15 to 15 mV | -6.72 mV | tt_27C_1v80 (+5.96 on the other side) | met, extracted |
+| buffer phase margin, in the macro | at least 60 deg | 62.2 deg | ff_85C_1v98 (up to 78.7) | met, extracted |
+| reference phase margin, in the macro | at least 60 deg | 80.6 deg | range 80.6 to 82.1 | met, extracted |
+| start-up after 1 us and 100 us ramps | at most 20 us | 9.04 us | ss_0C_1v62 (from 5.89) | met, extracted |
 | model against transistors | -2% to 2% | | | not built (pending) |
 | trim logic bench, reset test and flow | | | | not built (pending) |
 
-The verdict of that run is SIGNOFF OPEN: every failed row is on the pending list.
+The verdict of that run is SIGNOFF OPEN: every row that failed is on the
+pending list. The crossings, the capture sweep, the offset with the input
+moved by 50 mV and the supply term are in Results of the extracted macro, and the drawn core
+in Layout of the core.
 
 ## Blocks
 
@@ -63,7 +69,7 @@ The verdict of that run is SIGNOFF OPEN: every failed row is on the pending list
 | kelf | vdd vss in out trim4 trim3 trim2 trim1 trim0 | bias, reference and core |
 | kelf_bias | vdd vss nbias pbias | beta multiplier on res_high_po with a self-disabling start-up and a supply compensation resistor |
 | kelf_ref | vdd vss nbias vref fb | res_high_po divider, RC filter, unity-gain five-transistor buffer |
-| kelf_core | vdd vss in out vref nbias w fb trim4 trim3 trim2 trim1 trim0 | OTA, DDA, trim DAC, C1 with Rs, R1 and the C array; drawn (doc/layout.rst) |
+| kelf_core | vdd vss in out vref nbias w fb trim4 trim3 trim2 trim1 trim0 | OTA, DDA, trim DAC, C1 with Rs, R1 and the C array; drawn (see Layout of the core) |
 | kelf_ota | vdd vss vp vn z tail | five-transistor OTA, nfet_01v8_lvt pair at gm/ID near 25 |
 | kelf_dda | vdd vss nbias z v fb vref w | two-stage Miller differential-difference buffer |
 | kelf_dac | vdd vss nbias tail trim4 trim3 trim2 trim1 trim0 | 30 base units and binary groups of 1 to 16 units steered to the tail |
