@@ -35,25 +35,25 @@ signoff/kelf_core.toml` on the same extraction. There is no Python model yet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| f0 after trim, every process corner | 2.4625 to 2.5375 MHz | 2.4757 MHz | ff_85C_1v98, code 2 (range 2.4757 to 2.5202) | met, extracted |
-| f0 after trim, 10 mismatch samples | 2.4625 to 2.5375 MHz | 2.5214 MHz | tt_27C_1v80, codes 16 to 18 (range 2.4837 to 2.5214) | met, extracted |
-| Q after trim | 1.2 to 2.0 | 1.470 | ss_0C_1v62 (range 1.470 to 1.620) | met, extracted |
-| f0 at code 0, at 0 C and 85 C | at most 2.425 MHz | 2.3716 MHz | ff_85C_1v98, 85 C | met, extracted |
-| f0 at code 31, at 0 C and 85 C | at least 2.575 MHz | 2.6308 MHz | ss_0C_1v62, 0 C | met, extracted |
-| largest code step | at most 2.5% | 2.2305% | ss_0C_1v62 | met, extracted |
-| largest code step, 10 mismatch samples | at most 2.5% | 2.2404% | tt_27C_1v80, sample 6 | met, extracted |
-| core code step (kelf_core.toml) | at most 2.5% | 2.231% | ss_0C_1v62 | met, extracted |
-| gain at 2.5 MHz, typical (function_tt) | -1.5 to 1.5 dB | 0.875 dB | tt_27C_1v80 | met, extracted |
-| gain at 2.5 MHz, every corner | -1.5 to 1.5 dB | 1.145 dB | range 0.578 to 1.145 dB | met, extracted |
-| f0 over 0 to 85 C and 1.62 to 1.98 V | -5% to 5% | -1.69% | ff_85C_1v98 trimmed, 0 C, 1.62 V (range -1.69 to +0.92) | met, extracted |
-| f0 over supply and temperature (stretch) | -3% to 3% | -1.69% | as above | met, extracted |
-| THD, 40 mVpp at f0 | at most -40 dBc | -56.2 dBc | worst of the three corners | met, extracted |
-| supply current, typical, trimmed | at most 450 uA | 266.1 uA | tt_27C_1v80 | met, extracted |
-| output noise at f0 (stretch, .noise) | at most 150 nV/rtHz | 98.4 nV/rtHz | worst of the three corners | met, extracted |
-| output offset, 3 sigma of 40 samples | -15 to 15 mV | -6.72 mV | tt_27C_1v80 (+5.96 on the other side) | met, extracted |
-| buffer phase margin, in the macro | at least 60 deg | 62.2 deg | ff_85C_1v98 (up to 78.7) | met, extracted |
-| reference phase margin, in the macro | at least 60 deg | 80.6 deg | range 80.6 to 82.1 | met, extracted |
-| start-up after 1 us and 100 us ramps | at most 20 us | 9.04 us | ss_0C_1v62 (from 5.89) | met, extracted |
+| f0 after trim, every process corner | 2.4625 to 2.5375 MHz | 2.4757 MHz | ff_85C_1v98, code 2 (range 2.4757 to 2.5202) | met, extracted core |
+| f0 after trim, 10 mismatch samples | 2.4625 to 2.5375 MHz | 2.5214 MHz | tt_27C_1v80 sample 2, codes 16 to 18 (range 2.4837 to 2.5214) | met, extracted core |
+| Q after trim | 1.2 to 2.0 | 1.470 | ss_0C_1v62 (range 1.470 to 1.620) | met, extracted core |
+| f0 at code 0, at 0 C and 85 C | at most 2.425 MHz | 2.3716 MHz | ff_85C_1v98, 85 C | met, extracted core |
+| f0 at code 31, at 0 C and 85 C | at least 2.575 MHz | 2.6308 MHz | ss_0C_1v62, 0 C | met, extracted core |
+| largest code step | at most 2.5% | 2.2305% | ss_0C_1v62 | met, extracted core |
+| largest code step, 10 mismatch samples | at most 2.5% | 2.2404% | tt_27C_1v80, sample 6 | met, extracted core |
+| core code step (kelf_core.toml) | at most 2.5% | 2.231% | ss_0C_1v62 | met, extracted core |
+| gain at 2.5 MHz, typical (function_tt) | -1.5 to 1.5 dB | 0.875 dB | tt_27C_1v80 | met, extracted core |
+| gain at 2.5 MHz, every corner | -1.5 to 1.5 dB | 1.145 dB | ff_85C_1v98 (range 0.578 to 1.145 dB) | met, extracted core |
+| f0 over 0 to 85 C and 1.62 to 1.98 V | -5% to 5% | -1.69% | ff_85C_1v98 trimmed, 0 C, 1.62 V (range -1.69 to +0.92) | met, extracted core |
+| f0 over supply and temperature (stretch) | -3% to 3% | -1.69% | as above | met, extracted core |
+| THD, 40 mVpp at f0 | at most -40 dBc | -56.2 dBc | ff_85C_1v98 (range -59.1 to -56.2) | met, extracted core |
+| supply current, typical, trimmed | at most 450 uA | 266.1 uA | tt_27C_1v80 | met, extracted core |
+| output noise at f0 (stretch, .noise) | at most 150 nV/rtHz | 98.4 nV/rtHz | ff_85C_1v98 (range 61.4 to 98.4) | met, extracted core |
+| output offset, 3 sigma of 40 samples | -15 to 15 mV | -6.72 mV | tt_27C_1v80 (+5.96 on the other side) | met, extracted core |
+| buffer phase margin, in the macro | at least 60 deg | 62.2 deg | ff_85C_1v98 (up to 78.7) | met, extracted core |
+| reference phase margin, in the macro | at least 60 deg | 80.6 deg | ff_85C_1v98 (up to 82.1) | met, extracted core |
+| start-up after 1 us and 100 us ramps | at most 20 us | 9.04 us | ss_0C_1v62 (from 5.89) | met, extracted core |
 | model against transistors | -2% to 2% | | | not built (pending) |
 | trim logic bench, reset test and flow | | | | not built (pending) |
 
