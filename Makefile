@@ -10,7 +10,7 @@ EXTRACTED := build/extracted/kelf_core.spice
 CORE ?= $(EXTRACTED)
 ON_CORE = $(if $(CORE),--core $(CORE))
 
-.PHONY: all netlists gmid trim operate capture codes offset supply-trace supply-split crossings layout layout-picture extract test check
+.PHONY: all netlists gmid trim operate capture codes offset supply-trace supply-split crossings layout layout-picture extract logic flow test check
 
 all: check
 
@@ -86,6 +86,13 @@ crossings: $(CORE)
 			fi; \
 		done; \
 	done
+
+# the trim logic's benches in Icarus, and its stock OpenROAD flow (signoff runs both as benches)
+logic:
+	$(PYTHON) -m kelf.logic
+
+flow:
+	$(PYTHON) -m kelf.flow
 
 test:
 	$(PYTHON) -m pytest -q tests

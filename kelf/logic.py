@@ -1,0 +1,217 @@
+"""The trim logic's benches in Icarus: the search against kelf.search on virtual dice, and the reset test."""
+
+import math
+import os
+import random
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from .search import BITS, search
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl" / "kelf_trim.sv"
+BENCH = ROOT / "tb" / "kelf_trim_tb.sv"
+RESET_BENCH = ROOT / "tb" / "kelf_trim_reset_tb.sv"
+
+CODES = 1 << BITS
+TONE = 2.5e6
+K = 0.028
+M = 0.0148
+SPREAD = 0.05
+
+# output phase per unit of ln(f0/tone) near the tone, so that 1 deg is about 0.55% of f0
+PHASE_SLOPE = 181.3
+WORD_LSB = 0.1
+WORD_LIMIT = 127
+
+SEED = 2500
+DICE = 240
+STEPS = BITS + 1
+
+# scenario flags, as tb/kelf_trim_tb.sv reads them
+STALE = 1
+LATE = 2
+RESTART = 4
+RESET = 8
+HELD_START = 16
+AGAIN = 32
+FLAGS = [STALE, LATE, RESTART, RESET, HELD_START, AGAIN]
+
+
+class BenchError(Exception):
+    """A bench that could not run, or whose output cannot be read."""
+
+
+def trim_law(f0_zero, k=K, m=M):
+    """f0 at every code by the trim law."""
+    return [f0_zero * math.sqrt((1 + k * code) / (1 - m * code)) for code in range(CODES)]
+
+
+def phase_words(centres, tone=TONE):
+    """Phase words of one die, 0.1 deg a step and saturated as the tester delivers them."""
+    words = []
+    for centre in centres:
+        word = round(PHASE_SLOPE * math.log(centre / tone) / WORD_LSB)
+        words.append(max(-WORD_LIMIT, min(WORD_LIMIT, word)))
+    return words
+
+
+def dice(count=DICE, seed=SEED, law=trim_law):
+    """Phase words of count dice with f0(0) spread so that the kept code runs from 0 to 31, then the
+    special dice: exact ties, the tone exactly on a code, and words saturated at every code.
+
+    law(f0_zero, k, m) gives f0 at every code and must scale with f0_zero.
+    """
+    generator = random.Random(seed)
+    unit = law(1.0, K, M)
+    low = math.log(TONE / unit[-1]) - 0.03
+    high = math.log(TONE / unit[0]) + 0.03
+    result = []
+
+    # stratified over ln f0(0), so that every code is kept by several dice
+    for index in range(count):
+        k = K * generator.uniform(1 - SPREAD, 1 + SPREAD)
+        m = M * generator.uniform(1 - SPREAD, 1 + SPREAD)
+        share = (index + generator.random()) / count
+        result.append(phase_words(law(math.exp(low + share * (high - low)), k, m)))
+
+    # the tone at the geometric mean of two codes gives words of equal size and opposite sign
+    for code in [0, 1, 7, 15, 16, 23, 30]:
+        words = phase_words(law(TONE / math.sqrt(unit[code] * unit[code + 1]), K, M))
+        if words[code] != -words[code + 1]:
+            raise ValueError(f"the tie at codes {code} and {code + 1} did not quantise to equal words")
+        result.append(words)
+
+    # the tone on a code reads zero there
+    for code in [0, 5, 16, 31]:
+        result.append(phase_words(law(TONE / unit[code], K, M)))
+
+    # far beyond either end every word is saturated
+    result.append(phase_words(law(1.2 * TONE / unit[0], K, M)))
+    result.append(phase_words(law(TONE / (1.2 * unit[-1]), K, M)))
+    return result
+
+
+def expected(words):
+    """The kept code and the measured codes by the reference search, target already taken off."""
+    kept, steps = search(lambda code: words[code] * WORD_LSB, 0.0)
+    return kept, [code for code, _ in steps]
+
+
+def vectors(phase_lists, seed=SEED):
+    """The bench's input: a stored code, scenario flags and tester latency for each die, with its
+    expected kept code, measured codes and phase words."""
+    generator = random.Random(seed + 1)
+    lines = ["# written by kelf.logic at run time", str(len(phase_lists))]
+    for words in phase_lists:
+        kept, steps = expected(words)
+        flags = sum(flag for flag in FLAGS if generator.random() < 0.3)
+        latency = generator.randint(2 if flags & LATE else 1, 12)
+        stored = generator.randrange(CODES)
+        padded = steps + [-1] * (STEPS - len(steps))
+        fields = [stored, flags, latency, kept, len(steps), *padded, *words]
+        lines.append(" ".join(str(field) for field in fields))
+    return "\n".join(lines) + "\n"
+
+
+BENCH_DIE = re.compile(r"die (\d+) kept (\d+) expected (\d+) measured((?: \d+)*)")
+BENCH_FAIL = re.compile(r"fail die (\d+) \S.*")
+BENCH_SUMMARY = re.compile(r"dice (\d+) failures (\d+)")
+RESET_UNKNOWN = re.compile(r"unknown (trim\[[0-4]\]|measure|done) at \d+ ns")
+RESET_SUMMARY = re.compile(r"samples (\d+) unknown_outputs (\d+)")
+
+
+def read_bench(text, count):
+    """Failed checks of the search bench, counted from its own lines. Every die must report once, in
+    order, and the bench's own total must agree."""
+    reported, failures, summary = [], 0, None
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        if summary is not None:
+            raise BenchError(f"output after the summary: {line!r}")
+        if match := BENCH_DIE.fullmatch(line):
+            reported.append(int(match[1]))
+        elif BENCH_FAIL.fullmatch(line):
+            failures += 1
+        elif match := BENCH_SUMMARY.fullmatch(line):
+            summary = int(match[1]), int(match[2])
+        else:
+            raise BenchError(f"unparsed line: {line!r}")
+    if summary is None:
+        raise BenchError("the bench printed no summary, so it did not finish")
+    if reported != list(range(count)) or summary[0] != count:
+        raise BenchError(f"{count} dice were written, {len(reported)} reported and {summary[0]} counted")
+    if summary[1] != failures:
+        raise BenchError(f"the bench counts {summary[1]} failures but printed {failures}")
+    return failures
+
+
+def read_reset(text):
+    """Output bits that were unknown after reset, counted from the reset test's own lines."""
+    unknown, summary = set(), None
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        if summary is not None:
+            raise BenchError(f"output after the summary: {line!r}")
+        if match := RESET_UNKNOWN.fullmatch(line):
+            if match[1] in unknown:
+                raise BenchError(f"{match[1]} is reported twice")
+            unknown.add(match[1])
+        elif match := RESET_SUMMARY.fullmatch(line):
+            summary = int(match[1]), int(match[2])
+        else:
+            raise BenchError(f"unparsed line: {line!r}")
+    if summary is None:
+        raise BenchError("the reset test printed no summary, so it did not finish")
+    if summary[0] == 0:
+        raise BenchError("the reset test sampled no outputs")
+    if summary[1] != len(unknown):
+        raise BenchError(f"the reset test counts {summary[1]} unknown outputs but printed {len(unknown)}")
+    return len(unknown)
+
+
+def simulate(folder, name, sources, top, *plusargs):
+    """Compile and run one bench in Icarus and return its standard output."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not installed")
+    for source in sources:
+        if not source.exists():
+            raise BenchError(f"{source} is missing")
+    image = folder / f"{name}.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", top, "-o", str(image), *map(str, sources)],
+                              capture_output=True, text=True)
+    (folder / f"{name}_compile.log").write_text(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0:
+        raise BenchError(f"{name} did not compile:\n{compiled.stderr}")
+    run = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, cwd=folder)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or run.stderr.strip():
+        raise BenchError(f"{name} stopped with code {run.returncode}:\n{run.stderr}")
+    return run.stdout
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        phase_lists = dice()
+        (folder / "dice.txt").write_text(vectors(phase_lists))
+        text = simulate(folder, "bench", [RTL, BENCH], "kelf_trim_tb", f"+vectors={folder / 'dice.txt'}")
+        failures = read_bench(text, len(phase_lists))
+        text = simulate(folder, "reset", [RTL, RESET_BENCH], "kelf_trim_reset_tb")
+        unknown = read_reset(text)
+    except BenchError as error:
+        sys.exit(f"error: {error}")
+    print(f"dice: {len(phase_lists)}, bench log {folder / 'bench.log'}, reset log {folder / 'reset.log'}")
+    print(f"failures = {failures}")
+    print(f"unknown_outputs = {unknown}")
+
+
+if __name__ == "__main__":
+    main()
