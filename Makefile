@@ -10,7 +10,7 @@ EXTRACTED := build/extracted/kelf_core.spice
 CORE ?= $(EXTRACTED)
 ON_CORE = $(if $(CORE),--core $(CORE))
 
-.PHONY: all netlists gmid trim operate capture codes offset supply-trace supply-split crossings layout layout-picture extract logic flow test check
+.PHONY: all netlists gmid trim operate capture codes offset supply-trace supply-split crossings layout layout-picture extract model-fit model-temperature model-yield trim-logic plots logic flow test check
 
 all: check
 
@@ -48,14 +48,26 @@ supply-split:
 	$(PYTHON) -m kelf.supply build/supply_split --parts ota,dac,dda,carray
 
 # draws kelf_core into build/layout (GDS and .mag), log in build/layout.log
-layout:
+GDS := build/layout/kelf_core.gds
+define draw
 	@mkdir -p build
 	@$(MAGIC) layout/kelf_core.tcl < /dev/null > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
-	@test -s build/layout/kelf_core.gds || { echo "layout: build/layout/kelf_core.gds was not written" >&2; exit 1; }
-	@echo "layout: build/layout/kelf_core.gds"
+	@test -s $(GDS) || { echo "layout: $(GDS) was not written" >&2; exit 1; }
+	@echo "layout: $(GDS)"
+endef
 
-# the flat netlist of the drawn core with its wiring capacitance, by signoff's own extraction
-extract $(EXTRACTED): layout
+layout:
+	$(draw)
+
+$(GDS): $(wildcard layout/*.tcl)
+	$(draw)
+
+# the flat netlist of the drawn core with its wiring capacitance, by signoff's own extraction;
+# the benches' targets redraw and re-extract only when a source has changed
+extract: layout
+	signoff extract signoff/kelf_core.toml kelf_core
+
+$(EXTRACTED): $(GDS) $(wildcard spice/*.spice) signoff/kelf_core.toml
 	signoff extract signoff/kelf_core.toml kelf_core
 
 layout-picture:
@@ -86,6 +98,25 @@ crossings: $(CORE)
 			fi; \
 		done; \
 	done
+
+# the model fitted from block benches at one corner, with the wiring of the extracted core
+model-fit: $(EXTRACTED)
+	$(PYTHON) -m kelf.model fit --corner $(CORNER) --core $(EXTRACTED)
+
+# model records: f0 against code over temperature, and the trim of 1000 model dice
+model-temperature: $(EXTRACTED)
+	$(PYTHON) -m kelf.model temperature --core $(EXTRACTED)
+
+model-yield: $(EXTRACTED)
+	$(PYTHON) -m kelf.model yield --dice 1000 --seed 1 --core $(EXTRACTED)
+
+# the production trim with kelf_trim in the loop through d_cosim
+trim-logic: $(CORE)
+	$(PYTHON) -m kelf.cosim --corner $(CORNER) $(ON_CORE)
+
+# datasheet plots from the codes bench at three corners and the trim with the logic at tt
+plots: $(CORE)
+	$(PYTHON) doc/plots.py $(ON_CORE)
 
 # the trim logic's benches in Icarus, and its stock OpenROAD flow (signoff runs both as benches)
 logic:

@@ -49,16 +49,16 @@ First reading
      - f0 is the gain peak of an AC run everywhere. The search tests
        phi <= phi_t, where phi_t is the phase at the gain peak at typical, a
        constant of the procedure.
-     - trim bench (f0_mhz at the gain peak), phase-reader tests; the model
-       against the transistors is not built
+     - trim bench (f0_mhz at the gain peak), phase-reader tests, model bench
+       (f0 of the model against the transistors at codes 0, 16 and 31)
    * - DR4
      - With an 8% OTA loss, Q is 1.47 at tt and 1.14 at ff after trim. R·C
        spans more than the Q window.
      - blocks q_trim
      - Q is centred at typical by the ratio of C to C1 (C1 = 5.5 pF). Switching
        the trim units out of C rather than C1 (R4 below) keeps R1·C nearly
-       constant after trim. The trim bench gives Q from 1.44 to 1.59 over the
-       corners (schematic).
+       constant after trim. The trim bench gives Q from 1.470 to 1.620 over
+       the corners (extracted core).
      - trim bench (q at every corner)
    * - DR5
      - A two-stage Miller buffer cannot give the 0.9 GHz that a 0.4° excess
@@ -123,9 +123,10 @@ Second reading
      - The trim logic resets to code 16 and has no input for a stored code, so
        a die trimmed to code 1 comes back 34% high after a power cycle.
      - blocks the trim logic
-     - Not built: kelf_trim gets a stored-code input that drives trim[4:0]
-       after reset; code 16 is only the first trial once start is asserted.
-     - signoff/pending (logic)
+     - Fixed: kelf_trim has a stored_code input that drives trim[4:0] out of
+       reset. Code 16 is only the first trial once start rises.
+     - reset test and search bench of the logic bench (rows logic_reset and
+       logic_bench)
    * - R3
      - The start-up figure is the time to settle within 5 mV of the output's
        own final value, so a bias that stays in its zero-current state settles
@@ -152,16 +153,14 @@ Second reading
        detector can hand it a word measured at the previous code. A die whose
        right code is 12 then ends at code 7.
      - blocks the trim logic
-     - Not built: kelf_trim gets a measure output that it pulses 2 us after
-       each code change, and accepts only a valid word whose measurement
-       window began after that pulse.
-     - signoff/pending (logic)
+     - Fixed: kelf_trim pulses measure for one clock 2 us after each code
+       change and takes only a phase_valid that arrives after that pulse.
+     - logic bench (stale words before the pulse, late words), trim bench with
+       kelf_trim in the loop
 
 Review of the assembled macro
 -----------------------------
 
-E8 and E9 concern the trim logic and the model, which are not built yet, and
-stand in signoff/pending under logic and model.
 
 .. list-table::
    :header-rows: 1
@@ -239,13 +238,39 @@ stand in signoff/pending under logic and model.
      - blocks buffer_stability on the extracted core
      - Fixed: fb and w are ports of kelf_core, joined in kelf.
      - buffer_loop bench
+   * - E8
+     - An 8-bit phase word at 0.1 degree spans ±12.8 degrees, while code 24 at
+       tt reads about +24 degrees after the target. Wrapped, it reads negative
+       and the search ends near 2.9 MHz. A word measured one code late moves
+       the kept code too (code 16 judged on code 24's word ends at code 15).
+     - risks f0_trim through the logic
+     - Fixed: the phase word saturates at ±12.7 degrees and carries
+       phase_code, the code it was measured at. kelf_trim takes only a word
+       whose phase_code equals the code on trim.
+     - logic bench (saturated words, late words tagged with the previous
+       code), trim bench with kelf_trim in the loop (code 24 at tt reads
+       +21.7 degrees and is held at +12.7)
+   * - E9
+     - The target phase is a 40 mVpp transient figure, about 1.5 degrees below
+       the small-signal phase at the peak because the OTA pair compresses.
+       Taken from the linear model, it would move every trim up by about
+       0.8%, and with half a 2.3% step a die would land near +2%.
+     - risks f0_trim
+     - Fixed: the target stays a figure of a transistor transient, measured on
+       the extracted core (−3.158 degrees at tt). The model's records add the
+       compression offset measured at each corner (+1.45 to +1.52 degrees).
+     - trim bench on the extracted core, ``make capture``, model records (see
+       Model)
    * - E10
      - Once the core is drawn, a patch to a core schematic changes nothing
        that the rows simulate, so such a fault is never caught.
      - blocks the faults check
-     - Fixed: the circuit fault removes the start-up kick device from
-       kelf_bias, which stays schematic, and is caught by the startup row
-       (out ends at 1.325 V, not within 15 mV of 0.900 V). The layout fault
+     - Fixed: the circuit faults are planted in kelf_bias, which stays
+       schematic. One removes the start-up kick device and is caught by the
+       startup row (out ends at 1.325 V, not within 15 mV of 0.900 V). The
+       other types Rb 10% short, which raises the fitted Gm0 and moves code 0
+       at ff_85C_1v98 from 2.3716 to 2.5610 MHz (codes bench), past the
+       code0_bracket row. The layout fault
        draws one DAC unit's drain onto the wrong net, and its build redraws
        the core, so the match of signoff/kelf_core.toml catches it.
      - the faults checks of signoff/kelf.toml and signoff/kelf_core.toml

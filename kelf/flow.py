@@ -46,12 +46,16 @@ def route_drc(path):
     return count
 
 
-def route_metrics(path):
-    """DRC errors and antenna nets after detailed routing, from the flow's metrics of that step."""
+def read_json(path):
     try:
-        metrics = json.loads(read_text(path))
+        return json.loads(read_text(path))
     except json.JSONDecodeError as error:
         raise ReportError(f"{path} is garbled: {error}") from None
+
+
+def route_metrics(path):
+    """DRC errors and antenna nets after detailed routing, from the flow's metrics of that step."""
+    metrics = read_json(path)
     counts = []
     for key in ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets"):
         value = metrics.get(key) if isinstance(metrics, dict) else None
@@ -98,10 +102,7 @@ def corner_slacks(path):
 
 def stock_slacks(path):
     """Worst setup and hold slack over every corner from the flow's metrics of its final report."""
-    try:
-        metrics = json.loads(read_text(path))
-    except json.JSONDecodeError as error:
-        raise ReportError(f"{path} is garbled: {error}") from None
+    metrics = read_json(path)
     found = {}
     for check, key in (("max", "finish__timing__setup__ws"), ("min", "finish__timing__hold__ws")):
         value = metrics.get(key) if isinstance(metrics, dict) else None

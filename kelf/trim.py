@@ -238,6 +238,17 @@ def run_operate(conditions, log=print):
     log(f"noise_nv = {density * 1e9:.3f}")
 
 
+def code_range(text):
+    """FIRST-LAST as a range of codes, at least three of them."""
+    match = re.fullmatch(r"(\d+)-(\d+)", text)
+    if not match:
+        raise argparse.ArgumentTypeError(f"{text!r} is not FIRST-LAST")
+    first, last = int(match[1]), int(match[2])
+    if not 0 <= first < last - 1 < last <= (1 << BITS) - 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is not three or more codes from 0 to {(1 << BITS) - 1}")
+    return range(first, last + 1)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="production trim of the KELF macro")
     parser.add_argument("job", choices=["trim", "operate", "target", "capture"])
@@ -245,11 +256,16 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, help="mismatch sample (kit's _mm section)")
     parser.add_argument("--folder", help="run folder (default build/trim/CORNER)")
     parser.add_argument("--core", help="netlist of kelf_core to use in place of the schematic, such as its extraction")
+    parser.add_argument("--codes", type=code_range, default=range(14, 21), metavar="FIRST-LAST",
+                        help="codes whose f0 lies around the tone, for target (default 14-20, which suits tt)")
     args = parser.parse_args(argv)
     try:
         conditions = Conditions(args.corner, args.seed, args.folder, args.core)
-        job = {"trim": run_trim, "operate": run_operate, "target": run_target, "capture": run_capture}[args.job]
-        job(conditions, lambda text: print(text, flush=True))
+        log = lambda text: print(text, flush=True)  # noqa: E731
+        if args.job == "target":
+            run_target(conditions, log, args.codes)
+        else:
+            {"trim": run_trim, "operate": run_operate, "capture": run_capture}[args.job](conditions, log)
     except corners.UnknownCorner as error:
         sys.exit(f"error: {error}")
     except (ngspice.SimulationError, measure.MeasurementError, FileNotFoundError) as error:

@@ -50,3 +50,17 @@ def test_bench_param_needs_a_closing_end(tmp_path, monkeypatch):
     deck.write_text("* title\n.param shift=0\nv1 a 0 {shift}\n")
     with pytest.raises(ValueError):
         bench.prepare(deck, corners.corner("tt_27C_1v80"), params=["shift=0.05"])
+
+
+def test_target_codes_read_as_a_range():
+    from kelf.trim import code_range
+
+    assert list(code_range("25-31")) == [25, 26, 27, 28, 29, 30, 31]
+    assert list(code_range("0-2")) == [0, 1, 2]
+
+
+@pytest.mark.parametrize("text", ["17", "5-5", "6-4", "30-32", "a-b", "1-2"])
+def test_target_stops_on_garbled_codes(text):
+    done = run("kelf.trim", "target", "--codes", text)
+    assert done.returncode != 0
+    assert "--codes" in done.stderr

@@ -1,0 +1,203 @@
+KELF datasheet
+==============
+
+KELF is a second-order band-pass filter at 2.5 MHz, built as a hard macro in
+SKY130 for the monitor-photodiode path of an optical-link transceiver, where
+it picks out the supervisory pilot tone. It runs from 1.62 V to 1.98 V over
+0 C to 85 C. The resonator is the grounded parallel R-L simulator of Fig. 5 in
+"Compact Lossy Inductance Simulators With Electronic Control", made of one
+VDDIBA (a five-transistor OTA and a two-stage differential-difference buffer),
+the floating resistor R1, the capacitor C1 with its lead resistor Rs, and the
+grounded capacitor C. A constant-gm bias makes the OTA's transconductance
+follow 1/R, so untrimmed f0 follows 1/(R·C). A 5-bit code, set once in
+production at 27 C, trims f0 to 2.5 MHz ±1.5%.
+
+Every figure below names its run and whether it comes from the model, the
+schematic or the extracted layout. Macro figures are from the whole macro with
+kelf_core extracted from its layout (capacitance only) and kelf_bias and
+kelf_ref as schematics.
+
+Block diagram
+-------------
+
+::
+
+    in ──────────────────► V ┐
+                             │ DDA: W = vref + Z − V ──► R1 (20 k) ──┬──► out
+    vref ──► V+ ┐     Z ──►  ┘                                       │
+                │ OTA ──► Z ──Rs──┤C1                                ├──┤C array
+    out ───► V− ┘                                                    │
+    trim[4:0] ──► current DAC ──► OTA tail, and C array switches      (0.2 pF load)
+    kelf_bias ──► DAC, DDA, kelf_ref (mid-rail reference) ──► vref
+
+With ideal blocks
+
+.. math::
+
+   \frac{out}{in} = \frac{-s/(R_1 C)}{s^2 + s/(R_1 C) + G_m/(R_1 C_1 C)}
+
+so ω0² = Gm/(R1·C1·C), Q = R1·C·ω0 and the gain at f0 is −1. Each trim bit
+raises the OTA's tail current by its binary group of DAC units and takes a
+binary group of MIM units out of C, so that
+
+.. math::
+
+   f_0(\mathrm{code}) = f_0(0)\,\sqrt{\frac{1 + k\,\mathrm{code}}{1 - m\,\mathrm{code}}}
+
+with k = 0.0280 and m = 0.0148 in the macro (codes bench at tt_27C_1v80,
+extracted core).
+
+Pins
+----
+
+======= ========= ==============================================================
+Pin     Direction Function
+======= ========= ==============================================================
+vdd     supply    1.62 V to 1.98 V
+vss     supply    ground
+in      input     signal input, DC at VDD/2 within ±50 mV
+out     output    band-pass output, DC at VDD/2, load at most 0.2 pF and no DC path
+trim4   input     trim code, most significant bit, full-swing logic level
+trim3   input     trim code
+trim2   input     trim code
+trim1   input     trim code
+trim0   input     trim code, least significant bit
+======= ========= ==============================================================
+
+Operating conditions
+--------------------
+
+============================ ======================================
+Quantity                     Range
+============================ ======================================
+Supply                       1.62 V to 1.98 V
+Junction temperature         0 C to 85 C
+Input common mode            VDD/2 ± 50 mV
+Output load                  at most 0.2 pF, no DC path
+Trim                         once, at 27 C and 1.8 V
+============================ ======================================
+
+Characteristics
+---------------
+
+From ``signoff run signoff/kelf.toml`` at tt_27C_1v80, ss_0C_1v62 (res and cap
+high) and ff_85C_1v98 (res and cap low), with 10 fixed-seed mismatch samples at
+typical (40 for the offset). The specification's limit is in the second
+column.
+
+========================================== ==================== ============================= ==================
+Quantity                                   Limit                Measured                      Source
+========================================== ==================== ============================= ==================
+f0 after trim, every corner                2.4625 to 2.5375 MHz 2.4757 to 2.5202 MHz          extracted core
+f0 after trim, 10 mismatch samples         2.4625 to 2.5375 MHz 2.4837 to 2.5214 MHz          extracted core
+Kept code                                                       2 (ff), 17 (tt), 28 (ss)      extracted core
+Q after trim                               1.2 to 2.0           1.470 to 1.620                extracted core
+f0 at code 0, 0 C and 85 C                 at most 2.425 MHz    at most 2.3716 MHz            extracted core
+f0 at code 31, 0 C and 85 C                at least 2.575 MHz   at least 2.6308 MHz           extracted core
+Largest code step                          at most 2.5%         2.2305%                       extracted core
+Gain at 2.5 MHz after trim                 −1.5 to 1.5 dB       0.578 to 1.145 dB             extracted core
+f0 over 0 to 85 C and 1.62 to 1.98 V       ±5% (stretch ±3%)    −1.69% to +0.92%              extracted core
+THD, 40 mVpp at f0                         at most −40 dBc      −59.1 to −56.2 dBc            extracted core
+Supply current, tt, trimmed                at most 450 µA       266.1 µA                      extracted core
+Output noise at f0 (stretch, .noise)       at most 150 nV/√Hz   61.4 to 98.4 nV/√Hz           extracted core
+Output offset, 3σ of 40 samples            ±15 mV               −6.72 mV, +5.96 mV            extracted core
+Buffer phase margin                        at least 60 deg      62.2 to 78.7 deg              extracted core
+Reference phase margin                     at least 60 deg      80.6 to 82.1 deg              extracted core
+Start-up after 1 µs and 100 µs ramps       at most 20 µs        5.89 to 9.04 µs               extracted core
+Model f0 against transistors               ±2%                  −0.320% to +0.018%            model
+========================================== ==================== ============================= ==================
+
+The crossings of the specification's ranges (ss at 85 C and 1.62 V, ff at 0 C
+and 1.98 V, ff at 85 C and 1.62 V, and the passive corners against the
+transistor corners) meet the bracket and step limits (``make crossings``, see
+Results of the extracted macro).
+
+Curves
+------
+
+.. image:: datasheet_gain.png
+
+Gain against frequency at codes 0, 16 and 31 (codes bench at tt_27C_1v80,
+extracted core). The peaks sit at 1.79, 2.47 and 3.34 MHz, and the dotted line
+marks 2.5 MHz.
+
+.. image:: datasheet_f0_codes.png
+
+f0 against code at the three corners (codes bench, extracted core). The band
+marks 2.5 MHz ±1.5%.
+
+.. image:: datasheet_trim_trace.png
+
+A production trim at tt_27C_1v80 with kelf_trim in the loop (``make
+trim-logic``, extracted core). The search measures codes 16, 24, 20, 18 and
+17 and keeps 17. The dotted line is the target phase.
+
+The plots are written by ``make plots``.
+
+Trim procedure
+--------------
+
+The tester drives a 40 mVpp tone at 2.5 MHz into in at 27 C and 1.8 V. After
+each code change it waits 2 µs and measures the phase of out against the tone
+over 8 whole cycles, φ = arg(out/in) + 180°. φ is positive when f0 lies above
+the tone, and one degree is about 0.55% of f0. The search sets the bits from
+the most significant one and keeps a bit when φ is at most the target phase
+φt = −3.16°. It then keeps whichever of the last code c and c + 1 gives the
+smaller |φ − φt|, c on a tie. φt is the phase of a die whose small-signal gain
+peak sits on the tone, taken from a transient on the extracted core because
+the OTA pair compresses at this amplitude (see Model). The kept code is stored
+off the macro and loaded into stored_code of kelf_trim at every power-up.
+
+Trimmed to eight tones spread over one code step on each side of 2.5 MHz, the
+worst f0/tone − 1 is −0.82% at tt, +1.14% at ss and +0.85% at ff (``make
+capture``, extracted core).
+
+Trim logic
+----------
+
+kelf_trim (rtl/kelf_trim.sv) runs the search on chip for sky130_fd_sc_hd. It is
+designed for a 50 MHz clock (parameter CLOCK_HZ), so the 2 µs settling time is
+100 clocks.
+
+============== ========= ==========================================================
+Port           Direction Function
+============== ========= ==========================================================
+clk            input     clock, 50 MHz
+rst_n          input     asynchronous reset, active low, released on clk after two clocks
+start          input     a rising edge begins a search at code 16, also during a search
+stored_code    input     code that trim follows out of reset, until a search begins
+phase          input     signed phase word less φt, 0.1° a step, saturated at ±12.7°
+phase_code     input     code on trim when the word was measured
+phase_valid    input     the word and its code are valid
+measure        output    one-clock pulse 2 µs after each code change
+trim           output    trim code to the macro's trim pins
+done           output    asserted once the code is kept; trim holds it
+============== ========= ==========================================================
+
+All inputs but rst_n are synchronous to clk. kelf_trim takes a phase word only
+when phase_valid arrives after the measure pulse of the present code and
+phase_code equals the code on trim, so a word that is stale or measured at
+the previous code is ignored. The search measures at most six codes. The
+phase word saturates and never wraps, so a code far from the tone reads full
+scale with its own sign.
+
+The logic bench of signoff (253 dice with exact ties, saturated words, stale
+and late words, a second start, a reset in mid-search) finds no failure, and
+the reset test finds no unknown output. The stock OpenROAD flow at the slow
+(ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5% derate
+routes with no violation, with 6.283 ns of setup slack and 0.140 ns of hold
+slack. In the trim bench kelf_trim runs in the loop with the transistors
+through ngspice's d_cosim, and the bench fails unless its kept code is the one
+that the Python search gives on the same phase words. Both agree at every
+corner and mismatch sample of sign-off.
+
+Layout
+------
+
+.. image:: kelf_core_layout.png
+
+kelf_core is 231.1 µm by 198.2 µm (45817 µm²). The DAC units and the C units
+are common-centroid arrays with dummies, the OTA and DDA pairs are
+interdigitated with end dummies, and R1 is four matched segments side by side
+(see Layout of the core). kelf_bias and kelf_ref are not drawn in this
+release and are simulated as schematics.

@@ -1,0 +1,163 @@
+Model
+=====
+
+kelf/model.py holds the resonator as a small nodal network of its fitted
+blocks. The OTA pushes Gm(s)·(vref − out) into z, with
+Gm(s) = Gm0(code)/(1 + s·τ), and z carries the OTA's output resistance Rz,
+its port capacitances (Cz among them) and Rs in series with C1. The DDA is a
+source β+(s)·z − β−(s)·in + βref(s)·vref behind Ro + s·Lo at w, with each
+β(s) = β/(1 + s·τβ). R1 runs from w to out, which carries C(code), the OTA's
+inverting input and the 0.2 pF load. Each bit of the C array keeps its own
+plate node, with the switch's on resistance or off capacitance below it. vref
+is the output of kelf_ref, an admittance s·Cref + Gref/(1 + s·τref). The
+extracted capacitance on out, z, w, vref and the plates, and between them, is
+read from the extracted kelf_core. With ideal blocks (β+ = β− = 1, Rz
+infinite, τ = 0, no port or wiring capacitance, vref an AC ground) the
+network reduces to
+
+.. math::
+
+   H(s) = \frac{-s/(R_1 C)}{s^2 + s/(R_1 C) + G_m/(R_1 C_1 C)}
+
+which tests/test_model.py checks within 0.1%, together with the move of f0
+and Q when a single parameter is doubled. f0 is the peak of |H|.
+
+The output noise at f0 sums the OTA's current noise into z, the DDA's
+voltage noise at w and kelf_ref's noise, each from a .noise run of its block,
+and the thermal noise of R1, Rs and the 1 kΩ source. The offset comes from
+.op runs of the blocks, closed through the loop's DC gain.
+
+The reference in the resonator
+------------------------------
+
+vref is not an AC ground. kelf_ref's output impedance is about 55 kΩ at DC
+and 29 kΩ at 2.5 MHz, and the gates of the OTA and of the DDA's reference
+pair couple about 8% of out onto it at f0. In the macro at tt_27C_1v80, vref
+held at AC ground moves f0 by +0.4% to +2.2% over the codes and lowers Q from
+about 1.60 to 1.40. A model with vref at ground missed the transistors by up
+to 2.04%, so vref is a node of the network. Q therefore depends in part on
+the reference buffer's output impedance, which its 2.2 µA tail and its output
+capacitor set.
+
+Fit
+---
+
+``make model-fit CORNER=ss_0C_1v62`` runs the block benches
+benches/blocks/model_ota.sp, model_dda.sp, model_carray.sp and model_ref.sp
+on the schematic blocks at that corner, biased by kelf_bias, fits the
+parameters and writes build/model/CORNER/fit.json. The command bench
+``model`` of signoff/kelf.toml runs the same fit at each corner of sign-off,
+then simulates the whole macro on the transistors (extracted core, bias and
+reference as schematics) at codes 0, 16 and 31. It prints f0_error_pct, the
+worst f0_model/f0_transistors − 1, and every fitted parameter.
+
+Agreement, from ``signoff sim signoff/kelf.toml model --corner CORNER`` (model
+against the extracted core):
+
+============ ======== ======== ======== ============ =======================
+Corner       Code 0   Code 16  Code 31  f0_error_pct Q at code 16, model
+                                                     against transistors
+============ ======== ======== ======== ============ =======================
+tt_27C_1v80  +0.018%  −0.093%  −0.269%  −0.269       1.595 against 1.607
+ss_0C_1v62   −0.037%  −0.136%  −0.290%  −0.290       1.526 against 1.532
+ff_85C_1v98  −0.008%  −0.133%  −0.320%  −0.320       1.689 against 1.711
+============ ======== ======== ======== ============ =======================
+
+The error grows towards code 31 and has not been traced to a part. Wiring
+that the model leaves out (the OTA's tail and mirror nodes, the DDA's inner
+nodes, R1's capacitance to the substrate) is the likely cause.
+
+Fitted parameters from the same runs:
+
+====================== ============ ============ ============
+Parameter              tt_27C_1v80  ss_0C_1v62   ff_85C_1v98
+====================== ============ ============ ============
+Gm0 at code 0          82.4 µS      70.0 µS      100.8 µS
+Gm0 at code 16         122.6 µS     103.9 µS     150.4 µS
+Gm0 at code 31         159.1 µS     134.8 µS     195.5 µS
+τ at code 16           2.80 ns      3.34 ns      2.20 ns
+Rz at code 16          465 kΩ       558 kΩ       364 kΩ
+Cz at code 16          86.8 fF      93.3 fF      80.5 fF
+β+                     0.99948      0.99957      0.99939
+β−                     0.99913      0.99911      0.99901
+R1                     19.08 kΩ     21.27 kΩ     16.93 kΩ
+Rs                     860 Ω        959 Ω        763 Ω
+C1                     5.10 pF      5.73 pF      4.51 pF
+C array, fixed part    2.71 pF      3.05 pF      2.39 pF
+C array, unit          96.6 fF      110.7 fF     83.6 fF
+Output noise, code 16  78.1 nV/√Hz  76.5 nV/√Hz  85.2 nV/√Hz
+Output offset, code 16 −0.71 mV     −3.86 mV     +3.42 mV
+====================== ============ ============ ============
+
+The extracted wiring adds 206 fF on out, 57 fF on z, 89 fF on w and 94 fF on
+vref (vref with the 30 fF wire load of kelf, which stays schematic).
+
+Target phase and compression
+----------------------------
+
+The trim's target phase is a figure of a transistor transient at the 40 mVpp
+tone, because the OTA pair compresses at that amplitude and the linear model
+cannot give that term. ``python3 -m kelf.trim target --core
+build/extracted/kelf_core.spice --corner CORNER --codes FIRST-LAST`` fits the
+transient phase of seven codes around the tone against ln(f0/2.5 MHz). The
+model's small-signal phase at its own peak sits beside it, and the
+difference is the compression offset, which the model's records add to the
+model's phase.
+
+============ ========== ======================= ====================== ===================
+Corner       Codes      Transient target        Model phase at peak    Compression offset
+============ ========== ======================= ====================== ===================
+tt_27C_1v80  14 to 20   −3.158 deg              −1.638 deg (code 17)   +1.520 deg
+ss_0C_1v62   25 to 31   −3.378 deg              −1.927 deg (code 28)   +1.451 deg
+ff_85C_1v98  0 to 6     −2.952 deg              −1.487 deg (code 2)    +1.465 deg
+============ ========== ======================= ====================== ===================
+
+All three at 27 C and 1.8 V. The procedure uses −3.16 degrees at every corner.
+The targets of ss and ff differ from it by −0.22 and +0.21 degrees, which
+moves their trims by about 0.12% of f0 against the 1.15% of half a step.
+
+Records
+-------
+
+These use the model and run outside CI.
+
+``make model-temperature`` fits the model at 0, 15, 27, 45, 65 and 85 C of each
+corner at its own supply and gives f0 against code (model, with the wiring of
+the extracted core):
+
+=========== ====== =========== =========== ===========
+Corner      Temp   Code 0      Code 16     Code 31
+=========== ====== =========== =========== ===========
+tt_27C_1v80 0 C    1.7859 MHz  2.4538 MHz  3.3036 MHz
+tt_27C_1v80 27 C   1.7950 MHz  2.4702 MHz  3.3289 MHz
+tt_27C_1v80 85 C   1.7906 MHz  2.4699 MHz  3.3333 MHz
+ss_0C_1v62  0 C    1.3995 MHz  1.9342 MHz  2.6231 MHz
+ss_0C_1v62  45 C   1.4080 MHz  1.9505 MHz  2.6493 MHz
+ss_0C_1v62  85 C   1.4029 MHz  1.9463 MHz  2.6459 MHz
+ff_85C_1v98 0 C    2.3632 MHz  3.2257 MHz  4.3099 MHz
+ff_85C_1v98 45 C   2.3788 MHz  3.2550 MHz  4.3557 MHz
+ff_85C_1v98 85 C   2.3715 MHz  3.2499 MHz  4.3529 MHz
+=========== ====== =========== =========== ===========
+
+No code moves by more than 0.80% against 27 C, and the largest step is
+2.239%. Untrimmed f0 peaks inside the range, near 45 C, and not at either end.
+Code 0 at ff_85C_1v98 is highest there (2.3788 MHz), 0.88% below the 2.40 MHz
+budget and 1.9% below the specification's 2.425 MHz, while the codes bench
+checks 0 C and 85 C only. Code 31 is lowest at ss_0C_1v62 and 0 C
+(2.6231 MHz). The model follows the codes bench's 0 C and 85 C figures
+within 0.3%.
+
+``make model-yield`` trims 1000 model dice (seed 1) with the production search
+on the model's phase less the compression offset, and counts the share whose
+trimmed f0 lies within 2.5 MHz ±1.5%. Each die draws three process variables
+(transistors, resistors and capacitors) from a normal distribution with σ of
+a third of the corner, so that ±1 is the kit's ss or ff corner with its
+passives, and moves each parameter from the tt fit towards the ss or ff fit.
+R1 and Rs follow the resistor draw, C1 and the MIM units the capacitor draw,
+and Gm follows 1/R of the bias times its transistor share. Mismatch is drawn
+per unit device with the spread of 16 samples of the kit's tt_mm section
+(1.61% for a DAC sink, 0.42% for an R1 segment, 0.48% for an Rs segment,
+0.06% for a C unit and 2.31% for the bias current). All 1000 dice trim within
+±1.5%: trimmed f0 runs from −1.06% to +1.05% (σ 0.56%), at codes 6 to 25.
+The dice reach the corners' own codes (2 and 28) only at 3σ, so the corners
+themselves stay the rows of the trim bench.

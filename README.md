@@ -30,8 +30,12 @@ The figures below come from `signoff run signoff/kelf.toml --only spec` with
 kelf_core extracted from its layout (`make extract`, capacitance only) and
 kelf_bias and kelf_ref as schematics with junction areas and estimated wire
 loads, at tt_27C_1v80, ss_0C_1v62 and ff_85C_1v98 and fixed-seed mismatch
-samples at typical. The core's own row comes from `signoff run
-signoff/kelf_core.toml` on the same extraction. There is no Python model yet.
+samples at typical. The trim bench runs the trim logic kelf_trim in the loop
+with the transistors through ngspice's d_cosim, and its kept code is compared
+with the Python procedure's. The core's own row comes from `signoff run
+signoff/kelf_core.toml` on the same extraction. The model row compares the
+Python model (see Model) with the transistors, and the logic and flow rows
+judge the RTL and its stock OpenROAD flow.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -54,11 +58,15 @@ signoff/kelf_core.toml` on the same extraction. There is no Python model yet.
 | buffer phase margin, in the macro | at least 60 deg | 62.2 deg | ff_85C_1v98 (up to 78.7) | met, extracted core |
 | reference phase margin, in the macro | at least 60 deg | 80.6 deg | ff_85C_1v98 (up to 82.1) | met, extracted core |
 | start-up after 1 us and 100 us ramps | at most 20 us | 9.04 us | ss_0C_1v62 (from 5.89) | met, extracted core |
-| model against transistors | -2% to 2% | | | not built (pending) |
-| trim logic bench, reset test and flow | | | | not built (pending) |
+| model f0 against transistors, codes 0, 16 and 31 | -2% to 2% | -0.320% | ff_85C_1v98, code 31 (-0.320 to +0.018) | met, model against extracted core |
+| trim logic bench, 253 dice (logic_bench) | 0 failures | 0 | RTL in Icarus | met |
+| trim logic outputs unknown after reset (logic_reset) | 0 | 0 | RTL in Icarus | met |
+| flow violations (routing DRC and antenna) | 0 | 0 | stock OpenROAD flow, sky130_fd_sc_hd | met |
+| flow setup slack, slow and fast, 5% derate | at least 0 ns | 6.283 ns | slow Liberty (ss_100C_1v60), 50 MHz clock | met |
+| flow hold slack, slow and fast, 5% derate | at least 0 ns | 0.140 ns | fast Liberty (ff_n40C_1v95) | met |
 
 The verdict of that run is SIGNOFF OPEN: every row that failed is on the
-pending list. The crossings, the capture sweep, the offset with the input
+pending list. The KELF datasheet gathers these figures with the pins and the trim logic's interface. The crossings, the capture sweep, the offset with the input
 moved by 50 mV and the supply term are in Results of the extracted macro, and the drawn core
 in Layout of the core.
 
@@ -94,12 +102,17 @@ from kit sweeps.
 
 `make operate`, `make codes`, `make offset SHIFT=0.05` and `make capture` run
 the other macro benches at one corner (CORNER=) outside signoff, on the
-extracted core unless `CORE=` is given. `make crossings` runs the codes,
-startup and both loop benches at the five crossings of the specification's
-ranges, `make supply-trace` and `make supply-split` split the supply term of
-f0, and `python3 -m kelf.trim target` measures the target phase of the search.
-The corners of sign-off are tt_27C_1v80, ss_0C_1v62 (res and cap high) and
-ff_85C_1v98 (res and cap low).
+extracted core unless `CORE=` is given. `make trim-logic` runs the production
+trim with kelf_trim in the loop through d_cosim. `make crossings` runs the
+codes, startup and both loop benches at the five crossings of the
+specification's ranges, `make supply-trace` and `make supply-split` split the
+supply term of f0, and `python3 -m kelf.trim target --codes FIRST-LAST`
+measures the target phase of the search. `make model-fit` fits the model at
+one corner, and `make model-temperature` and `make model-yield` make its
+records. `make logic` runs the trim logic's benches in Icarus and `make flow`
+its stock OpenROAD flow, both of which signoff also runs as benches. `make
+plots` makes the datasheet's plots. The corners of sign-off are tt_27C_1v80,
+ss_0C_1v62 (res and cap high) and ff_85C_1v98 (res and cap low).
 
 ## Sign-off
 
@@ -110,6 +123,9 @@ sample and holds each figure to the locked limits. Only its last line
 pending list. signoff/pending holds every row not met yet and every part not
 built yet, with its reason, and `make check` prints it.
 
-The macro also needs ngspice and the SKY130 kit under PDK_ROOT, and NumPy and
-pytest from PyPI (requirements.txt). .ci/run installs the packages and calls
-`make check`.
+The macro also needs ngspice (with its d_cosim code model for Icarus), Magic,
+the SKY130 kit under PDK_ROOT, Icarus Verilog, Yosys, OpenROAD with its stock
+flow under FLOW_HOME, and NumPy, Matplotlib and pytest from PyPI
+(requirements.txt). .ci/run installs the packages, checks for the tools and
+calls `make check`, which builds the layout and, through signoff's flow bench,
+the flow.
