@@ -3,25 +3,30 @@ Run times
 
 These are measured figures, not gates. They come from one run of .ci/run in a
 fresh clone with an empty HOME on the 8-core development machine, at commit
-100b554, with the core drawn and extracted. Three other simulation jobs shared
-the machine during the run, so the wall times are longer than on an idle
-machine.
+66aedf8, with the core drawn and extracted, the trim logic in the loop of the
+trim bench, the model bench and the stock flow of kelf_trim.
 
 ========================================== ===========
 Step                                       Wall time
 ========================================== ===========
-whole .ci/run (packages, layout, pytest,   17 min 56 s
+whole .ci/run (packages, layout, pytest,   17 min 35 s
 signoff on both configurations)
-pytest                                     15 s
-signoff run signoff/kelf.toml, spec group  857 s
-signoff run signoff/kelf.toml, faults      128 s
-signoff run signoff/kelf_core.toml         about 90 s
+pytest                                     24 s
+signoff run signoff/kelf.toml, spec group  826 s
+signoff run signoff/kelf.toml, faults      152 s
+signoff run signoff/kelf_core.toml         about 60 s
 ========================================== ===========
 
-The spec group ran the trim, operate, codes, offset, buffer_loop,
-reference_loop and startup benches at the three corners, the operate bench at
-the four supply and temperature combinations of each corner, the codes bench
-at 0 C and 85 C of each corner, and 10 (trim, codes) or 40 (offset) mismatch
-samples at typical. The core's configuration ran DRC in KLayout and Magic, LVS,
-the extraction and core_code_step. The CPU time of the whole run was
-100 min 34 s.
+The spec group ran the trim bench (kelf_trim in the loop through d_cosim),
+the operate, codes, offset, buffer_loop, reference_loop, startup and model
+benches at the three corners, the operate bench at the four supply and
+temperature combinations of each corner, the codes bench at 0 C and 85 C of
+each corner, and 10 (trim, codes) or 40 (offset) mismatch samples at typical,
+together with the logic benches and the flow once each. The faults group
+reran the rows of three planted faults. The core's configuration ran DRC in
+KLayout and Magic, LVS, the extraction and core_code_step. The CPU time of the
+whole run was 91 min 53 s.
+
+An earlier run at commit 100b554, before the logic, the model and the flow
+were added, took 17 min 56 s while three other simulation jobs shared the
+machine.

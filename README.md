@@ -26,10 +26,10 @@ with k = 0.0280 and m = 0.0148 in the macro with its core extracted (see Trim la
 
 ## Results
 
-The figures below come from `signoff run signoff/kelf.toml --only spec` with
-kelf_core extracted from its layout (`make extract`, capacitance only) and
-kelf_bias and kelf_ref as schematics with junction areas and estimated wire
-loads, at tt_27C_1v80, ss_0C_1v62 and ff_85C_1v98 and fixed-seed mismatch
+The figures below come from `signoff run signoff/kelf.toml` in the CI run of
+Run times, with kelf_core extracted from its layout (`make extract`,
+capacitance only) and kelf_bias and kelf_ref as schematics with junction areas
+and estimated wire loads, at tt_27C_1v80, ss_0C_1v62 and ff_85C_1v98 and fixed-seed mismatch
 samples at typical. The trim bench runs the trim logic kelf_trim in the loop
 with the transistors through ngspice's d_cosim, and its kept code is compared
 with the Python procedure's. The core's own row comes from `signoff run
@@ -65,10 +65,12 @@ judge the RTL and its stock OpenROAD flow.
 | flow setup slack, slow and fast, 5% derate | at least 0 ns | 6.283 ns | slow Liberty (ss_100C_1v60), 50 MHz clock | met |
 | flow hold slack, slow and fast, 5% derate | at least 0 ns | 0.140 ns | fast Liberty (ff_n40C_1v95) | met |
 
-The verdict of that run is SIGNOFF OPEN: every row that failed is on the
-pending list. The KELF datasheet gathers these figures with the pins and the trim logic's interface. The crossings, the capture sweep, the offset with the input
-moved by 50 mV and the supply term are in Results of the extracted macro, and the drawn core
-in Layout of the core.
+The verdict of that run is SIGNOFF PASS for both configurations, with its
+four planted faults caught. The plan's own budgets that are still missed stay
+listed in signoff/pending. The KELF datasheet gathers these figures with the
+pins and the trim logic's interface. The crossings, the capture sweep, the
+offset with the input moved by 50 mV and the supply term are in Results of the
+extracted macro, and the drawn core in Layout of the core.
 
 ## Blocks
 
