@@ -10,7 +10,7 @@ EXTRACTED := build/extracted/kelf_core.spice
 CORE ?= $(EXTRACTED)
 ON_CORE = $(if $(CORE),--core $(CORE))
 
-.PHONY: all netlists gmid trim operate capture codes offset supply-trace supply-split crossings layout layout-picture extract model-fit model-temperature model-yield trim-logic plots logic flow test check
+.PHONY: all netlists gmid trim operate capture codes offset supply-trace supply-split crossings layout layout-picture extract model-fit model-temperature model-yield logic-dice trim-logic plots logic flow test check
 
 all: check
 
@@ -109,6 +109,10 @@ model-temperature: $(EXTRACTED)
 
 model-yield: $(EXTRACTED)
 	$(PYTHON) -m kelf.model yield --dice 1000 --seed 1 --core $(EXTRACTED)
+
+# the model's phase words that the logic bench feeds to kelf_trim (committed)
+logic-dice: $(EXTRACTED)
+	$(PYTHON) -m kelf.model dice --count 240 --seed 3 --core $(EXTRACTED)
 
 # the production trim with kelf_trim in the loop through d_cosim
 trim-logic: $(CORE)

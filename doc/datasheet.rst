@@ -181,9 +181,12 @@ the previous code is ignored. The search measures at most six codes. The
 phase word saturates and never wraps, so a code far from the tone reads full
 scale with its own sign.
 
-The logic bench of signoff (253 dice with exact ties, saturated words, stale
-and late words, a second start, a reset in mid-search) finds no failure, and
-the reset test finds no unknown output. The stock OpenROAD flow at the slow
+The logic bench of signoff feeds kelf_trim the model's phase words of 240
+dice spread evenly over the three corners and a little beyond them, so that
+every code from 0 to 31 is kept, and 13 dice made with exact ties, the tone on
+a code and saturated words. Stale and late words, a second start and a reset
+in mid-search are drawn over them. It finds no failure against the Python
+search, and the reset test finds no unknown output. The stock OpenROAD flow at the slow
 (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5% derate
 routes with no violation, with 6.283 ns of setup slack and 0.140 ns of hold
 slack. In the trim bench kelf_trim runs in the loop with the transistors

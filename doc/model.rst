@@ -161,3 +161,11 @@ per unit device with the spread of 16 samples of the kit's tt_mm section
 ±1.5%: trimmed f0 runs from −1.06% to +1.05% (σ 0.56%), at codes 6 to 25.
 The dice reach the corners' own codes (2 and 28) only at 3σ, so the corners
 themselves stay the rows of the trim bench.
+
+``make logic-dice`` writes the phase words that the logic bench feeds to
+kelf_trim, tests/cases/logic_model_dice.txt, with ``python3 -m kelf.model
+dice``. Its 240 dice (seed 3) are drawn as above, but with the three process
+variables moving together (each with a scatter of a tenth of a corner),
+evenly from 1.3 times the ss corner to 1.3 times the ff corner, so that the search keeps every code from 0 to 31. Each word is
+the model's phase at the tone at one code, less the compression offset and
+the target phase, in steps of 0.1 degree and saturated at ±12.7 degrees.

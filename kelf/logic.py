@@ -1,4 +1,4 @@
-"""The trim logic's benches in Icarus: the search against kelf.search on virtual dice, and the reset test."""
+"""The trim logic's benches in Icarus: the search against kelf.search on the model's dice, and the reset test."""
 
 import math
 import os
@@ -15,12 +15,12 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "kelf_trim.sv"
 BENCH = ROOT / "tb" / "kelf_trim_tb.sv"
 RESET_BENCH = ROOT / "tb" / "kelf_trim_reset_tb.sv"
+MODEL_DICE = ROOT / "tests" / "cases" / "logic_model_dice.txt"
 
 CODES = 1 << BITS
 TONE = 2.5e6
 K = 0.028
 M = 0.0148
-SPREAD = 0.05
 
 # output phase per unit of ln(f0/tone) near the tone, so that 1 deg is about 0.55% of f0
 PHASE_SLOPE = 181.3
@@ -28,7 +28,6 @@ WORD_LSB = 0.1
 WORD_LIMIT = 127
 
 SEED = 2500
-DICE = 240
 STEPS = BITS + 1
 
 # scenario flags, as tb/kelf_trim_tb.sv reads them
@@ -59,24 +58,31 @@ def phase_words(centres, tone=TONE):
     return words
 
 
-def dice(count=DICE, seed=SEED, law=trim_law):
-    """Phase words of count dice with f0(0) spread so that the kept code runs from 0 to 31, then the
-    special dice: exact ties, the tone exactly on a code, and words saturated at every code.
-
-    law(f0_zero, k, m) gives f0 at every code and must scale with f0_zero.
-    """
-    generator = random.Random(seed)
-    unit = law(1.0, K, M)
-    low = math.log(TONE / unit[-1]) - 0.03
-    high = math.log(TONE / unit[0]) + 0.03
+def read_dice(path=None):
+    """Phase words of the model's dice, one die a line of 32 words (see `python3 -m kelf.model dice`)."""
+    path = Path(path or MODEL_DICE)
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
     result = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        try:
+            words = [int(field) for field in line.split()]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: {line!r} is not a list of words") from None
+        if len(words) != CODES or any(abs(word) > WORD_LIMIT for word in words):
+            raise BenchError(f"{path}:{number}: a die needs {CODES} words within +-{WORD_LIMIT}")
+        result.append(words)
+    if not result:
+        raise BenchError(f"{path} holds no die")
+    return result
 
-    # stratified over ln f0(0), so that every code is kept by several dice
-    for index in range(count):
-        k = K * generator.uniform(1 - SPREAD, 1 + SPREAD)
-        m = M * generator.uniform(1 - SPREAD, 1 + SPREAD)
-        share = (index + generator.random()) / count
-        result.append(phase_words(law(math.exp(low + share * (high - low)), k, m)))
+
+def special_dice(law=trim_law):
+    """Dice made on purpose: exact ties, the tone exactly on a code, and words saturated at every code."""
+    unit = law(1.0, K, M)
+    result = []
 
     # the tone at the geometric mean of two codes gives words of equal size and opposite sign
     for code in [0, 1, 7, 15, 16, 23, 30]:
@@ -93,6 +99,11 @@ def dice(count=DICE, seed=SEED, law=trim_law):
     result.append(phase_words(law(1.2 * TONE / unit[0], K, M)))
     result.append(phase_words(law(TONE / (1.2 * unit[-1]), K, M)))
     return result
+
+
+def dice(path=None):
+    """The model's dice and the special ones."""
+    return read_dice(path) + special_dice()
 
 
 def expected(words):

@@ -566,25 +566,36 @@ def trim_fits(folder, core, log=print):
     return fits
 
 
-def record_yield(dice, seed, targets, folder, core, log=print):
-    folder = Path(folder)
-    fits = trim_fits(folder, core, log)
+def compression_offsets(fits, targets, log=print):
+    """The model's phase at its peak less the transient target, at each corner."""
     offsets = {}
     for name, fit in fits.items():
         phase, code = phase_at_peak(Model(fit))
         offsets[name] = phase - targets[name]
         log(f"{name} at 27 C and 1.8 V: model phase at the peak {phase:+.3f} deg (code {code}), "
             f"transient target {targets[name]:+.3f} deg, compression offset {offsets[name]:+.3f} deg")
+    return offsets
+
+
+def virtual_die(fits, offsets, spread, rng, draws):
+    """One die's model and compression offset from its process draws and its own unit mismatch."""
+    die = mismatch_die(process_die(fits, draws), spread, rng)
+    side = "ss_0C_1v62" if draws["mos"] < 0 else "ff_85C_1v98"
+    offset = offsets["tt_27C_1v80"] + abs(draws["mos"]) * (offsets[side] - offsets["tt_27C_1v80"])
+    return Model(die), offset
+
+
+def record_yield(dice, seed, targets, folder, core, log=print):
+    folder = Path(folder)
+    fits = trim_fits(folder, core, log)
+    offsets = compression_offsets(fits, targets, log)
     spread = unit_spread(folder / "units", log)
 
     rng = np.random.default_rng(seed)
     rows = []
     for index in range(dice):
         draws = {group: float(np.clip(rng.standard_normal() / 3, -1, 1)) for group in ("mos", "res", "cap")}
-        die = mismatch_die(process_die(fits, draws), spread, rng)
-        side = "ss_0C_1v62" if draws["mos"] < 0 else "ff_85C_1v98"
-        offset = offsets["tt_27C_1v80"] + abs(draws["mos"]) * (offsets[side] - offsets["tt_27C_1v80"])
-        model = Model(die)
+        model, offset = virtual_die(fits, offsets, spread, rng, draws)
         code, _ = trim_die(model, offset)
         f0 = model.f0(code)
         rows.append((index, draws["mos"], draws["res"], draws["cap"], model.f0(0), model.f0(CODES - 1), code, f0))
@@ -601,6 +612,43 @@ def record_yield(dice, seed, targets, folder, core, log=print):
     log(f"dice: {folder / 'dice.csv'}")
     log(f"yield_pct = {100 * inside.mean():.2f}")
     log(f"worst_trimmed_pct = {errors[np.argmax(np.abs(errors))]:.4f}")
+
+
+# the logic bench's dice run a little beyond the corners, so that codes 0 and 31 are kept too
+REACH = 1.3
+WORD_LSB = 0.1
+WORD_LIMIT = 127
+
+
+def phase_word(degrees):
+    """The tester's phase word: 0.1 deg a step, saturated, never wrapped."""
+    return max(-WORD_LIMIT, min(WORD_LIMIT, round(degrees / WORD_LSB)))
+
+
+def record_words(count, seed, targets, folder, core, out, log=print):
+    """Phase words at every code of model dice spread evenly over the corners, for the logic bench."""
+    from .trim import TARGET_PHASE
+
+    folder = Path(folder)
+    fits = trim_fits(folder, core, log)
+    offsets = compression_offsets(fits, targets, log)
+    spread = unit_spread(folder / "units", log)
+
+    rng = np.random.default_rng(seed)
+    lines = [f"# written by `python3 -m kelf.model dice --count {count} --seed {seed}` from the model fitted on the",
+             "# extracted core: each line holds one die's phase words at codes 0 to 31, less the target phase"]
+    kept = []
+    for index in range(count):
+        corner = REACH * (2 * (index + rng.random()) / count - 1)
+        draws = {group: float(np.clip(corner + 0.1 * rng.standard_normal(), -REACH, REACH))
+                 for group in ("mos", "res", "cap")}
+        model, offset = virtual_die(fits, offsets, spread, rng, draws)
+        words = [phase_word(model.phase(code, TONE) - offset - TARGET_PHASE) for code in range(CODES)]
+        kept.append(trim_die(model, offset)[0])
+        lines.append(" ".join(str(word) for word in words))
+    Path(out).write_text("\n".join(lines) + "\n")
+    log(f"{count} dice, seed {seed}: kept codes {min(kept)} to {max(kept)}, {len(set(kept))} of {CODES} codes kept")
+    log(f"words: {out}")
 
 
 def record_temperature(names, temps, folder, core, log=print):
@@ -661,6 +709,12 @@ def main(argv=None):
                      help="transient target phase in place of the recorded one")
     job.add_argument("--core", default=str(fit.EXTRACTED))
     job.add_argument("--out", default=str(fit.ROOT / "build" / "model" / "yield"))
+    job = jobs.add_parser("dice", help="phase words of model dice over the corners, for the logic bench")
+    job.add_argument("--count", type=int, default=240)
+    job.add_argument("--seed", type=int, default=3)
+    job.add_argument("--core", default=str(fit.EXTRACTED))
+    job.add_argument("--folder", default=str(fit.ROOT / "build" / "model" / "dice"))
+    job.add_argument("--out", default=str(fit.ROOT / "tests" / "cases" / "logic_model_dice.txt"))
     args = parser.parse_args(argv)
 
     def log(text):
@@ -681,6 +735,8 @@ def main(argv=None):
                     raise ModelError(f"--target names {name!r}, not one of {', '.join(targets)}")
                 targets[name] = float(value)
             record_yield(args.dice, args.seed, targets, args.out, args.core, log)
+        elif args.job == "dice":
+            record_words(args.count, args.seed, TARGETS, args.folder, args.core, args.out, log)
         else:
             {"fit": fit.fit_job, "bench": fit.bench_job}[args.job](args, log)
     except (corners.UnknownCorner, ngspice.SimulationError, measure.MeasurementError, ModelError, fit.FitError,

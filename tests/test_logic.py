@@ -38,6 +38,33 @@ def test_dice_are_fixed_and_cover_every_kept_code():
     assert set(kept) == set(range(32))
 
 
+def test_model_dice_come_from_the_model_file():
+    dice = logic.read_dice()
+    assert len(dice) >= 200
+    assert all(len(words) == 32 for words in dice)
+    assert logic.dice()[:len(dice)] == dice
+
+
+def test_model_dice_missing_fail(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        logic.read_dice(tmp_path / "none.txt")
+
+
+@pytest.mark.parametrize("line", ["1 2 3", " ".join(["0"] * 31 + ["x"]), " ".join(["0"] * 31 + ["128"])])
+def test_model_dice_garbled_fail(tmp_path, line):
+    path = tmp_path / "dice.txt"
+    path.write_text("# dice\n" + " ".join(["0"] * 32) + "\n" + line + "\n")
+    with pytest.raises(BenchError):
+        logic.read_dice(path)
+
+
+def test_model_dice_empty_fail(tmp_path):
+    path = tmp_path / "dice.txt"
+    path.write_text("# no die\n")
+    with pytest.raises(BenchError, match="no die"):
+        logic.read_dice(path)
+
+
 def test_dice_hold_ties_zeros_and_saturated_words():
     phase_lists = logic.dice()
     ties = [words for words in phase_lists
