@@ -2,19 +2,20 @@ Run times
 =========
 
 These are measured figures, not gates. They come from one run of .ci/run in a
-fresh clone with an empty HOME on the 8-core development machine, at commit
-66aedf8, with the core drawn and extracted, the trim logic in the loop of the
-trim bench, the model bench and the stock flow of kelf_trim.
+fresh clone with an empty HOME on an 8-core machine with nothing else running,
+at commit 0b6f3cc, with the core drawn and extracted, the trim logic in the
+loop of the trim bench, the model bench and the stock flow of kelf_trim.
 
 ========================================== ===========
 Step                                       Wall time
 ========================================== ===========
-whole .ci/run (packages, layout, pytest,   17 min 35 s
+whole .ci/run (packages, layout, pytest,   7 min 0 s
 signoff on both configurations)
-pytest                                     24 s
-signoff run signoff/kelf.toml, spec group  826 s
-signoff run signoff/kelf.toml, faults      152 s
-signoff run signoff/kelf_core.toml         about 60 s
+pytest (197 tests)                         23 s
+signoff run signoff/kelf.toml, spec group  301 s
+signoff run signoff/kelf.toml, faults      66 s
+signoff run signoff/kelf_core.toml         about 32 s (pex 2 s, lvs 2 s,
+                                           drc 6 s, spec 17 s, faults 5 s)
 ========================================== ===========
 
 The spec group ran the trim bench (kelf_trim in the loop through d_cosim),
@@ -24,9 +25,12 @@ temperature combinations of each corner, the codes bench at 0 C and 85 C of
 each corner, and 10 (trim, codes) or 40 (offset) mismatch samples at typical,
 together with the logic benches and the flow once each. The faults group
 reran the rows of three planted faults. The core's configuration ran DRC in
-KLayout and Magic, LVS, the extraction and core_code_step. The CPU time of the
-whole run was 91 min 53 s.
+KLayout and Magic, LVS, the extraction and core_code_step, and its one
+planted fault. The CPU time of the whole run was 32 min 5 s (user 30 min 57 s,
+system 1 min 9 s). Both configurations ended in SIGNOFF PASS.
 
-An earlier run at commit 100b554, before the logic, the model and the flow
-were added, took 17 min 56 s while three other simulation jobs shared the
-machine.
+Earlier runs were made on the machine of an earlier session, whose cores were
+slower: at commit 66aedf8 the same steps took 17 min 35 s (spec group 826 s,
+faults 152 s, CPU time 91 min 53 s), and at commit 100b554, before the logic,
+the model and the flow were added, 17 min 56 s while three other simulation
+jobs shared the machine.

@@ -85,6 +85,7 @@ extracted macro, and the drawn core in Layout of the core.
 | kelf_dac | vdd vss nbias tail trim4 trim3 trim2 trim1 trim0 | 30 base units and binary groups of 1 to 16 units steered to the tail |
 | kelf_c1 | z vss | Rs (860 Ω) in series with C1 (5.1 pF) |
 | kelf_carray | vdd vss out trim4 trim3 trim2 trim1 trim0 | fixed MIM part and 31 switched 96 fF units, top plates on out |
+| kelf_trim | clk rst_n start stored_code[4:0] phase[7:0] phase_code[4:0] phase_valid measure trim[4:0] done | trim search in synthesisable SystemVerilog (rtl/kelf_trim.sv), 50 MHz clock, run through the stock OpenROAD flow on sky130_fd_sc_hd |
 
 The input must sit within 50 mV of VDD/2, and the output may be loaded by at
 most 0.2 pF and no DC path. The circuits are hand-written SPICE in spice/,
