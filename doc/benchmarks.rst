@@ -29,8 +29,8 @@ KLayout and Magic, LVS, the extraction and core_code_step, and its one
 planted fault. The CPU time of the whole run was 32 min 5 s (user 30 min 57 s,
 system 1 min 9 s). Both configurations ended in SIGNOFF PASS.
 
-Earlier runs were made on the machine of an earlier session, whose cores were
-slower: at commit 66aedf8 the same steps took 17 min 35 s (spec group 826 s,
+Earlier runs were made on another machine, whose speed was not measured
+here: at commit 66aedf8 the same steps took 17 min 35 s (spec group 826 s,
 faults 152 s, CPU time 91 min 53 s), and at commit 100b554, before the logic,
 the model and the flow were added, 17 min 56 s while three other simulation
 jobs shared the machine.
