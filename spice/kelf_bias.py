@@ -3,11 +3,11 @@
 import sys
 from pathlib import Path
 
-UNITS = 8
+UNITS = 32
 RATIO = 4
-RB_LENGTH = 116
+RB_LENGTH = 27.4
 RX_SEGMENTS = 46
-RX_LENGTH = 210
+RX_LENGTH = 45.6
 
 
 def junction(width):
@@ -28,6 +28,7 @@ def netlist():
         ".subckt kelf_bias vdd vss nbias pbias",
         "",
     ]
+    # 32 units on each side halve the bias's share of f0 mismatch against 8, for 11.6 ua more
     lines += units("mn", UNITS, "nbias", "nbias", "vss", "vss", "nfet_01v8", "nbias diode, units at iu like the dac's")
     lines += units("mk", UNITS * RATIO, "pbias", "nbias", "degen", "vss", "nfet_01v8", f"ratio {RATIO} side")
     lines += units("mp", UNITS, "pbias", "pbias", "vdd", "vdd", "pfet_01v8", "pbias diode, units at iu")
@@ -37,9 +38,9 @@ def netlist():
         "* rb, same width as r1 so both track",
         f"xrb degen vss vss sky130_fd_pr__res_high_po_1p41 l={RB_LENGTH} $ sets iu to 0.217 ua",
         "",
-        "* rx, about 4.6 mohm from vdd into rb",
-        "* its current rises with vdd and takes a fifth of the ptat drop on rb, so iu falls 2.6% from 1.62 v",
-        "* to 1.98 v instead of rising 2.4%, which also covers the core's own rise of gm with its supply.",
+        "* rx, about 1.0 mohm from vdd into rb",
+        "* its current rises with vdd and carries part of the ptat drop on rb, so iu falls with the supply,",
+        "* which also covers the rise of the core's gm and of the reference with their supply.",
         "* the fixed part it takes steepens iu's temperature slope, and as rx and rb are both high_po the",
         "* part is a resistor ratio.",
     ]
