@@ -44,7 +44,7 @@ binary group of MIM units out of C, so that
 
    f_0(\mathrm{code}) = f_0(0)\,\sqrt{\frac{1 + k\,\mathrm{code}}{1 - m\,\mathrm{code}}}
 
-with k = 0.0280 and m = 0.0148 in the macro (codes bench at tt_27C_1v80,
+with k = 0.0279 and m = 0.0148 in the macro (codes bench at tt_27C_1v80,
 extracted core).
 
 Pins
@@ -118,7 +118,7 @@ Curves
 .. image:: datasheet_gain.png
 
 Gain against frequency at codes 0, 16 and 31 (codes bench at tt_27C_1v80,
-extracted core). The peaks sit at 1.79, 2.47 and 3.34 MHz, and the dotted line
+extracted core). The peaks sit at 1.79, 2.47 and 3.33 MHz, and the dotted line
 marks 2.5 MHz.
 
 .. image:: datasheet_f0_codes.png
@@ -142,14 +142,14 @@ each code change it waits 2 µs and measures the phase of out against the tone
 over 8 whole cycles, φ = arg(out/in) + 180°. φ is positive when f0 lies above
 the tone, and one degree is about 0.55% of f0. The search sets the bits from
 the most significant one and keeps a bit when φ is at most the target phase
-φt = −3.16°. It then keeps whichever of the last code c and c + 1 gives the
+φt = −3.12°. It then keeps whichever of the last code c and c + 1 gives the
 smaller |φ − φt|, c on a tie. φt is the phase of a die whose small-signal gain
 peak sits on the tone, taken from a transient on the extracted core because
 the OTA pair compresses at this amplitude (see Model). The kept code is stored
 off the macro and loaded into stored_code of kelf_trim at every power-up.
 
 Trimmed to eight tones spread over one code step on each side of 2.5 MHz, the
-worst f0/tone − 1 is −0.82% at tt, +1.14% at ss and +0.85% at ff (``make
+worst f0/tone − 1 is −0.92% at tt, +1.13% at ss and −0.85% at ff (``make
 capture``, extracted core).
 
 Trim logic

@@ -180,12 +180,14 @@ Review of the assembled macro
        bias (E4) and the raised temperature slope (E3), and the trim re-sized
        on the extracted core (30 base units, 6.80 um C units, fixed part of
        21.11 um). Code 0 stays at or below 2.40 MHz and code 31 at or above
-       2.60 MHz at tt, ss and ff at 0 C and 85 C with at least 1.18% to spare,
-       and every step is at most 2.245% at the corners and 2.285% over 10
+       2.60 MHz at tt, ss and ff at 0 C and 85 C with at least 1.02% to spare,
+       and every step is at most 2.243% at the corners and 2.282% over 10
        mismatch samples at each corner and temperature. Code 16 is re-centred
        on the extraction. Mismatch on top of the ss and ff corners spreads the
-       brackets beyond the corners' own (code 31 down to 2.5576 MHz in one
-       sample at ss_0C_1v62), which stays open in signoff/pending.
+       brackets beyond the corners' own. The bias's 32 units a side halve its
+       share, but code 31 still falls to 2.5682 MHz in one sample at
+       ss_0C_1v62, mostly through the OTA's pfet mirror (see the note on
+       brackets under mismatch), which stays open in signoff/pending.
      - codes bench with ``at`` temperatures 0 C and 85 C (rows
        code0_bracket_temps and code31_bracket_temps), ``make crossings``,
        ``make capture`` at the three corners (see Results of the extracted
@@ -202,9 +204,9 @@ Review of the assembled macro
      - risks f0_drift, missed the stretch row
      - Fixed: the supply compensation resistor of the bias takes a fixed share
        of the current in Rb as a ratio of two high_po resistors, which raises
-       the slope of Gm·Rb to +0.095 to +0.109 %/K at every corner and at both
+       the slope of Gm·Rb to +0.106 to +0.120 %/K at every corner and at both
        passive crossings (bias block bench, schematic). Untrimmed f0 at code 16
-       now moves +0.0076 %/K at tt (supply trace, extracted core).
+       now moves +0.013 %/K at tt (supply trace, extracted core).
      - operate bench at 0 C and 85 C, bias block bench at the corners and the
        crossings, ``make crossings``
    * - E4
@@ -213,9 +215,10 @@ Review of the assembled macro
      - risks f0_drift, widened the corner spread behind E1
      - The core's share is the OTA's (mirror diode against mid-rail on the
        pair's drains, see the note on the supply term of f0). The bias's new
-       resistor turns its own share to −1.24%, which cancels the others. The
-       whole term is 0.22% at tt (extracted core). The plan's 0.3% is missed by
-       0.34% at ff_85C_1v98 and 85 C, which stays in signoff/pending.
+       resistor turns its own share to −1.56%, which cancels the others. The
+       whole term is −0.08% at tt (extracted core), and the trimmed f0 moves
+       at most 0.17% between the supply's ends over the operate bench's
+       corners and temperatures (ss_0C_1v62 at 0 C), within the plan's 0.3%.
      - ``make supply-trace``, ``make supply-split``, operate bench
    * - E5
      - make check built nothing, so a typed-out netlist could drift from its
@@ -249,7 +252,7 @@ Review of the assembled macro
        whose phase_code equals the code on trim.
      - logic bench (saturated words, late words tagged with the previous
        code), trim bench with kelf_trim in the loop (code 24 at tt reads
-       +21.7 degrees and is held at +12.7)
+       +21.6 degrees and is held at +12.7)
    * - E9
      - The target phase is a 40 mVpp transient figure, about 1.5 degrees below
        the small-signal phase at the peak because the OTA pair compresses.
@@ -257,8 +260,8 @@ Review of the assembled macro
        0.8%, and with half a 2.3% step a die would land near +2%.
      - risks f0_trim
      - Fixed: the target stays a figure of a transistor transient, measured on
-       the extracted core (−3.158 degrees at tt). The model's records add the
-       compression offset measured at each corner (+1.45 to +1.52 degrees).
+       the extracted core (−3.123 degrees at tt). The model's records add the
+       compression offset measured at each corner (+1.42 to +1.49 degrees).
      - trim bench on the extracted core, ``make capture``, model records (see
        Model)
    * - E10
@@ -269,7 +272,7 @@ Review of the assembled macro
        schematic. One removes the start-up kick device and is caught by the
        startup row (out ends at 1.325 V, not within 15 mV of 0.900 V). The
        other types Rb 10% short, which raises the fitted Gm0 and moves code 0
-       at ff_85C_1v98 from 2.3716 to 2.5610 MHz (codes bench), past the
+       at ff_85C_1v98 from 2.3743 to 2.5550 MHz (codes bench), past the
        code0_bracket row. The layout fault
        draws one DAC unit's drain onto the wrong net, and its build redraws
        the core, so the match of signoff/kelf_core.toml catches it.

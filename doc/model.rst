@@ -107,13 +107,13 @@ model's phase.
 ============ ========== ======================= ====================== ===================
 Corner       Codes      Transient target        Model phase at peak    Compression offset
 ============ ========== ======================= ====================== ===================
-tt_27C_1v80  14 to 20   −3.158 deg              −1.638 deg (code 17)   +1.520 deg
-ss_0C_1v62   25 to 31   −3.378 deg              −1.927 deg (code 28)   +1.451 deg
-ff_85C_1v98  0 to 6     −2.952 deg              −1.487 deg (code 2)    +1.465 deg
+tt_27C_1v80  14 to 20   −3.123 deg              −1.635 deg (code 17)   +1.488 deg
+ss_0C_1v62   25 to 31   −3.341 deg              −1.924 deg (code 28)   +1.417 deg
+ff_85C_1v98  0 to 6     −2.937 deg              −1.485 deg (code 2)    +1.452 deg
 ============ ========== ======================= ====================== ===================
 
-All three at 27 C and 1.8 V. The procedure uses −3.16 degrees at every corner.
-The targets of ss and ff differ from it by −0.22 and +0.21 degrees, which
+All three at 27 C and 1.8 V. The procedure uses −3.12 degrees at every corner.
+The targets of ss and ff differ from it by −0.22 and +0.18 degrees, which
 moves their trims by about 0.12% of f0 against the 1.15% of half a step.
 
 Records
@@ -128,23 +128,24 @@ the extracted core):
 =========== ====== =========== =========== ===========
 Corner      Temp   Code 0      Code 16     Code 31
 =========== ====== =========== =========== ===========
-tt_27C_1v80 0 C    1.7859 MHz  2.4538 MHz  3.3036 MHz
-tt_27C_1v80 27 C   1.7950 MHz  2.4702 MHz  3.3289 MHz
-tt_27C_1v80 85 C   1.7906 MHz  2.4699 MHz  3.3333 MHz
-ss_0C_1v62  0 C    1.3995 MHz  1.9342 MHz  2.6231 MHz
-ss_0C_1v62  45 C   1.4080 MHz  1.9505 MHz  2.6493 MHz
-ss_0C_1v62  85 C   1.4029 MHz  1.9463 MHz  2.6459 MHz
-ff_85C_1v98 0 C    2.3632 MHz  3.2257 MHz  4.3099 MHz
-ff_85C_1v98 45 C   2.3788 MHz  3.2550 MHz  4.3557 MHz
-ff_85C_1v98 85 C   2.3715 MHz  3.2499 MHz  4.3529 MHz
+tt_27C_1v80 0 C    1.7819 MHz  2.4483 MHz  3.2961 MHz
+tt_27C_1v80 27 C   1.7941 MHz  2.4689 MHz  3.3270 MHz
+tt_27C_1v80 85 C   1.7952 MHz  2.4761 MHz  3.3415 MHz
+ss_0C_1v62  0 C    1.3985 MHz  1.9327 MHz  2.6209 MHz
+ss_0C_1v62  45 C   1.4105 MHz  1.9539 MHz  2.6537 MHz
+ss_0C_1v62  85 C   1.4080 MHz  1.9532 MHz  2.6551 MHz
+ff_85C_1v98 0 C    2.3540 MHz  3.2132 MHz  4.2934 MHz
+ff_85C_1v98 45 C   2.3767 MHz  3.2521 MHz  4.3519 MHz
+ff_85C_1v98 65 C   2.3780 MHz  3.2565 MHz  4.3598 MHz
+ff_85C_1v98 85 C   2.3747 MHz  3.2542 MHz  4.3585 MHz
 =========== ====== =========== =========== ===========
 
-No code moves by more than 0.80% against 27 C, and the largest step is
-2.239%. Untrimmed f0 peaks inside the range, near 45 C, and not at either end.
-Code 0 at ff_85C_1v98 is highest there (2.3788 MHz), 0.88% below the 2.40 MHz
+No code moves by more than 0.98% against 27 C, and the largest step is
+2.239%. Untrimmed f0 peaks inside the range, near 65 C, and not at either end.
+Code 0 at ff_85C_1v98 is highest there (2.3780 MHz), 0.92% below the 2.40 MHz
 budget and 1.9% below the specification's 2.425 MHz, while the codes bench
 checks 0 C and 85 C only. Code 31 is lowest at ss_0C_1v62 and 0 C
-(2.6231 MHz). The model follows the codes bench's 0 C and 85 C figures
+(2.6209 MHz). The model follows the codes bench's 0 C and 85 C figures
 within 0.3%.
 
 ``make model-yield`` trims 1000 model dice (seed 1) with the production search
@@ -156,9 +157,13 @@ passives, and moves each parameter from the tt fit towards the ss or ff fit.
 R1 and Rs follow the resistor draw, C1 and the MIM units the capacitor draw,
 and Gm follows 1/R of the bias times its transistor share. Mismatch is drawn
 per unit device with the spread of 16 samples of the kit's tt_mm section
-(1.61% for a DAC sink, 0.42% for an R1 segment, 0.48% for an Rs segment,
-0.06% for a C unit and 2.31% for the bias current). All 1000 dice trim within
-±1.5%: trimmed f0 runs from −1.06% to +1.05% (σ 0.56%), at codes 6 to 25.
+(1.64% for a DAC sink, 0.41% for an R1 segment, 0.47% for an Rs segment,
+0.07% for a C unit and 1.35% for the bias current). All 1000 dice trim within
+±1.5%: trimmed f0 runs from −1.08% to +1.02% (σ 0.55%), at codes 6 to 25.
+The OTA's pfet mirror, which carries the largest share of the spread of
+untrimmed f0 over the transistor samples (see the note on brackets under
+mismatch), is not among the drawn units, so the model's dice spread less
+before the trim than the transistor samples do.
 The dice reach the corners' own codes (2 and 28) only at 3σ, so the corners
 themselves stay the rows of the trim bench.
 

@@ -19,11 +19,11 @@ Term                       Value    Basis
 ========================== ======== ===============================================
 k                          0.0302   least-squares fit of Gm(code)/Gm(0), OTA bench
 m                          0.0158   least-squares fit of C(code)/C(0), C-array bench
-k in the macro             0.0280   fit of (f0(code)/f0(0))² to the law, codes bench
+k in the macro             0.0279   fit of (f0(code)/f0(0))² to the law, codes bench
 m in the macro             0.0148   fit of (f0(code)/f0(0))² to the law, codes bench
 ========================== ======== ===============================================
 
-The fit in the macro holds the 32 measured centre frequencies within 0.13% at
+The fit in the macro holds the 32 measured centre frequencies within 0.15% at
 tt_27C_1v80 and 27 C. Both terms are lower there than on the block benches.
 The OTA's input, the extracted wiring on out (see Layout of the core) and the
 output load sit on the output node as fixed capacitance, and the losses make f0
@@ -96,22 +96,19 @@ moves single steps of f0 by about ±0.05% (see the note on the C array's plate
 lines).
 
 Centre frequency against code
-Centre frequency against code
 -----------------------------
 
 The codes bench runs the whole macro at all 32 codes and reads f0 and Q at the
 gain peak of each AC run. Each corner runs at its own temperature and supply;
 figures from the extracted core with kelf_bias and kelf_ref as schematics
-(``signoff sim signoff/kelf.toml codes --corner tt_27C_1v80,ss_0C_1v62,ff_85C_1v98
---at temp=0,85`` for ss and ff, and ``signoff run signoff/kelf_core.toml``
-for the step of each corner).
+(the codes runs of ``make plots``).
 
 =============================== ========== =========== ============ ======
 Corner                          Code 0     Code 31     Largest step Span
 =============================== ========== =========== ============ ======
-tt_27C_1v80                     1.7947 MHz 3.3379 MHz  2.189%       1.860
-ss_0C_1v62                      1.4001 MHz 2.6308 MHz  2.231%       1.879
-ff_85C_1v98                     2.3716 MHz 4.3669 MHz  2.168%       1.841
+tt_27C_1v80                     1.7934 MHz 3.3336 MHz  2.187%       1.859
+ss_0C_1v62                      1.3988 MHz 2.6265 MHz  2.229%       1.878
+ff_85C_1v98                     2.3743 MHz 4.3694 MHz  2.166%       1.840
 =============================== ========== =========== ============ ======
 
 The step is largest at the two ends of the code range and smallest near
@@ -124,7 +121,7 @@ is 2.2404% (tt_27C_1v80, sample 6); the samples at 0 C and 85 C are in the note
 on widening the trim span. These set the span, since every step must stay at
 most 2.3% at every corner and over the mismatch samples.
 
-Code 16 gives 2.4725 MHz at tt_27C_1v80 on the extracted core, 1.1% below
+Code 16 gives 2.4699 MHz at tt_27C_1v80 on the extracted core, 1.2% below
 2.5 MHz, so that the two worst brackets below keep nearly equal margins (see
 Layout of the core for the re-centring).
 
@@ -156,20 +153,20 @@ limit in parentheses. Extracted core, ``signoff sim signoff/kelf.toml codes
 =========== ====== ====== =========== =========== ===========================
 Corner      Temp   Supply Code 0      Code 31     Margin of the nearer bracket
 =========== ====== ====== =========== =========== ===========================
-tt          0 C    1.80 V 1.7856 MHz  3.3129 MHz  25.6% (26.4%), code 0
-tt          85 C   1.80 V 1.7907 MHz  3.3420 MHz  25.4% (26.2%), code 0
-ss          0 C    1.62 V 1.4001 MHz  2.6308 MHz  1.18% (2.17%), code 31
-ss          85 C   1.62 V 1.4032 MHz  2.6522 MHz  2.01% (3.00%), code 31
-ff          0 C    1.98 V 2.3625 MHz  4.3248 MHz  1.56% (2.58%), code 0
-ff          85 C   1.98 V 2.3716 MHz  4.3669 MHz  1.18% (2.20%), code 0
+tt          0 C    1.80 V 1.7813 MHz  3.3030 MHz  25.8% (26.5%), code 0
+tt          85 C   1.80 V 1.7949 MHz  3.3478 MHz  25.2% (26.0%), code 0
+ss          0 C    1.62 V 1.3988 MHz  2.6265 MHz  1.02% (2.00%), code 31
+ss          85 C   1.62 V 1.4080 MHz  2.6595 MHz  2.29% (3.28%), code 31
+ff          0 C    1.98 V 2.3527 MHz  4.3051 MHz  1.97% (2.98%), code 0
+ff          85 C   1.98 V 2.3743 MHz  4.3694 MHz  1.07% (2.09%), code 0
 =========== ====== ====== =========== =========== ===========================
 
 Every bracket keeps more than 1% to its budget. Untrimmed f0 at tt_27C_1v80 and
-1.8 V now barely moves with temperature: from 0 C to 85 C code 0 rises by
-+0.003 %/K and code 31 by +0.010 %/K (taken against the 27 C value). The
+1.8 V barely moves with temperature: from 0 C to 85 C code 0 rises by
++0.009 %/K and code 31 by +0.016 %/K (taken against the 27 C value). The
 high_po resistors of the resonator rise by about +0.05 %/K in the kit's model,
-and Gm·Rb now rises by +0.103 %/K (see the note on the bias temperature
-slope); the two nearly cancel in f0.
+and Gm·Rb rises by +0.114 %/K (see the note on the bias temperature slope), so
+the two nearly cancel in f0.
 
 Crossings
 ---------
@@ -189,9 +186,9 @@ compresses, which lowers the phase by about 1.3 degrees against a 4 mVpp tone,
 so the target is taken from transients and not from the AC phase.
 ``python3 -m kelf.trim target --core build/extracted/kelf_core.spice`` at
 tt_27C_1v80 (extracted core, bias and reference as schematics) measures codes
-14 to 20, fits the phase against ln(f0/2.5 MHz) and gives −3.158 degrees
-(slope 181.3 degrees, largest residual 0.06 degrees). The procedure uses
-−3.16 degrees. The schematic core gave −3.20 degrees.
+14 to 20, fits the phase against ln(f0/2.5 MHz) and gives −3.123 degrees
+(slope 181.3 degrees, largest residual 0.03 degrees). The procedure uses
+−3.12 degrees. The schematic core gave −3.20 degrees.
 
 Source
 ------
@@ -202,8 +199,8 @@ The figures come from these commands, run from the project root::
    python3 -m kelf.bench benches/blocks/carray.sp --corner CORNER
    make extract
    signoff sim signoff/kelf.toml codes --corner tt_27C_1v80,ss_0C_1v62,ff_85C_1v98 --at temp=0,85
-   signoff run signoff/kelf_core.toml
-   signoff run signoff/kelf.toml --only spec
+   make plots
+   signoff run signoff/kelf.toml
    make crossings
    python3 -m kelf.trim target --core build/extracted/kelf_core.spice
 

@@ -407,7 +407,7 @@ RECORD_TEMPS = [0, 15, 27, 45, 65, 85]
 # Transient target phase of each process at 27 C and 1.8 V on the extracted core, from
 # `python3 -m kelf.trim target --core build/extracted/kelf_core.spice` over seven codes around
 # the one that sits on the tone (--codes 14-20 at tt, 25-31 at ss, 0-6 at ff).
-TARGETS = {"tt_27C_1v80": -3.158, "ss_0C_1v62": -3.378, "ff_85C_1v98": -2.952}
+TARGETS = {"tt_27C_1v80": -3.123, "ss_0C_1v62": -3.341, "ff_85C_1v98": -2.937}
 
 # mismatch samples of the unit devices, each an ngspice run of the kit's tt_mm section
 UNIT_SEEDS = range(1, 17)

@@ -30,10 +30,10 @@ TRIM_VDD = 1.8
 
 # Output phase at the 40 mVpp tone when the small-signal gain peak sits on it, from
 # `python3 -m kelf.trim target --core build/extracted/kelf_core.spice` at tt_27C_1v80:
-# the extracted core with the bias and reference as schematics (-3.158 deg; the schematic
+# the extracted core with the bias and reference as schematics (-3.123 deg; the schematic
 # core gave -3.20). It holds the pair's compression at this amplitude as well as the
 # lags, so it differs from the AC phase.
-TARGET_PHASE = -3.16
+TARGET_PHASE = -3.12
 
 # eight tones over one 2.3% code step on each side of the nominal tone
 CAPTURE_TONES = [TONE * 1.023 ** share for share in np.linspace(-1, 1, 8)]

@@ -5,7 +5,7 @@ from pathlib import Path
 
 UNITS = 32
 RATIO = 4
-RB_LENGTH = 27.4
+RB_LENGTH = 27.44
 RX_SEGMENTS = 46
 RX_LENGTH = 45.6
 

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from kelf import fit, model
+from kelf.trim import TARGET_PHASE
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -409,7 +410,7 @@ def test_trim_of_a_model_die_lands_on_the_tone():
     scale = (2.5e6 / closed_form()[0]) ** 2 * (1 - 0.0148 * 13.4) / (1 + 0.028 * 13.4)
     parts["gm0"] = [GM * scale * (1 + 0.028 * code) for code in range(32)]
     resonator = model.Model(parts)
-    offset = model.phase_at_peak(resonator)[0] - (-3.16)
+    offset = model.phase_at_peak(resonator)[0] - TARGET_PHASE
     code, steps = model.trim_die(resonator, offset)
     assert steps in (5, 6)
     centres = [resonator.f0(candidate) for candidate in range(32)]

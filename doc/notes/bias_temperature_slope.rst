@@ -12,9 +12,13 @@ While the core diode was removed, its wire-load capacitor was left on the now em
 The slope was later raised by a means that does not follow the transistor
 corner. The supply compensation resistor rx (see the note on the supply term
 of f0) takes a fixed part of the current in Rb as a ratio of two high_po
-resistors, and Iu rises faster with temperature to make up for it. The bias
-block bench now gives +0.103 %/K for Gm·Rb at tt_27C_1v80
-(``python3 -m kelf.bench benches/blocks/bias.sp --corner tt_27C_1v80``,
-schematic), and +0.095 to +0.109 %/K over the other corners and the two passive
-crossings. The brackets were then re-checked on the extracted core at 0 C and
+resistors, and Iu rises faster with temperature to make up for it. With
+8 units a side the bias block bench gave +0.103 %/K for Gm·Rb at
+tt_27C_1v80, and +0.095 to +0.109 %/K over the other corners and the two
+passive crossings. The bias now has 32 units a side and a compensation
+resistor that takes a slightly larger part (see the note on the supply term
+of f0), and the same bench (``python3 -m kelf.bench benches/blocks/bias.sp
+--corner CORNER``, schematic) gives +0.114 %/K at tt_27C_1v80, +0.115 %/K at
+ss_0C_1v62, +0.111 %/K at ff_85C_1v98, +0.120 %/K at ss_0C_1v62 with passives
+low and +0.106 %/K at ff_85C_1v98 with passives high. The brackets were then re-checked on the extracted core at 0 C and
 85 C of every corner (see Trim law).

@@ -37,15 +37,18 @@ runs from vdd into the degenerated node of the beta multiplier. Its current
 rises with vdd and carries part of the drop on Rb, so Iu falls with the
 supply instead of rising. Its size was chosen so that the bias share cancels
 the core's and the reference's shares together rather than only its own. The
-OTA's term itself was left in place. A cascode in the OTA was not tried. Rb went from l = 142 to l = 116 to keep Iu at 0.217 uA at tt.
+OTA's term itself was left in place. A cascode in the OTA was not tried,
+because the specification keeps the OTA uncascoded for headroom at 1.62 V and
+0 C. Rb went from l = 142 to l = 116 to keep Iu at 0.217 uA at tt.
 Because rx and Rb are both high_po, the part of the current that rx takes
 follows a resistor ratio and not the transistor corner. The same fixed part
 steepens Iu's rise with temperature, which lifted the slope of Gm·Rb from
 +0.034 %/K to between +0.095 and +0.109 %/K at every corner and at both passive
 crossings (block bench benches/blocks/bias.sp, schematic).
 
-Figures after the fix, from ``make supply-trace`` on the extracted core at
-tt_27C_1v80, with the bias and reference as schematics:
+Figures after the fix, with 8 units a side in the bias, from ``make
+supply-trace`` on the extracted core at tt_27C_1v80, with the bias and
+reference as schematics:
 
 =============================== ============ ============ ========
 Rail moved                      f0 at 1.62 V f0 at 1.98 V Change
@@ -64,3 +67,56 @@ signoff/kelf.toml operate --samples 0``, extracted core) f0 moves 0.17% to
 misses the plan's budget of 0.3%. The term is cancelled and not removed, so
 the residue is the difference of two shares of about 1.2% that follow the
 corner and the temperature differently.
+
+Retuning the compensation
+-------------------------
+
+The residue follows the temperature and the corner, so rx was moved on the
+same supply trace run at three corners (``python3 -m kelf.bench
+benches/supply_trace.sp --corner CORNER --core build/extracted/kelf_core.spice``,
+then ``python3 -m kelf.supply``, code 16, every rail moved). The change is
+that of f0 from 1.62 V to 1.98 V.
+
+================================== ============ ============ ============ ===============
+Bias                               tt_27C_1v80  ss_0C_1v62   ff_85C_1v98  f0, tt, 1.8 V
+================================== ============ ============ ============ ===============
+8 units, rx 46 × 210 um, Rb 116 um +0.224%      +0.206%      +0.299%      2.4725 MHz
+8 units, rx 46 × 231 um (+10%)     +0.484%      +0.497%      +0.508%      2.5011 MHz
+8 units, rx 46 × 189 um (−10%)     −0.110%      −0.173%      +0.032%      2.4370 MHz
+8 units, rx 46 × 189 um, Rb 113.7  −0.049%      −0.104%      +0.081%      2.4724 MHz
+32 units, rx 46 × 45.6, Rb 27.4    −0.078%      −0.139%      +0.063%      2.4724 MHz
+================================== ============ ============ ============ ===============
+
+A shorter rx takes more current and cancels more of the core's and the
+reference's rise, but it also lowers Iu, and with it f0, by about 1.4%, so Rb
+was shortened to bring Iu back to 0.217 uA. The operate bench at ff_85C_1v98
+and 85 C (``python3 -m kelf.trim operate --corner ff_85C_1v98`` and
+``--corner ff_85C_1v62``, extracted core) then moved from −1.358% at 1.62 V
+and −1.018% at 1.98 V (0.340% apart) to −1.000% and −0.875% (0.125% apart).
+The bias then took 32 units a side for mismatch (see the note on brackets
+under mismatch), with Rb and rx scaled to keep the same ratio (last line of the table). Rb
+was then lengthened to 27.44 um, which lowers f0 by about 0.1% and evens the
+margins of the two brackets (see Trim law).
+
+With the 32-unit bias, ``make supply-trace`` gives −0.082% with every rail
+moved, made of −1.563% from kelf_bias, +0.408% from kelf_ref and +1.107% from
+kelf_core, and f0 at code 16 moves from 2.44950 MHz at 0 C to 2.46989 MHz at
+27 C and 2.47716 MHz at 85 C, a slope of +0.0132 %/K. Over the operate bench's
+corners and temperatures (``signoff sim signoff/kelf.toml operate``, extracted
+core) the trimmed f0 moves between the supply's ends by:
+
+=========== ====== ============= ============= ========
+Corner      Temp   f0 at 1.62 V  f0 at 1.98 V  Change
+=========== ====== ============= ============= ========
+tt_27C_1v80 0 C    −0.117%       −0.267%       −0.149%
+tt_27C_1v80 85 C   +0.930%       +0.991%       +0.061%
+ss_0C_1v62  0 C    −1.489%       −1.656%       −0.168%
+ss_0C_1v62  85 C   −0.295%       −0.250%       +0.046%
+ff_85C_1v98 0 C    −1.761%       −1.866%       −0.105%
+ff_85C_1v98 85 C   −1.004%       −0.910%       +0.094%
+=========== ====== ============= ============= ========
+
+f0 is given against 2.5 MHz with the code kept at 27 C and 1.8 V. The worst
+change, −0.168% at ss_0C_1v62 and 0 C, meets the plan's 0.3%. The steeper
+temperature slope widens the drift over temperature, which runs from −1.87%
+to +0.99% against ±3% for the stretch row.

@@ -58,34 +58,34 @@ which keeps the two risers further apart.
 
 The codes bench on the extracted core (``signoff sim signoff/kelf.toml codes
 --corner tt_27C_1v80,ss_0C_1v62,ff_85C_1v98 --at temp=0,85``, with the bias
-and reference as schematics) gives:
+and reference as schematics, after the bias took 32 units a side) gives:
 
 =========== ====== =========== =========== ============
 Corner      Temp   Code 0      Code 31     Largest step
 =========== ====== =========== =========== ============
-tt_27C_1v80 0 C    1.7856 MHz  3.3129 MHz  2.177%
-tt_27C_1v80 85 C   1.7907 MHz  3.3420 MHz  2.206%
-ss_0C_1v62  0 C    1.4001 MHz  2.6308 MHz  2.231%
-ss_0C_1v62  85 C   1.4032 MHz  2.6522 MHz  2.245%
-ff_85C_1v98 0 C    2.3625 MHz  4.3248 MHz  2.138%
-ff_85C_1v98 85 C   2.3716 MHz  4.3669 MHz  2.168%
+tt_27C_1v80 0 C    1.7813 MHz  3.3030 MHz  2.175%
+tt_27C_1v80 85 C   1.7949 MHz  3.3478 MHz  2.204%
+ss_0C_1v62  0 C    1.3988 MHz  2.6265 MHz  2.229%
+ss_0C_1v62  85 C   1.4080 MHz  2.6595 MHz  2.243%
+ff_85C_1v98 0 C    2.3527 MHz  4.3051 MHz  2.137%
+ff_85C_1v98 85 C   2.3743 MHz  4.3694 MHz  2.166%
 =========== ====== =========== =========== ============
 
-The span at tt_27C_1v80 and 27 C is 1.860 (1.7947 to 3.3379 MHz), lower than
-on the schematic, but the spread of untrimmed f0 over the corners is smaller
-too, since the supply term and the temperature slope are nearly cancelled.
-Both brackets keep more than the 1% asked of them: code 31 at ss_0C_1v62 and
-0 C is 1.18% above 2.60 MHz, and code 0 at ff_85C_1v98 and 85 C is 1.18%
-below 2.40 MHz.
+The span at tt_27C_1v80 and 27 C is 1.859 (1.7934 to 3.3336 MHz, codes bench
+of ``make plots``), lower than on the schematic, but the spread of untrimmed
+f0 over the corners is smaller too, since the supply term and the temperature
+slope are nearly cancelled. Both brackets keep more than the 1% asked of them:
+code 31 at ss_0C_1v62 and 0 C is 1.02% above 2.60 MHz, and code 0 at
+ff_85C_1v98 and 85 C is 1.07% below 2.40 MHz.
 
 The same command with ``--samples 10`` adds 10 mismatch samples at each corner
-and temperature. The largest step over those 60 runs is 2.285% (ss_0C_1v62 at
-85 C, sample 6), within the 2.3% budget. The brackets of single samples spread
+and temperature. The largest step over those 60 runs is 2.2824% (ss_0C_1v62 at
+85 C, sample 9), within the 2.3% budget. The brackets of single samples spread
 much wider than the corners alone: code 31 at ss_0C_1v62 and 0 C runs from
-2.5576 to 2.6812 MHz, so one sample of ten falls below the specification's
-2.575 MHz, and code 0 at ff_85C_1v98 and 0 C runs up to 2.4116 MHz, above the
-2.40 MHz budget. The rows sample mismatch at typical only, where code 0 reaches
-1.8224 MHz and code 31 falls to 3.2217 MHz, so these samples are outside the
-rows, and the spread stays open in signoff/pending. A span near 1.93 is not needed for the brackets any
+2.5682 to 2.6470 MHz, so one sample of ten (sample 6) falls below the
+specification's 2.575 MHz, while code 0 at ff_85C_1v98 stays at or below
+2.3872 MHz (see the note on brackets under mismatch). The rows sample mismatch
+at typical only, so these samples are outside the rows, and the spread stays
+open in signoff/pending. A span near 1.93 is not needed for the brackets any
 more, and the plan's figure stays open in signoff/pending with the measured
-1.860.
+1.859.

@@ -1,0 +1,95 @@
+Brackets under mismatch
+=======================
+
+The brackets of the corners keep about 1% to the design budgets, but a single
+die adds its own mismatch on top of its corner. With 10 mismatch samples at
+each corner and temperature (``signoff sim signoff/kelf.toml codes --corner
+tt_27C_1v80,ss_0C_1v62,ff_85C_1v98 --at temp=0,85 --samples 10``, extracted
+core, bias and reference as schematics), code 31 at ss_0C_1v62 and 0 C ran
+from 2.5576 to 2.6812 MHz with the 8-unit bias. Samples 4 and 10 (2.5710 and
+2.5576 MHz) fell below the specification's 2.575 MHz, and code 0 at
+ff_85C_1v98 and 0 C rose to 2.4116 MHz, above the 2.40 MHz budget. The spread
+of code 31 over those samples was 1.47% (one sigma of the 10 values against
+their mean).
+
+The attempts below ran the codes bench on samples 1 to 10 at ss_0C_1v62
+(``python3 -m kelf.bench benches/codes.sp --corner ss_0C_1v62 --seed N --core
+build/extracted/kelf_core.spice``, then ``python3 -m kelf.codes``). A change
+that keeps the number and order of the instances keeps the draws of every
+other device, so the samples compare one to one.
+
+Bias units of four times the area
+---------------------------------
+
+Every unit of the beta multiplier went from W = 2 um, L = 8 um to W = 4 um,
+L = 16 um, which keeps W/L and halves the bias's own mismatch. The spread of
+code 31 fell from 1.47% to 1.03%, and the samples moved together with the
+8-unit ones (correlation 0.95), so the bias carried about two thirds of the
+variance. The longer units no longer match the DAC's W = 2 um, L = 8 um sinks,
+so every code moved (code 31 fell to 2.386 MHz on average), and this version
+was not kept.
+
+Four times the units
+--------------------
+
+The bias then took 32 units a side in place of 8, of the DAC's size, with Rb
+and the compensation resistor at a quarter of their length and trimmed back
+to 0.217 uA a unit at tt_27C_1v80. The spread of code 31 fell to 0.93%, but
+sample 6 still gave 2.5699 MHz. The bias draws 11.6 uA more (bias block
+bench at tt_27C_1v80). This
+version was kept, with the compensation resistor shortened by another 10% for
+the supply term (see the note on the supply term of f0), which gives
+Rb = 27.44 um and rx = 46 × 45.6 um.
+
+Larger DAC sinks as well
+------------------------
+
+With the 32-unit bias, every bias unit and every DAC sink was made
+W = 4 um, L = 16 um, so that the sinks still match the bias diode. On the
+schematic core, where the 8-unit bias gives a spread of code 31 of 1.63% over
+the same samples, this gave 0.97%, close to the 0.93% that the 32 units alone
+gave on the extracted core. The DAC sinks carry little of the rest, so this
+version was not kept.
+
+Where the rest comes from
+-------------------------
+
+Each group of devices was then taken out of the mismatch on its own. Its
+instances were given mult = 1e6, which the kit's models use only in their
+mismatch terms (every MOSFET of the macro, the MIM capacitor and the high_po
+resistors), so the currents stay and the draws of the other devices stay.
+Code 31 at ss_0C_1v62, samples 1 to 10, extracted core, 32-unit bias with
+Rb at 27.4 um:
+
+=============================== ============== ============= ==================
+Mismatch taken out              Spread         Worst sample  Share of variance
+=============================== ============== ============= ==================
+none                            0.934%         2.5707 MHz
+OTA pfet mirror                 0.681%         2.5928 MHz    about 47%
+OTA input pair                  0.925%         2.5716 MHz    about 2%
+DDA                             0.849%         2.5811 MHz    about 18%
+kelf_bias                       0.868%         2.5846 MHz    about 13%
+DAC sinks and switches          0.939%         2.5708 MHz    none
+C array and C1                  0.936%         2.5709 MHz    none
+R1 and Rs                       0.936%         2.5767 MHz    none
+kelf_ref                        0.933%         2.5711 MHz    none
+=============================== ============== ============= ==================
+
+Ten samples give each share to within about a third of itself. The OTA's pfet
+mirror (12 fingers of W = 6 um, L = 0.5 um a side) is the largest share. A
+mirror of four times the area at the same W/L (W = 24 um, L = 1 um, on
+``benches/blocks/ota_gm.sp`` at tt_27C_1v80, schematic, ideal bias) raised the
+lag of Gm at 2.5 MHz from 2.66° to 6.79° at code 16 and from 3.85° to 9.65° at
+code 0, and moved the balance of z from −4.8 mV to −45.7 mV, because the
+mirror's doublet already sets about half of the OTA's lag (see the note on the
+OTA phase lag). It was not taken into the drawn core.
+
+Result
+------
+
+With the 32-unit bias, the same 60 runs as above give code 31 at ss_0C_1v62
+and 0 C from 2.5682 to 2.6470 MHz, so sample 6 alone stays below 2.575 MHz.
+Code 0 at ff_85C_1v98 now stays at or below 2.3690 MHz at 0 C and 2.3872 MHz
+at 85 C, inside the 2.40 MHz budget, and the largest step is 2.2824%
+(ss_0C_1v62 at 85 C, sample 9). The spread of code 31 stays open in
+signoff/pending with 2.5682 MHz.
