@@ -3,19 +3,19 @@ Run times
 
 These are measured figures, not gates. They come from one run of .ci/run in a
 fresh clone with an empty HOME on an 8-core machine with nothing else running,
-at commit 0b6f3cc, with the core drawn and extracted, the trim logic in the
+at commit 5b234e0, with the core drawn and extracted, the trim logic in the
 loop of the trim bench, the model bench and the stock flow of kelf_trim.
 
 ========================================== ===========
 Step                                       Wall time
 ========================================== ===========
-whole .ci/run (packages, layout, pytest,   7 min 0 s
+whole .ci/run (packages, layout, pytest,   11 min 20 s
 signoff on both configurations)
 pytest (197 tests)                         23 s
-signoff run signoff/kelf.toml, spec group  301 s
-signoff run signoff/kelf.toml, faults      66 s
-signoff run signoff/kelf_core.toml         about 32 s (pex 2 s, lvs 2 s,
-                                           drc 6 s, spec 17 s, faults 5 s)
+signoff run signoff/kelf.toml, spec group  480 s
+signoff run signoff/kelf.toml, faults      128 s
+signoff run signoff/kelf_core.toml         about 55 s (pex 3 s, lvs 3 s,
+                                           drc 8 s, spec 35 s, faults 6 s)
 ========================================== ===========
 
 The spec group ran the trim bench (kelf_trim in the loop through d_cosim),
@@ -26,11 +26,18 @@ each corner, and 10 (trim, codes) or 40 (offset) mismatch samples at typical,
 together with the logic benches and the flow once each. The faults group
 reran the rows of three planted faults. The core's configuration ran DRC in
 KLayout and Magic, LVS, the extraction and core_code_step, and its one
-planted fault. The CPU time of the whole run was 32 min 5 s (user 30 min 57 s,
-system 1 min 9 s). Both configurations ended in SIGNOFF PASS.
+planted fault. The CPU time of the whole run was 60 min 39 s (user 59 min 10 s,
+system 1 min 29 s). Both configurations ended in SIGNOFF PASS.
 
-Earlier runs were made on another machine, whose speed was not measured
-here: at commit 66aedf8 the same steps took 17 min 35 s (spec group 826 s,
-faults 152 s, CPU time 91 min 53 s), and at commit 100b554, before the logic,
-the model and the flow were added, 17 min 56 s while three other simulation
-jobs shared the machine.
+The bias has had 32 units a side since commit 32d3bb1, against 8 before. On
+this machine the operate bench at tt_27C_1v80 (``python3 -m kelf.trim operate
+--core build/extracted/kelf_core.spice``) took 58 s with the 32-unit bias and
+47 s with the 8-unit bias of commit 6ad6c43, the two run side by side, so the
+larger bias costs about a quarter more simulation time.
+
+Earlier runs: at commit 0b6f3cc the whole .ci/run took 7 min 0 s (spec group
+301 s, faults 66 s, CPU time 32 min 5 s), measured before this checkout, on a
+machine whose speed was not compared with this one. At commit 66aedf8 the same
+steps took 17 min 35 s (spec group 826 s, faults 152 s, CPU time 91 min 53 s),
+and at commit 100b554, before the logic, the model and the flow were added,
+17 min 56 s while three other simulation jobs shared the machine.

@@ -88,23 +88,23 @@ column.
 ========================================== ==================== ============================= ==================
 Quantity                                   Limit                Measured                      Source
 ========================================== ==================== ============================= ==================
-f0 after trim, every corner                2.4625 to 2.5375 MHz 2.4757 to 2.5202 MHz          extracted core
-f0 after trim, 10 mismatch samples         2.4625 to 2.5375 MHz 2.4837 to 2.5214 MHz          extracted core
+f0 after trim, every corner                2.4625 to 2.5375 MHz 2.4740 to 2.5175 MHz          extracted core
+f0 after trim, 10 mismatch samples         2.4625 to 2.5375 MHz 2.4787 to 2.5157 MHz          extracted core
 Kept code                                                       2 (ff), 17 (tt), 28 (ss)      extracted core
-Q after trim                               1.2 to 2.0           1.470 to 1.620                extracted core
-f0 at code 0, 0 C and 85 C                 at most 2.425 MHz    at most 2.3716 MHz            extracted core
-f0 at code 31, 0 C and 85 C                at least 2.575 MHz   at least 2.6308 MHz           extracted core
-Largest code step                          at most 2.5%         2.2305%                       extracted core
-Gain at 2.5 MHz after trim                 −1.5 to 1.5 dB       0.578 to 1.145 dB             extracted core
-f0 over 0 to 85 C and 1.62 to 1.98 V       ±5% (stretch ±3%)    −1.69% to +0.92%              extracted core
-THD, 40 mVpp at f0                         at most −40 dBc      −59.1 to −56.2 dBc            extracted core
-Supply current, tt, trimmed                at most 450 µA       266.1 µA                      extracted core
-Output noise at f0 (stretch, .noise)       at most 150 nV/√Hz   61.4 to 98.4 nV/√Hz           extracted core
-Output offset, 3σ of 40 samples            ±15 mV               −6.72 mV, +5.96 mV            extracted core
+Q after trim                               1.2 to 2.0           1.470 to 1.621                extracted core
+f0 at code 0, 0 C and 85 C                 at most 2.425 MHz    at most 2.3743 MHz            extracted core
+f0 at code 31, 0 C and 85 C                at least 2.575 MHz   at least 2.6265 MHz           extracted core
+Largest code step                          at most 2.5%         2.229%                        extracted core
+Gain at 2.5 MHz after trim                 −1.5 to 1.5 dB       0.587 to 1.152 dB             extracted core
+f0 over 0 to 85 C and 1.62 to 1.98 V       ±5% (stretch ±3%)    −1.87% to +0.99%              extracted core
+THD, 40 mVpp at f0                         at most −40 dBc      −60.4 to −56.2 dBc            extracted core
+Supply current, tt, trimmed                at most 450 µA       277.5 µA                      extracted core
+Output noise at f0 (stretch, .noise)       at most 150 nV/√Hz   61.6 to 98.6 nV/√Hz           extracted core
+Output offset, 3σ of 40 samples            ±15 mV               −6.85 mV, +6.23 mV            extracted core
 Buffer phase margin                        at least 60 deg      62.2 to 78.7 deg              extracted core
-Reference phase margin                     at least 60 deg      80.6 to 82.1 deg              extracted core
-Start-up after 1 µs and 100 µs ramps       at most 20 µs        5.89 to 9.04 µs               extracted core
-Model f0 against transistors               ±2%                  −0.320% to +0.018%            model
+Reference phase margin                     at least 60 deg      80.6 to 82.0 deg              extracted core
+Start-up after 1 µs and 100 µs ramps       at most 20 µs        5.90 to 9.05 µs               extracted core
+Model f0 against transistors               ±2%                  −0.249% to +0.038%            model
 ========================================== ==================== ============================= ==================
 
 The crossings of the specification's ranges (ss at 85 C and 1.62 V, ff at 0 C

@@ -51,16 +51,16 @@ then simulates the whole macro on the transistors (extracted core, bias and
 reference as schematics) at codes 0, 16 and 31. It prints f0_error_pct, the
 worst f0_model/f0_transistors − 1, and every fitted parameter.
 
-Agreement, from ``signoff sim signoff/kelf.toml model --corner CORNER`` (model
+Agreement, from the model bench of ``signoff run signoff/kelf.toml`` (model
 against the extracted core):
 
 ============ ======== ======== ======== ============ =======================
 Corner       Code 0   Code 16  Code 31  f0_error_pct Q at code 16, model
                                                      against transistors
 ============ ======== ======== ======== ============ =======================
-tt_27C_1v80  +0.018%  −0.093%  −0.269%  −0.269       1.595 against 1.607
-ss_0C_1v62   −0.037%  −0.136%  −0.290%  −0.290       1.526 against 1.532
-ff_85C_1v98  −0.008%  −0.133%  −0.320%  −0.320       1.689 against 1.711
+tt_27C_1v80  +0.038%  −0.042%  −0.198%  −0.198       1.595 against 1.607
+ss_0C_1v62   −0.015%  −0.083%  −0.213%  −0.213       1.526 against 1.532
+ff_85C_1v98  +0.014%  −0.079%  −0.249%  −0.249       1.691 against 1.714
 ============ ======== ======== ======== ============ =======================
 
 The error grows towards code 31 and has not been traced to a part. Wiring
@@ -72,11 +72,11 @@ Fitted parameters from the same runs:
 ====================== ============ ============ ============
 Parameter              tt_27C_1v80  ss_0C_1v62   ff_85C_1v98
 ====================== ============ ============ ============
-Gm0 at code 0          82.4 µS      70.0 µS      100.8 µS
-Gm0 at code 16         122.6 µS     103.9 µS     150.4 µS
-Gm0 at code 31         159.1 µS     134.8 µS     195.5 µS
-τ at code 16           2.80 ns      3.34 ns      2.20 ns
-Rz at code 16          465 kΩ       558 kΩ       364 kΩ
+Gm0 at code 0          82.4 µS      69.9 µS      101.1 µS
+Gm0 at code 16         122.5 µS     103.8 µS     150.8 µS
+Gm0 at code 31         159.0 µS     134.6 µS     196.0 µS
+τ at code 16           2.80 ns      3.35 ns      2.19 ns
+Rz at code 16          466 kΩ       559 kΩ       363 kΩ
 Cz at code 16          86.8 fF      93.3 fF      80.5 fF
 β+                     0.99948      0.99957      0.99939
 β−                     0.99913      0.99911      0.99901
@@ -85,7 +85,7 @@ Rs                     860 Ω        959 Ω        763 Ω
 C1                     5.10 pF      5.73 pF      4.51 pF
 C array, fixed part    2.71 pF      3.05 pF      2.39 pF
 C array, unit          96.6 fF      110.7 fF     83.6 fF
-Output noise, code 16  78.1 nV/√Hz  76.5 nV/√Hz  85.2 nV/√Hz
+Output noise, code 16  77.3 nV/√Hz  76.0 nV/√Hz  84.3 nV/√Hz
 Output offset, code 16 −0.71 mV     −3.86 mV     +3.42 mV
 ====================== ============ ============ ============
 

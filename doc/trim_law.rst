@@ -117,7 +117,7 @@ the code rises. The passive corners move the steps because the MIM moves while
 the load and the OTA's input on the output node do not. DAC unit mismatch
 moves single steps most at the binary carries (codes 7 to 8 and 15 to 16). The
 largest step over the 10 mismatch samples of ``signoff run signoff/kelf.toml``
-is 2.2404% (tt_27C_1v80, sample 6); the samples at 0 C and 85 C are in the note
+is 2.241% (tt_27C_1v80, sample 9); the samples at 0 C and 85 C are in the note
 on widening the trim span. These set the span, since every step must stay at
 most 2.3% at every corner and over the mismatch samples.
 
@@ -131,13 +131,13 @@ extracted core) kept:
 ============== ===== ========== ======
 Corner         Code  f0         Q
 ============== ===== ========== ======
-tt_27C_1v80    17    2.5202 MHz 1.604
-ss_0C_1v62     28    2.4877 MHz 1.470
-ff_85C_1v98    2     2.4757 MHz 1.620
+tt_27C_1v80    17    2.5175 MHz 1.604
+ss_0C_1v62     28    2.4841 MHz 1.470
+ff_85C_1v98    2     2.4740 MHz 1.621
 ============== ===== ========== ======
 
 Over its 10 mismatch samples at tt_27C_1v80 the trim kept codes 16 to 18, with
-f0 from 2.4837 to 2.5214 MHz and Q from 1.5665 to 1.6377.
+f0 from 2.4787 to 2.5157 MHz and Q from 1.5728 to 1.6254.
 
 Brackets over temperature
 -------------------------

@@ -12,7 +12,7 @@ binary group of MIM units out of C, so that
 
     f0(code) = f0(0)·sqrt((1 + k·code)/(1 − m·code))
 
-with k = 0.0280 and m = 0.0148 in the macro with its core extracted (see Trim law).
+with k = 0.0279 and m = 0.0148 in the macro with its core extracted (see Trim law).
 
 ```
  in ──────────────────► V ┐
@@ -39,26 +39,27 @@ judge the RTL and its stock OpenROAD flow.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| f0 after trim, every process corner | 2.4625 to 2.5375 MHz | 2.4757 MHz | ff_85C_1v98, code 2 (range 2.4757 to 2.5202) | met, extracted core |
-| f0 after trim, 10 mismatch samples | 2.4625 to 2.5375 MHz | 2.5214 MHz | tt_27C_1v80 sample 2, codes 16 to 18 (range 2.4837 to 2.5214) | met, extracted core |
-| Q after trim | 1.2 to 2.0 | 1.470 | ss_0C_1v62 (range 1.470 to 1.620) | met, extracted core |
-| f0 at code 0, at 0 C and 85 C | at most 2.425 MHz | 2.3716 MHz | ff_85C_1v98, 85 C | met, extracted core |
-| f0 at code 31, at 0 C and 85 C | at least 2.575 MHz | 2.6308 MHz | ss_0C_1v62, 0 C | met, extracted core |
-| largest code step | at most 2.5% | 2.2305% | ss_0C_1v62 | met, extracted core |
-| largest code step, 10 mismatch samples | at most 2.5% | 2.2404% | tt_27C_1v80, sample 6 | met, extracted core |
-| core code step (kelf_core.toml) | at most 2.5% | 2.231% | ss_0C_1v62 | met, extracted core |
-| gain at 2.5 MHz, typical (function_tt) | -1.5 to 1.5 dB | 0.875 dB | tt_27C_1v80 | met, extracted core |
-| gain at 2.5 MHz, every corner | -1.5 to 1.5 dB | 1.145 dB | ff_85C_1v98 (range 0.578 to 1.145 dB) | met, extracted core |
-| f0 over 0 to 85 C and 1.62 to 1.98 V | -5% to 5% | -1.69% | ff_85C_1v98 trimmed, 0 C, 1.62 V (range -1.69 to +0.92) | met, extracted core |
-| f0 over supply and temperature (stretch) | -3% to 3% | -1.69% | as above | met, extracted core |
-| THD, 40 mVpp at f0 | at most -40 dBc | -56.2 dBc | ff_85C_1v98 (range -59.1 to -56.2) | met, extracted core |
-| supply current, typical, trimmed | at most 450 uA | 266.1 uA | tt_27C_1v80 | met, extracted core |
-| output noise at f0 (stretch, .noise) | at most 150 nV/rtHz | 98.4 nV/rtHz | ff_85C_1v98 (range 61.4 to 98.4) | met, extracted core |
-| output offset, 3 sigma of 40 samples | -15 to 15 mV | -6.72 mV | tt_27C_1v80 (+5.96 on the other side) | met, extracted core |
+| f0 after trim, every process corner | 2.4625 to 2.5375 MHz | 2.4740 MHz | ff_85C_1v98, code 2 (range 2.4740 to 2.5175) | met, extracted core |
+| f0 after trim, 10 mismatch samples | 2.4625 to 2.5375 MHz | 2.4787 MHz | tt_27C_1v80 sample 7, codes 16 to 18 (range 2.4787 to 2.5157) | met, extracted core |
+| Q after trim | 1.2 to 2.0 | 1.470 | ss_0C_1v62 (range 1.470 to 1.621) | met, extracted core |
+| Q after trim, 10 mismatch samples | 1.2 to 2.0 | 1.573 | tt_27C_1v80 sample 6 (range 1.573 to 1.625) | met, extracted core |
+| f0 at code 0, at 0 C and 85 C | at most 2.425 MHz | 2.3743 MHz | ff_85C_1v98, 85 C | met, extracted core |
+| f0 at code 31, at 0 C and 85 C | at least 2.575 MHz | 2.6265 MHz | ss_0C_1v62, 0 C | met, extracted core |
+| largest code step | at most 2.5% | 2.229% | ss_0C_1v62 | met, extracted core |
+| largest code step, 10 mismatch samples | at most 2.5% | 2.241% | tt_27C_1v80, sample 9 | met, extracted core |
+| core code step (kelf_core.toml) | at most 2.5% | 2.229% | ss_0C_1v62 | met, extracted core |
+| gain at 2.5 MHz, typical (function_tt) | -1.5 to 1.5 dB | 0.886 dB | tt_27C_1v80 | met, extracted core |
+| gain at 2.5 MHz, every corner | -1.5 to 1.5 dB | 1.152 dB | ff_85C_1v98 (range 0.587 to 1.152 dB) | met, extracted core |
+| f0 over 0 to 85 C and 1.62 to 1.98 V | -5% to 5% | -1.87% | ff_85C_1v98 trimmed, 0 C, 1.98 V (range -1.87 to +0.99) | met, extracted core |
+| f0 over supply and temperature (stretch) | -3% to 3% | -1.87% | as above | met, extracted core |
+| THD, 40 mVpp at f0 | at most -40 dBc | -56.2 dBc | ff_85C_1v98 (range -60.4 to -56.2) | met, extracted core |
+| supply current, typical, trimmed | at most 450 uA | 277.5 uA | tt_27C_1v80 | met, extracted core |
+| output noise at f0 (stretch, .noise) | at most 150 nV/rtHz | 98.6 nV/rtHz | ff_85C_1v98 (range 61.6 to 98.6) | met, extracted core |
+| output offset, 3 sigma of 40 samples | -15 to 15 mV | -6.85 mV | tt_27C_1v80 (+6.23 on the other side) | met, extracted core |
 | buffer phase margin, in the macro | at least 60 deg | 62.2 deg | ff_85C_1v98 (up to 78.7) | met, extracted core |
-| reference phase margin, in the macro | at least 60 deg | 80.6 deg | ff_85C_1v98 (up to 82.1) | met, extracted core |
-| start-up after 1 us and 100 us ramps | at most 20 us | 9.04 us | ss_0C_1v62 (from 5.89) | met, extracted core |
-| model f0 against transistors, codes 0, 16 and 31 | -2% to 2% | -0.320% | ff_85C_1v98, code 31 (-0.320 to +0.018) | met, model against extracted core |
+| reference phase margin, in the macro | at least 60 deg | 80.6 deg | ff_85C_1v98 (up to 82.0) | met, extracted core |
+| start-up after 1 us and 100 us ramps | at most 20 us | 9.05 us | ss_0C_1v62 (from 5.90) | met, extracted core |
+| model f0 against transistors, codes 0, 16 and 31 | -2% to 2% | -0.249% | ff_85C_1v98, code 31 (-0.249 to +0.038) | met, model against extracted core |
 | trim logic bench, 253 dice (logic_bench) | 0 failures | 0 | RTL in Icarus | met |
 | trim logic outputs unknown after reset (logic_reset) | 0 | 0 | RTL in Icarus | met |
 | flow violations (routing DRC and antenna) | 0 | 0 | stock OpenROAD flow, sky130_fd_sc_hd | met |
@@ -77,7 +78,7 @@ extracted macro, and the drawn core in Layout of the core.
 | Cell | Ports | Contents |
 |---|---|---|
 | kelf | vdd vss in out trim4 trim3 trim2 trim1 trim0 | bias, reference and core |
-| kelf_bias | vdd vss nbias pbias | beta multiplier on res_high_po with a self-disabling start-up and a supply compensation resistor |
+| kelf_bias | vdd vss nbias pbias | beta multiplier of 32 units a side on res_high_po with a self-disabling start-up and a supply compensation resistor |
 | kelf_ref | vdd vss nbias vref fb | res_high_po divider, RC filter, unity-gain five-transistor buffer |
 | kelf_core | vdd vss in out vref nbias w fb trim4 trim3 trim2 trim1 trim0 | OTA, DDA, trim DAC, C1 with Rs, R1 and the C array; drawn (see Layout of the core) |
 | kelf_ota | vdd vss vp vn z tail | five-transistor OTA, nfet_01v8_lvt pair at gm/ID near 25 |
