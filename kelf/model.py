@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .trim import TARGET_PHASE, TONE, TRANSIENT_TARGETS, TRIM_TEMP, TRIM_VDD
+
 BITS = 5
 CODES = 1 << BITS
 LOAD = 0.2e-12
@@ -397,17 +399,10 @@ def quality(magnitude, centre, span=10.0, tolerance=1e-9):
 
 # records
 
-TONE = 2.5e6
 WINDOW = 0.015
-TRIM_TEMP = 27
-TRIM_VDD = 1.8
 RECORD_CORNERS = ["tt_27C_1v80", "ss_0C_1v62", "ff_85C_1v98"]
 RECORD_TEMPS = [0, 15, 27, 45, 65, 85]
 
-# Transient target phase of each process at 27 C and 1.8 V on the extracted core, from
-# `python3 -m kelf.trim target --core build/extracted/kelf_core.spice` over seven codes around
-# the one that sits on the tone (--codes 14-20 at tt, 25-31 at ss, 0-6 at ff).
-TARGETS = {"tt_27C_1v80": -3.123, "ss_0C_1v62": -3.341, "ff_85C_1v98": -2.937}
 
 # mismatch samples of the unit devices, each an ngspice run of the kit's tt_mm section
 UNIT_SEEDS = range(1, 17)
@@ -549,7 +544,6 @@ def phase_at_peak(model, tone=TONE):
 def trim_die(model, offset, tone=TONE):
     """The production search on the model's phase at the tone, less the compression offset."""
     from .search import search
-    from .trim import TARGET_PHASE
 
     kept, steps = search(lambda code: model.phase(code, tone) - offset, TARGET_PHASE)
     return kept, len(steps)
@@ -627,7 +621,6 @@ def phase_word(degrees):
 
 def record_words(count, seed, targets, folder, core, out, log=print):
     """Phase words at every code of model dice spread evenly over the corners, for the logic bench."""
-    from .trim import TARGET_PHASE
 
     folder = Path(folder)
     fits = trim_fits(folder, core, log)
@@ -728,7 +721,7 @@ def main(argv=None):
             temps = [float(temp) for temp in args.temps.split(",")]
             record_temperature(names, temps, args.out, args.core, log)
         elif args.job == "yield":
-            targets = dict(TARGETS)
+            targets = dict(TRANSIENT_TARGETS)
             for entry in args.target:
                 name, _, value = entry.partition("=")
                 if name not in targets:
@@ -736,7 +729,7 @@ def main(argv=None):
                 targets[name] = float(value)
             record_yield(args.dice, args.seed, targets, args.out, args.core, log)
         elif args.job == "dice":
-            record_words(args.count, args.seed, TARGETS, args.folder, args.core, args.out, log)
+            record_words(args.count, args.seed, TRANSIENT_TARGETS, args.folder, args.core, args.out, log)
         else:
             {"fit": fit.fit_job, "bench": fit.bench_job}[args.job](args, log)
     except (corners.UnknownCorner, ngspice.SimulationError, measure.MeasurementError, ModelError, fit.FitError,

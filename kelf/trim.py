@@ -28,12 +28,14 @@ STEP = 2e-9
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
 
-# Output phase at the 40 mVpp tone when the small-signal gain peak sits on it, from
-# `python3 -m kelf.trim target --core build/extracted/kelf_core.spice` at tt_27C_1v80:
-# the extracted core with the bias and reference as schematics (-3.123 deg; the schematic
-# core gave -3.20). It holds the pair's compression at this amplitude as well as the
-# lags, so it differs from the AC phase.
-TARGET_PHASE = -3.12
+# Output phase at the 40 mVpp tone when the small-signal gain peak sits on it, for each
+# process at 27 C and 1.8 V, from `python3 -m kelf.trim target --core
+# build/extracted/kelf_core.spice` over seven codes around the one that sits on the tone
+# (--codes 14-20 at tt, 25-31 at ss, 0-6 at ff), with the bias and reference as schematics
+# (the schematic core gave -3.20 at tt). It holds the pair's compression at this amplitude
+# as well as the lags, so it differs from the AC phase. The procedure uses the tt figure.
+TRANSIENT_TARGETS = {"tt_27C_1v80": -3.123, "ss_0C_1v62": -3.341, "ff_85C_1v98": -2.937}
+TARGET_PHASE = round(TRANSIENT_TARGETS["tt_27C_1v80"], 2)
 
 # eight tones over one 2.3% code step on each side of the nominal tone
 CAPTURE_TONES = [TONE * 1.023 ** share for share in np.linspace(-1, 1, 8)]
