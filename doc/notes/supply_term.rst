@@ -74,7 +74,8 @@ Retuning the compensation
 The residue follows the temperature and the corner, so rx was moved on the
 same supply trace run at three corners (``python3 -m kelf.bench
 benches/supply_trace.sp --corner CORNER --core build/extracted/kelf_core.spice``,
-then ``python3 -m kelf.supply``, code 16, every rail moved). The change is
+then ``python3 -m kelf.supply``, code 16, every rail moved, extracted core,
+bias and reference as schematics). The change is
 that of f0 from 1.62 V to 1.98 V.
 
 ================================== ============ ============ ============ ===============
@@ -94,9 +95,13 @@ and 85 C (``python3 -m kelf.trim operate --corner ff_85C_1v98`` and
 ``--corner ff_85C_1v62``, extracted core) then moved from −1.358% at 1.62 V
 and −1.018% at 1.98 V (0.340% apart) to −1.000% and −0.875% (0.125% apart).
 The bias then took 32 units a side for mismatch (see the note on brackets
-under mismatch), with Rb and rx scaled to keep the same ratio (last line of the table). Rb
-was then lengthened to 27.44 um, which lowers f0 by about 0.1% and evens the
-margins of the two brackets (see Trim law).
+under mismatch), with Rb and rx scaled to keep the same ratio (last line of the table). With Rb at 27.4 um
+the steeper temperature slope put code 0 at ff_85C_1v98 and 85 C at
+2.3768 MHz, only 0.97% below the 2.40 MHz budget (``signoff sim
+signoff/kelf.toml codes --corner tt_27C_1v80,ss_0C_1v62,ff_85C_1v98 --at
+temp=0,85``, extracted core). Rb was then lengthened to 27.44 um, which lowers
+f0 by about 0.1%, and the two brackets now keep 1.07% (code 0 at ff_85C_1v98)
+and 1.02% (code 31 at ss_0C_1v62) to their budgets (see Trim law).
 
 With the 32-unit bias, ``make supply-trace`` gives −0.082% with every rail
 moved, made of −1.563% from kelf_bias, +0.408% from kelf_ref and +1.107% from
