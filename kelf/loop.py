@@ -1,4 +1,4 @@
-"""Post step of the loop benches: loop gain from a two-run probe, its unity-gain frequency and phase margin.
+"""Post step of the loop benches: loop gain from a two-run probe, and the phase margin at each of its 0 dB crossings.
 
 The deck breaks the loop with a series voltage source from the driving node to the driven one and a
 current source into the driven node, and runs AC once with each (the double injection of Middlebrook,
@@ -40,8 +40,8 @@ def loop_gain(driving, driven, probe_current):
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
-def margin(frequency, gain):
-    """Unity-gain frequency and phase margin, the worst over every falling 0 dB crossing."""
+def crossings(frequency, gain):
+    """Every 0 dB crossing of the loop gain, falling or rising, as (frequency, phase margin, direction)."""
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     if frequency.ndim != 1 or frequency.shape != gain.shape or len(frequency) < 5:
@@ -59,20 +59,31 @@ def margin(frequency, gain):
     decibels = 20 * np.log10(np.abs(gain))
     if decibels[-1] >= 0:
         raise MeasurementError("the loop gain is still above 0 dB at the end of the sweep")
-    falling = np.nonzero((decibels[:-1] >= 0) & (decibels[1:] < 0))[0]
-    if not len(falling):
+    above = decibels >= 0
+    if not np.any(above[:-1] & ~above[1:]):
         raise MeasurementError("the loop gain never falls through 0 dB")
 
-    worst = None
-    for index in falling:
+    found = []
+    for index in np.nonzero(above[:-1] != above[1:])[0]:
         share = decibels[index] / (decibels[index] - decibels[index + 1])
         low, high = math.log(frequency[index]), math.log(frequency[index + 1])
         crossing = math.exp(low + share * (high - low))
         angle = phase[index] + share * (phase[index + 1] - phase[index])
-        found = (crossing, 180 - (-angle) % 360)
-        if worst is None or found[1] < worst[1]:
-            worst = found
-    return worst
+        # lag is the hazard at a falling crossing and lead at a rising one
+        if above[index]:
+            found.append((crossing, 180 - (-angle) % 360, "falling"))
+        else:
+            found.append((crossing, 180 - angle % 360, "rising"))
+    return found
+
+
+def margin(frequency, gain, direction="falling"):
+    """Frequency and phase margin at the worst 0 dB crossing of one direction, or None if it has none."""
+    found = [item for item in crossings(frequency, gain) if item[2] == direction]
+    if not found:
+        return None
+    crossing, phase_margin, _ = min(found, key=lambda item: item[1])
+    return crossing, phase_margin
 
 
 def case_margin(folder, case):
@@ -80,7 +91,7 @@ def case_margin(folder, case):
     current_frequency, (probe_current,) = read_complex(Path(folder) / f"current_{case}.txt", 1)
     if current_frequency.shape != frequency.shape or not np.allclose(current_frequency, frequency, rtol=1e-9):
         raise MeasurementError(f"the two runs of case {case} have different frequencies")
-    return margin(frequency, loop_gain(driving, driven, probe_current))
+    return crossings(frequency, loop_gain(driving, driven, probe_current))
 
 
 def main(argv=None):
@@ -94,11 +105,20 @@ def main(argv=None):
         results = {case: case_margin(args.folder, case) for case in args.cases}
     except MeasurementError as error:
         sys.exit(f"error: {error}")
-    for case, (crossing, phase_margin) in results.items():
-        print(f"case {case}: unity gain at {crossing / 1e6:.3f} MHz, margin {phase_margin:.2f} deg")
-    worst = min(results, key=lambda case: results[case][1])
-    print(f"pm_deg = {results[worst][1]:.3f}")
-    print(f"ugf_mhz = {results[worst][0] / 1e6:.4f}")
+    worst = {}
+    for case, found in results.items():
+        for crossing, phase_margin, direction in found:
+            print(f"case {case}: {direction} through 0 dB at {crossing / 1e6:.3f} MHz, margin {phase_margin:.2f} deg")
+            if direction not in worst or phase_margin < worst[direction][1]:
+                worst[direction] = (crossing, phase_margin)
+
+    # a falling crossing is the amplifier's own unity-gain crossing. The buffer's loop also rises back
+    # through 0 dB near f0, where it is the resonator seen from the buffer's port and its phase is set by Q.
+    print(f"pm_deg = {worst['falling'][1]:.3f}")
+    print(f"ugf_mhz = {worst['falling'][0] / 1e6:.4f}")
+    if "rising" in worst:
+        print(f"rising_pm_deg = {worst['rising'][1]:.3f}")
+        print(f"rising_mhz = {worst['rising'][0] / 1e6:.4f}")
 
 
 if __name__ == "__main__":
