@@ -75,6 +75,7 @@ def _connections(names, vector, ports):
 
 
 # The clock runs inside the wrapper, so that its edges never become analog breakpoints.
+# timeout is left open: a timed-out search ends on the stored code, which the kept-code check catches.
 # d_cosim numbers the bits of a vector port from its most significant end.
 WRAPPER = f"""// written by kelf/cosim.py for d_cosim, which wants one input and one output vector
 `timescale 1ns/1ps
@@ -90,7 +91,8 @@ module {TOP} (
       .clk(clock),
 {_connections(INPUTS, "inputs", [("rst_n", "rst_n"), ("start", "start"), ("stored_code", "stored"),
                                   ("phase", "phase"), ("phase_code", "tag"), ("phase_valid", "phase_valid")])},
-{_connections(OUTPUTS, "outputs", [("measure", "measure"), ("trim", "trim"), ("done", "done")])}
+{_connections(OUTPUTS, "outputs", [("measure", "measure"), ("trim", "trim"), ("done", "done")])},
+      .timeout()
   );
 endmodule
 """

@@ -39,6 +39,13 @@ HELD_START = 16
 AGAIN = 32
 FLAGS = [STALE, LATE, RESTART, RESET, HELD_START, AGAIN]
 
+# dice whose tester answers at the last clock before the timeout (EDGE), never (SILENT) or one clock
+# after it (PAST) at one of their measurements
+SILENT = 64
+EDGE = 128
+PAST = 256
+TIMEOUT_DICE = 18
+
 
 class BenchError(Exception):
     """A bench that could not run, or whose output cannot be read."""
@@ -116,12 +123,26 @@ def vectors(phase_lists, seed=SEED):
     """The bench's input: a stored code, scenario flags and tester latency for each die, with its
     expected kept code, measured codes and phase words."""
     generator = random.Random(seed + 1)
-    lines = ["# written by kelf.logic at run time", str(len(phase_lists))]
+    dies = []
     for words in phase_lists:
         kept, steps = expected(words)
         flags = sum(flag for flag in FLAGS if generator.random() < 0.3)
         latency = generator.randint(2 if flags & LATE else 1, 12)
+        dies.append((generator.randrange(CODES), flags, latency, kept, steps, words))
+
+    # a timed-out search ends at its unanswered measurement with trim back at the stored code
+    for index, words in enumerate(phase_lists[:TIMEOUT_DICE]):
+        kept, steps = expected(words)
+        kind = (EDGE, SILENT, PAST)[index % 3]
+        flags = kind | (STALE if index % 2 else 0)
         stored = generator.randrange(CODES)
+        if kind != EDGE:
+            steps = steps[:1 + index % len(steps)]
+            kept = stored
+        dies.append((stored, flags, 1, kept, steps, words))
+
+    lines = ["# written by kelf.logic at run time", str(len(dies))]
+    for stored, flags, latency, kept, steps, words in dies:
         padded = steps + [-1] * (STEPS - len(steps))
         fields = [stored, flags, latency, kept, len(steps), *padded, *words]
         lines.append(" ".join(str(field) for field in fields))
@@ -131,7 +152,7 @@ def vectors(phase_lists, seed=SEED):
 BENCH_DIE = re.compile(r"die (\d+) kept (\d+) expected (\d+) measured((?: \d+)*)")
 BENCH_FAIL = re.compile(r"fail die (\d+) \S.*")
 BENCH_SUMMARY = re.compile(r"dice (\d+) failures (\d+)")
-RESET_UNKNOWN = re.compile(r"unknown (trim\[[0-4]\]|measure|done) at \d+ ns")
+RESET_UNKNOWN = re.compile(r"unknown (trim\[[0-4]\]|measure|done|timeout) at \d+ ns")
 RESET_SUMMARY = re.compile(r"samples (\d+) unknown_outputs (\d+)")
 
 
@@ -214,12 +235,12 @@ def main():
         phase_lists = dice()
         (folder / "dice.txt").write_text(vectors(phase_lists))
         text = simulate(folder, "bench", [RTL, BENCH], "kelf_trim_tb", f"+vectors={folder / 'dice.txt'}")
-        failures = read_bench(text, len(phase_lists))
+        failures = read_bench(text, len(phase_lists) + TIMEOUT_DICE)
         text = simulate(folder, "reset", [RTL, RESET_BENCH], "kelf_trim_reset_tb")
         unknown = read_reset(text)
     except BenchError as error:
         sys.exit(f"error: {error}")
-    print(f"dice: {len(phase_lists)}, bench log {folder / 'bench.log'}, reset log {folder / 'reset.log'}")
+    print(f"dice: {len(phase_lists) + TIMEOUT_DICE}, bench log {folder / 'bench.log'}, reset log {folder / 'reset.log'}")
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
 

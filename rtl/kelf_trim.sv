@@ -1,6 +1,7 @@
 module kelf_trim #(
     parameter int CLOCK_HZ = 50_000_000,
-    parameter int SETTLE_NS = 2000
+    parameter int SETTLE_NS = 2000,
+    parameter int TIMEOUT_NS = 20_000
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -11,12 +12,18 @@ module kelf_trim #(
     input  logic              phase_valid,
     output logic              measure,
     output logic        [4:0] trim,
-    output logic              done
+    output logic              done,
+    output logic              timeout
 );
 
   // clocks from a code change to its measure pulse, rounded up
   localparam int SETTLE_CLOCKS = ((CLOCK_HZ / 1000) * SETTLE_NS + 999_999) / 1_000_000;
   localparam int COUNT_BITS = $clog2(SETTLE_CLOCKS + 1);
+
+  // clocks from a measure pulse to giving up on its word; the tester needs 8 cycles of the tone
+  // (3.2 us) and its own latency, so the wait has a counter of its own, wider than the settle count
+  localparam int TIMEOUT_CLOCKS = ((CLOCK_HZ / 1000) * TIMEOUT_NS + 999_999) / 1_000_000;
+  localparam int WAIT_BITS = $clog2(TIMEOUT_CLOCKS + 1);
 
   typedef enum logic [2:0] {
     IDLE,
@@ -36,6 +43,7 @@ module kelf_trim #(
   logic              [2:0] bit_index;
   logic              [4:0] trial_bit;
   logic  [COUNT_BITS-1:0] count;
+  logic   [WAIT_BITS-1:0] waited;
   logic signed       [7:0] kept_phase;
   logic signed       [7:0] dropped_phase;
   logic                    any_kept;
@@ -78,12 +86,14 @@ module kelf_trim #(
       base <= 5'd0;
       bit_index <= 3'd0;
       count <= '0;
+      waited <= '0;
       kept_phase <= 8'sd0;
       dropped_phase <= 8'sd0;
       any_kept <= 1'b0;
       any_dropped <= 1'b0;
       measure <= 1'b0;
       done <= 1'b0;
+      timeout <= 1'b0;
     end else begin
       start_seen <= start;
       measure <= 1'b0;
@@ -99,12 +109,14 @@ module kelf_trim #(
         any_kept <= 1'b0;
         any_dropped <= 1'b0;
         done <= 1'b0;
+        timeout <= 1'b0;
       end else begin
         case (state)
           SETTLE: begin
             count <= count + 1'b1;
             if (count == COUNT_BITS'(SETTLE_CLOCKS - 1)) begin
               measure <= 1'b1;
+              waited <= '0;
               state <= LISTEN;
             end
           end
@@ -112,6 +124,16 @@ module kelf_trim #(
           // keep the bit when the word is at or below zero; base == code marks the
           // measurement of code 0 after every bit was dropped
           LISTEN: begin
+            waited <= waited + 1'b1;
+
+            // a word that never comes gives the trim back to stored_code
+            if (!taken && waited == WAIT_BITS'(TIMEOUT_CLOCKS - 1)) begin
+              owned <= 1'b0;
+              done <= 1'b1;
+              timeout <= 1'b1;
+              state <= HOLD;
+            end
+
             if (taken) begin
               if (base == code) begin
                 kept_phase <= word;

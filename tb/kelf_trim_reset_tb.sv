@@ -16,22 +16,23 @@ module kelf_trim_reset_tb;
   logic measure;
   logic [4:0] trim;
   logic done;
+  logic timeout;
 
   kelf_trim #(.CLOCK_HZ(CLOCK_HZ)) dut (.*);
 
   bit checking = 0;
   bit running = 0;
   int samples = 0;
-  bit [6:0] reported = '0;
+  bit [7:0] reported = '0;
 
   // every output bit, each reported the first time it is unknown
   task automatic sample();
-    logic [6:0] outputs;
-    string names[7];
-    names = '{"trim[0]", "trim[1]", "trim[2]", "trim[3]", "trim[4]", "measure", "done"};
-    outputs = {done, measure, trim};
+    logic [7:0] outputs;
+    string names[8];
+    names = '{"trim[0]", "trim[1]", "trim[2]", "trim[3]", "trim[4]", "measure", "done", "timeout"};
+    outputs = {timeout, done, measure, trim};
     samples++;
-    for (int index = 0; index < 7; index++)
+    for (int index = 0; index < 8; index++)
       if ($isunknown(outputs[index]) && !reported[index]) begin
         reported[index] = 1;
         $display("unknown %s at %0d ns", names[index], int'($realtime));
@@ -57,6 +58,7 @@ module kelf_trim_reset_tb;
   initial begin
     int clocks;
     logic [4:0] kept;
+    bit gave_up;
     clk = 1'bx;
     rst_n = 1'bx;
     start = 1'bx;
@@ -94,6 +96,18 @@ module kelf_trim_reset_tb;
     kept = trim;
     repeat (20) @(negedge clk);
 
+    // one search whose first word never comes
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+    clocks = 0;
+    while (done !== 1'b1 && clocks < SEARCH_CLOCKS) begin
+      @(negedge clk);
+      clocks++;
+    end
+    gave_up = timeout === 1'b1 && trim === stored_code;
+    repeat (20) @(negedge clk);
+
     // reset again partway through a search
     start = 1'b1;
     @(negedge clk);
@@ -105,7 +119,7 @@ module kelf_trim_reset_tb;
     repeat (20) @(negedge clk);
 
     checking = 0;
-    if (reported == '0 && (kept !== 5'd11 || done !== 1'b0 || trim !== stored_code))
+    if (reported == '0 && (kept !== 5'd11 || !gave_up || done !== 1'b0 || trim !== stored_code))
       $display("error the search or the reset did not behave, so the samples prove little");
     $display("samples %0d unknown_outputs %0d", samples, $countones(reported));
     $finish(0);

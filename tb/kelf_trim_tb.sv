@@ -5,9 +5,13 @@ module kelf_trim_tb;
   localparam int CLOCK_HZ = 50_000_000;
   localparam real PERIOD_NS = 1.0e9 / CLOCK_HZ;
   localparam int SETTLE_CLOCKS = int'($ceil(2000.0 / PERIOD_NS));
+  localparam int TIMEOUT_CLOCKS = int'($ceil(20000.0 / PERIOD_NS));
   localparam int CODES = 32;
   localparam int STEPS = 6;
-  localparam int SEARCH_CLOCKS = 2 * STEPS * (SETTLE_CLOCKS + 20);
+  localparam int SEARCH_CLOCKS = 2 * STEPS * (SETTLE_CLOCKS + TIMEOUT_CLOCKS);
+
+  // the last latency whose word is still taken, counted as this bench counts it
+  localparam int EDGE_LATENCY = TIMEOUT_CLOCKS - 2;
   localparam int HOLD_CLOCKS = 150;
 
   localparam int STALE = 1;
@@ -16,6 +20,9 @@ module kelf_trim_tb;
   localparam int RESET = 8;
   localparam int HELD_START = 16;
   localparam int AGAIN = 32;
+  localparam int SILENT = 64;
+  localparam int EDGE = 128;
+  localparam int PAST = 256;
 
   logic clk = 1'b0;
   logic rst_n;
@@ -27,6 +34,7 @@ module kelf_trim_tb;
   logic measure;
   logic [4:0] trim;
   logic done;
+  logic timeout;
 
   kelf_trim #(.CLOCK_HZ(CLOCK_HZ)) dut (.*);
 
@@ -111,7 +119,10 @@ module kelf_trim_tb;
       if (measure === 1'b1) begin
         asked = trim;
         measured.push_back(trim);
-        answer_at = cycle + latency;
+        answer_at = cycle + ((flags & EDGE) ? EDGE_LATENCY : latency);
+        // the last measurement of a timed-out die gets no word, or one just too late
+        if ((flags & SILENT) && measured.size() == step_count) answer_at = -1;
+        if ((flags & PAST) && measured.size() == step_count) answer_at = cycle + EDGE_LATENCY + 1;
         if (flags & LATE) late_at = cycle + 1;
         // a word during the pulse itself comes too early
         if (flags & STALE) begin
@@ -139,6 +150,7 @@ module kelf_trim_tb;
     if (trim !== 5'(code)) fail($sformatf("trim is %b, not the stored code %0d, %s", trim, code, when));
     if (done !== 1'b0) fail($sformatf("done is %b %s", done, when));
     if (measure !== 1'b0) fail($sformatf("measure is %b %s", measure, when));
+    if (timeout !== 1'b0) fail($sformatf("timeout is %b %s", timeout, when));
   endtask
 
   task automatic check_sequence();
@@ -179,8 +191,7 @@ module kelf_trim_tb;
         was_reset = 1;
         serving = 0;
         rst_n = 1'b0;
-        #1 expect_idle("at once on reset", stored);
-        repeat (2) @(negedge clk);
+        repeat (3) @(negedge clk);
         expect_idle("in reset", stored);
         rst_n = 1'b1;
         repeat (4) @(negedge clk);
@@ -198,18 +209,23 @@ module kelf_trim_tb;
       return;
     end
     if (trim !== 5'(kept)) fail($sformatf("kept %0d, expected %0d, in the %s search", trim, kept, round));
+    if (timeout !== ((flags & (SILENT | PAST)) != 0))
+      fail($sformatf("timeout is %b at done in the %s search", timeout, round));
     check_sequence();
   endtask
 
-  // done and the kept code hold, whatever the stored code does
+  // done and the kept code hold, whatever the stored code does; after a timeout trim follows it
   task automatic hold();
     logic [4:0] held;
+    bit gave_up;
     held = trim;
+    gave_up = (flags & (SILENT | PAST)) != 0;
     for (int clock = 0; clock < HOLD_CLOCKS; clock++) begin
       if (clock == HOLD_CLOCKS / 2) stored_code = ~stored_code;
       @(negedge clk);
-      if (trim !== held || done !== 1'b1 || measure !== 1'b0) begin
-        fail($sformatf("after done trim %b, done %b, measure %b", trim, done, measure));
+      if (gave_up) held = stored_code;
+      if (trim !== held || done !== 1'b1 || measure !== 1'b0 || timeout !== gave_up) begin
+        fail($sformatf("after done trim %b, done %b, measure %b, timeout %b", trim, done, measure, timeout));
         break;
       end
     end

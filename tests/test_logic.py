@@ -91,9 +91,26 @@ def test_vectors_carry_every_die():
     phase_lists = logic.dice()
     lines = logic.vectors(phase_lists).splitlines()
     assert lines[0].startswith("#")
-    assert int(lines[1]) == len(phase_lists)
+    assert int(lines[1]) == len(phase_lists) + logic.TIMEOUT_DICE
     assert all(len(line.split()) == 5 + logic.STEPS + 32 for line in lines[2:])
-    assert len(lines) == 2 + len(phase_lists)
+    assert len(lines) == 2 + len(phase_lists) + logic.TIMEOUT_DICE
+
+
+def test_timed_out_dice_end_at_their_silent_measurement_on_the_stored_code():
+    phase_lists = logic.dice()
+    rows = [[int(field) for field in line.split()] for line in logic.vectors(phase_lists).splitlines()[2:]]
+    timed = rows[len(phase_lists):]
+    kinds = [flags & (logic.SILENT | logic.EDGE | logic.PAST) for _, flags, *_ in timed]
+    assert {kinds.count(kind) for kind in (logic.SILENT, logic.EDGE, logic.PAST)} == {logic.TIMEOUT_DICE // 3}
+    for (stored, flags, _, kept, count, *rest), words in zip(timed, phase_lists):
+        full_kept, full_steps = logic.expected(words)
+        steps = [step for step in rest[:logic.STEPS] if step >= 0]
+        assert len(steps) == count
+        if flags & logic.EDGE:
+            assert (kept, steps) == (full_kept, full_steps)
+        else:
+            assert kept == stored and steps == full_steps[:count]
+    assert not any(flags & (logic.SILENT | logic.EDGE | logic.PAST) for _, flags, *_ in rows[:len(phase_lists)])
 
 
 # the search bench's output
