@@ -27,10 +27,10 @@ xota ota_supply 0 vref out z tail kelf_ota
 xdac dac_supply 0 nbias tail dac_supply 0 0 0 0 kelf_dac
 xc1 z 0 kelf_c1
 xdda dda_supply 0 nbias z in w vref w kelf_dda
-xr1a w r1ab 0 sky130_fd_pr__res_high_po_1p41 l=19.5
-xr1b r1ab r1bc 0 sky130_fd_pr__res_high_po_1p41 l=19.5
-xr1c r1bc r1cd 0 sky130_fd_pr__res_high_po_1p41 l=19.5
-xr1d r1cd out 0 sky130_fd_pr__res_high_po_1p41 l=19.5
+xr1a w r1ab 0 sky130_fd_pr__res_high_po_1p41 l=20.5
+xr1b r1ab r1bc 0 sky130_fd_pr__res_high_po_1p41 l=20.5
+xr1c r1bc r1cd 0 sky130_fd_pr__res_high_po_1p41 l=20.5
+xr1d r1cd out 0 sky130_fd_pr__res_high_po_1p41 l=20.5
 xc carray_supply 0 out carray_supply 0 0 0 0 kelf_carray
 cload out 0 0.2p
 

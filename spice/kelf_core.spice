@@ -15,11 +15,11 @@ xc1 z vss kelf_c1
 * buffer: w = vref + z - in, its feedback joined to w in kelf so that a bench can break it
 xdda vdd vss nbias z in fb vref w kelf_dda
 
-* r1, four matched segments of 5 kohm, same 1.41 um width as the bias resistor
-xr1a w r1ab vss sky130_fd_pr__res_high_po_1p41 l=19.5
-xr1b r1ab r1bc vss sky130_fd_pr__res_high_po_1p41 l=19.5
-xr1c r1bc r1cd vss sky130_fd_pr__res_high_po_1p41 l=19.5
-xr1d r1cd out vss sky130_fd_pr__res_high_po_1p41 l=19.5
+* r1, four segments of 5.0 kohm by the kit's model with its end resistance, same 1.41 um width as rb
+xr1a w r1ab vss sky130_fd_pr__res_high_po_1p41 l=20.5
+xr1b r1ab r1bc vss sky130_fd_pr__res_high_po_1p41 l=20.5
+xr1c r1bc r1cd vss sky130_fd_pr__res_high_po_1p41 l=20.5
+xr1d r1cd out vss sky130_fd_pr__res_high_po_1p41 l=20.5
 
 * c with its switched units
 xc vdd vss out trim4 trim3 trim2 trim1 trim0 kelf_carray

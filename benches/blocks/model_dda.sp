@@ -12,10 +12,10 @@ vref vref 0 dc {vdd/2} ac 0
 xdda vdd 0 nbias z v w vref w kelf_dda
 
 * r1 as in kelf_core, into out held at mid-rail
-xr1a w r1ab 0 sky130_fd_pr__res_high_po_1p41 l=19.5
-xr1b r1ab r1bc 0 sky130_fd_pr__res_high_po_1p41 l=19.5
-xr1c r1bc r1cd 0 sky130_fd_pr__res_high_po_1p41 l=19.5
-xr1d r1cd out 0 sky130_fd_pr__res_high_po_1p41 l=19.5
+xr1a w r1ab 0 sky130_fd_pr__res_high_po_1p41 l=20.5
+xr1b r1ab r1bc 0 sky130_fd_pr__res_high_po_1p41 l=20.5
+xr1c r1bc r1cd 0 sky130_fd_pr__res_high_po_1p41 l=20.5
+xr1d r1cd out 0 sky130_fd_pr__res_high_po_1p41 l=20.5
 vout out 0 dc {vdd/2} ac 0
 
 * test current into w
