@@ -56,8 +56,14 @@ define draw
 	@echo "layout: $(GDS)"
 endef
 
+# each MIM size alone, extracted for the overlap that Magic counts on top of the kit's model
+define overlap
+	@$(MAGIC) layout/mim_overlap.tcl < /dev/null > build/mim_overlap.log 2>&1 || { cat build/mim_overlap.log; exit 1; }
+endef
+
 layout:
 	$(draw)
+	$(overlap)
 
 $(GDS): $(wildcard layout/*.tcl)
 	$(draw)
@@ -103,8 +109,9 @@ crossings: $(CORE)
 model-fit: $(EXTRACTED)
 	$(PYTHON) -m kelf.model fit --corner $(CORNER) --core $(EXTRACTED)
 
-# model records: f0 against code over temperature, and the trim of 1000 model dice
+# model records: f0 against code over temperature (extracted and silicon readings), and the trim of 1000 model dice
 model-temperature: $(EXTRACTED)
+	$(overlap)
 	$(PYTHON) -m kelf.model temperature --core $(EXTRACTED)
 
 model-yield: $(EXTRACTED)

@@ -106,6 +106,74 @@ def on_node(extracted, node):
                                            if node in (first, second))
 
 
+# the counted MIM overlap
+
+SPICE = Path(__file__).resolve().parent.parent / "spice"
+OVERLAP = Path(__file__).resolve().parent.parent / "build" / "mim_overlap"
+MIM_CELLS = [(SPICE / "kelf_carray.spice", {"out": "out"}), (SPICE / "kelf_c1.spice", {"plate": "c1_plate"})]
+
+
+def mim_overlap(folder=OVERLAP):
+    """Plate-to-plate capacitance that Magic reports for each lone MIM size, as {(w, l): farads}.
+
+    layout/mim_overlap.tcl extracts each size of the core alone, so all of it is the metal4 contact
+    over the MIM's own bottom plate, which capm shields in silicon and the kit's model already holds.
+    """
+    folder = Path(folder)
+    found = {}
+    for path in sorted(folder.glob("mim_*.spice")):
+        device, counted = None, 0.0
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if "sky130_fd_pr__cap_mim_m3_1" in words:
+                sizes = dict(word.split("=") for word in words if "=" in word)
+                device = (float(sizes["w"]), float(sizes["l"]))
+            elif words[0].lower().startswith("c") and len(words) >= 4 and set(words[1:3]) == {"top", "bottom"}:
+                counted += spice_number(words[3])
+        if device is None or counted <= 0:
+            raise ModelError(f"{path} holds no MIM or no capacitance between its plates")
+        found[device] = counted
+    if not found:
+        raise ModelError(f"no extracted MIM sizes in {folder}; run make layout")
+    return found
+
+
+def mim_node(net, tops):
+    """The model node of a MIM plate's net in its cell; vss and unlisted nets are ground."""
+    if net in tops:
+        return tops[net]
+    plate = re.fullmatch(r"plate(\d)(?:_\d+)?", net)
+    return f"plate{plate[1]}" if plate else GROUND
+
+
+def silicon(extracted, overlap, cells=MIM_CELLS):
+    """The wiring with the counted MIM overlap taken out of the pair of nodes each MIM joins."""
+    ground = dict(extracted["ground"])
+    couplings = {(first, second): value for first, second, value in extracted["couplings"]}
+    for path, tops in cells:
+        for line in Path(path).read_text().splitlines():
+            words = line.split("$")[0].split()
+            if len(words) < 4 or "sky130_fd_pr__cap_mim_m3_1" not in words:
+                continue
+            sizes = dict(word.split("=") for word in words if "=" in word)
+            key = (float(sizes["w"]), float(sizes["l"]))
+            if key not in overlap:
+                raise ModelError(f"no counted overlap for the {key[0]:g} x {key[1]:g} um MIM of {Path(path).name}")
+            top, bottom = mim_node(words[1], tops), mim_node(words[2], tops)
+            if top is GROUND:
+                raise ModelError(f"{Path(path).name}: the top plate of {words[0]} is on {words[1]}, not a node of the model")
+            if bottom is GROUND:
+                ground[top] -= overlap[key]
+            else:
+                pair = tuple(sorted((top, bottom)))
+                couplings[pair] = couplings.get(pair, 0.0) - overlap[key]
+    if any(value < -1e-18 for value in [*ground.values(), *couplings.values()]):
+        raise ModelError("taking the counted MIM overlap out leaves a negative capacitance")
+    return {"ground": ground, "couplings": [[first, second, value] for (first, second), value in sorted(couplings.items())]}
+
+
 # fit file
 
 SHAPES = {
@@ -416,7 +484,7 @@ def units_deck(bias):
     for index in range(UNIT_COUNTS["sink"]):
         lines += [f"vsink{index} sink{index} 0 {{vdd/2}}",
                   f"xsink{index} sink{index} nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
-    for name, size in (("r1", "l=19.5"), ("rs", "l=13.76")):
+    for name, size in (("r1", "l=20.5"), ("rs", "l=13.76")):
         for index in range(UNIT_COUNTS[name]):
             lines += [f"v{name}{index} {name}{index} 0 0",
                       f"x{name}{index} one {name}{index} 0 sky130_fd_pr__res_high_po_1p41 {size}"]
@@ -645,34 +713,46 @@ def record_words(count, seed, targets, folder, core, out, log=print):
 
 
 def record_temperature(names, temps, folder, core, log=print):
+    """f0 against code at each corner and temperature, read on the extracted wiring and again with the
+    counted MIM overlap taken out (the silicon reading)."""
     from . import corners, fit as fitting
 
     folder = Path(folder)
-    rows, table = [], {}
+    overlap = mim_overlap()
+    readings = {"extracted": {}, "silicon": {}}
     for name in names:
         for temp in temps:
             point = fitting.at_conditions(name, temp=temp)
-            model = Model(fitting.fit_corner(corners.header(point), folder / point.name, point.vdd, temp, core, log))
-            centres = [model.f0(code) for code in range(CODES)]
-            table[name, temp] = np.array(centres)
-            rows.append([temp, *centres])
-            log(f"{name} at {temp:g} C: code 0 {centres[0] / 1e6:.4f} MHz, code 16 {centres[16] / 1e6:.4f} MHz, "
-                f"code 31 {centres[-1] / 1e6:.4f} MHz, largest step "
-                f"{100 * np.max(np.abs(np.diff(centres) / centres[:-1])):.3f}%")
-        reference = table[name, TRIM_TEMP] if (name, TRIM_TEMP) in table else table[name, temps[0]]
-        drift = max(np.max(np.abs(table[name, temp] / reference - 1)) for temp in temps)
+            fit = fitting.fit_corner(corners.header(point), folder / point.name, point.vdd, temp, core, log)
+            for reading, model in (("extracted", Model(fit)),
+                                   ("silicon", Model({**fit, "wiring": silicon(fit["wiring"], overlap)}))):
+                centres = np.array([model.f0(code) for code in range(CODES)])
+                readings[reading][name, temp] = centres
+                log(f"{name} at {temp:g} C, {reading}: code 0 {centres[0] / 1e6:.4f} MHz, code 16 "
+                    f"{centres[16] / 1e6:.4f} MHz, code 31 {centres[-1] / 1e6:.4f} MHz, largest step "
+                    f"{100 * np.max(np.abs(np.diff(centres) / centres[:-1])):.3f}%")
+        table = readings["extracted"]
+        reference = TRIM_TEMP if (name, TRIM_TEMP) in table else temps[0]
+        drift = max(np.max(np.abs(table[name, temp] / table[name, reference] - 1)) for temp in temps)
         log(f"{name}: largest move of any code over {min(temps):g} to {max(temps):g} C, "
-            f"against {TRIM_TEMP if (name, TRIM_TEMP) in table else temps[0]} C: {100 * drift:.3f}%")
+            f"against {reference:g} C: {100 * drift:.3f}%")
+
     header = "temp_c," + ",".join(f"f0_code{code}_hz" for code in range(CODES))
-    for name in names:
-        np.savetxt(folder / f"{name}.csv", np.array([row for row, key in zip(rows, table) if key[0] == name]),
-                   delimiter=",", fmt="%.6g", header=header)
-    code0 = max(table, key=lambda key: table[key][0])
-    code31 = min(table, key=lambda key: table[key][-1])
-    log(f"f0_code0_max_mhz = {table[code0][0] / 1e6:.5f}  ({code0[0]} at {code0[1]:g} C)")
-    log(f"f0_code31_min_mhz = {table[code31][-1] / 1e6:.5f}  ({code31[0]} at {code31[1]:g} C)")
-    step = max(np.max(np.abs(np.diff(values) / values[:-1])) for values in table.values())
-    log(f"step_max_pct = {100 * step:.4f}")
+    for reading, table in readings.items():
+        suffix = "" if reading == "extracted" else "_silicon"
+        for name in names:
+            np.savetxt(folder / f"{name}{suffix}.csv", np.array([[key[1], *table[key]] for key in table if key[0] == name]),
+                       delimiter=",", fmt="%.6g", header=header)
+        code0 = max(table, key=lambda key: table[key][0])
+        code31 = min(table, key=lambda key: table[key][-1])
+        step = max(np.max(np.abs(np.diff(values) / values[:-1])) for values in table.values())
+        log(f"{reading}: f0_code0_max_mhz = {table[code0][0] / 1e6:.5f}  ({code0[0]} at {code0[1]:g} C)")
+        log(f"{reading}: f0_code31_min_mhz = {table[code31][-1] / 1e6:.5f}  ({code31[0]} at {code31[1]:g} C)")
+        log(f"{reading}: step_max_pct = {100 * step:.4f}")
+    for key in readings["extracted"]:
+        ratio = readings["silicon"][key] / readings["extracted"][key] - 1
+        log(f"silicon against extracted, {key[0]} at {key[1]:g} C: code 0 {100 * ratio[0]:+.3f}%, "
+            f"code 31 {100 * ratio[-1]:+.3f}%")
 
 
 def main(argv=None):

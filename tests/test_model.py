@@ -440,3 +440,41 @@ def test_fit_stops_on_an_unknown_corner():
     done = run("fit", "--corner", "nokit_27C_1v80")
     assert done.returncode != 0
     assert "unknown corner" in done.stderr
+
+
+# the counted MIM overlap
+def test_lone_mim_extractions_give_their_plate_to_plate_capacitance():
+    overlap = model.mim_overlap(CASES / "mim_overlap")
+    assert overlap == {(6.8, 6.8): pytest.approx(1.70051e-15), (21.11, 21.11): pytest.approx(10.2281e-15)}
+
+
+def test_missing_or_garbled_lone_mim_extraction_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="no extracted MIM"):
+        model.mim_overlap(tmp_path)
+    text = (CASES / "mim_overlap" / "mim_6p8_6p8.spice").read_text()
+    (tmp_path / "mim_6p8_6p8.spice").write_text(text.replace("C0 bottom top", "C0 bottom VSUBS"))
+    with pytest.raises(model.ModelError, match="no capacitance between its plates"):
+        model.mim_overlap(tmp_path)
+
+
+def test_counted_overlap_leaves_the_pair_that_each_mim_joins():
+    overlap = {(6.8, 6.8): 2e-15, (21.11, 21.11): 10e-15}
+    extracted = {"ground": {"out": 50e-15, "plate1": 3e-15}, "couplings": [["out", "plate1", 9e-15], ["out", "z", 1e-15]]}
+    cells = [(CASES / "mim_cells.spice", {"out": "out"})]
+    result = model.silicon(extracted, overlap, cells)
+    assert result["ground"] == {"out": pytest.approx(40e-15), "plate1": pytest.approx(3e-15)}
+    couplings = {(first, second): value for first, second, value in result["couplings"]}
+    assert couplings == {("out", "plate1"): pytest.approx(5e-15), ("out", "z"): pytest.approx(1e-15)}
+    assert extracted["ground"]["out"] == 50e-15
+
+
+def test_overlap_larger_than_the_extracted_wiring_fails():
+    extracted = {"ground": {"out": 5e-15}, "couplings": [["out", "plate1", 9e-15]]}
+    with pytest.raises(model.ModelError, match="negative"):
+        model.silicon(extracted, {(6.8, 6.8): 2e-15, (21.11, 21.11): 10e-15}, [(CASES / "mim_cells.spice", {"out": "out"})])
+
+
+def test_mim_size_without_a_lone_extraction_fails():
+    extracted = {"ground": {"out": 50e-15}, "couplings": [["out", "plate1", 9e-15]]}
+    with pytest.raises(model.ModelError, match="no counted overlap"):
+        model.silicon(extracted, {(6.8, 6.8): 2e-15}, [(CASES / "mim_cells.spice", {"out": "out"})])
