@@ -7,8 +7,10 @@ Gm(s) = Gm0(code)/(1 + s·τ), and z carries the OTA's output resistance Rz,
 its port capacitances (Cz among them) and Rs in series with C1. The DDA is a
 source β+(s)·z − β−(s)·in + βref(s)·vref behind Ro + s·Lo at w, with each
 β(s) = β/(1 + s·τβ). R1 runs from w to out, which carries C(code), the OTA's
-inverting input and the 0.2 pF load. Each bit of the C array keeps its own
-plate node, with the switch's on resistance or off capacitance below it. vref
+inverting input and the 0.2 pF load. The units of each bit of the C array
+share one plate node, with the switches' on resistance or off capacitance
+below it; in the layout every unit has a plate and a switch of its own, and
+the extracted wiring of a bit's plates is summed onto its node. vref
 is the output of kelf_ref, an admittance s·Cref + Gref/(1 + s·τref). The
 extracted capacitance on out, z, w, vref and the plates, and between them, is
 read from the extracted kelf_core. With ideal blocks (β+ = β− = 1, Rz

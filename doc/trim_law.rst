@@ -91,9 +91,9 @@ Code C (pF)   C(code)/C(0)  1 − m·code
 ==== ======== ============= ============
 
 The steps of C are equal within 0.01% on the block bench. In the extracted
-core the floating bottom plates of the off bits couple to each other, which
-moves single steps of f0 by about ±0.05% (see the note on the C array's plate
-lines).
+core each switched unit's own bottom plate keeps about 3.8 fF of wiring
+besides out when it floats, alike for every bit, so the largest step of C is
+4% above the smallest (see the note on the C array's plate lines).
 
 Centre frequency against code
 -----------------------------

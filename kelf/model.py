@@ -32,9 +32,11 @@ NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 # nets of the extracted kelf_core and of kelf that are nodes of the model; fb is joined to w in kelf
+# Every switched unit has a plate net of its own, and the units of one bit share one node of the model.
 NODES = ["in", "out", "z", "w", "vref", "c1_plate"] + [f"plate{bit}" for bit in range(BITS)]
-NETS = {"in": "in", "out": "out", "z": "z", "w": "w", "fb": "w", "vref": "vref", "xc1_plate": "c1_plate",
-        **{f"xc_plate{bit}": f"plate{bit}" for bit in range(BITS)}}
+NETS = {"in": "in", "out": "out", "z": "z", "w": "w", "fb": "w", "vref": "vref", "xc1_plate": "c1_plate"}
+PLATE_NAME = re.compile(r"^xc_plate(\d)(?:_\d+)?$")
+SWITCH_GATE = re.compile(r"^xc_on(\d)$")
 
 
 def spice_number(text):
@@ -74,6 +76,32 @@ def read_capacitors(path, cell):
     return pairs
 
 
+def plates(path):
+    """The C array's plate nets of an extracted kelf_core as {net: bit}.
+
+    An extraction names a unit's plate only where the match can tell it apart, so a plate is also
+    found as the MIM terminal facing out whose switch takes its gate from xc_on of the bit.
+    """
+    found, units, switches = {}, set(), {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "Xx":
+            continue
+        if any("cap_mim" in word for word in words) and words[1] == "out" and words[2] != "vss":
+            units.add(words[2])
+        elif any("nfet" in word for word in words) and len(words) > 4 and SWITCH_GATE.match(words[2]):
+            for net in (words[1], words[3]):
+                switches[net] = int(SWITCH_GATE.match(words[2])[1])
+    for net in units:
+        if net in switches:
+            found[net] = switches[net]
+    for first, second in read_capacitors(path, "kelf_core"):
+        for net in (first, second):
+            if PLATE_NAME.match(net):
+                found[net] = int(PLATE_NAME.match(net)[1])
+    return found
+
+
 def wiring(core, top):
     """The wiring capacitance that touches the model's nodes, from the extracted core and kelf's wire loads.
 
@@ -84,12 +112,18 @@ def wiring(core, top):
     for net in NETS:
         if not any(net in pair for pair in pairs):
             raise ModelError(f"{core}: kelf_core carries no extracted capacitance on {net}")
+    nets = dict(NETS)
+    for net, bit in plates(core).items():
+        nets[net] = f"plate{bit}"
+    for bit in range(BITS):
+        if f"plate{bit}" not in nets.values():
+            raise ModelError(f"{core}: kelf_core has no plate of bit {bit}")
     for pair, value in read_capacitors(top, "kelf").items():
         pairs[pair] = pairs.get(pair, 0.0) + value
     ground = {node: 0.0 for node in NODES}
     couplings = {}
     for (first, second), value in pairs.items():
-        first, second = NETS.get(first), NETS.get(second)
+        first, second = nets.get(first), nets.get(second)
         if first and second and first != second:
             key = tuple(sorted((first, second)))
             couplings[key] = couplings.get(key, 0.0) + value

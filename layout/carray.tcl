@@ -35,22 +35,21 @@ proc kelf::draw_carray {} {
         }
     }
 
-    # each bottom plate drops to metal2 in the gap right of its column, one track per row,
-    # so that no plate line runs under another unit's plate
+    # the gap right of each column carries vss and the switch gates of its column's bits on metal2
     set track 0.6
     set gap [expr {5 * $track}]
     set pitch_x [expr {$px2 - $px1 + $gap}]
     set pitch_y [expr {$py2 - $py1 + 1.2}]
 
-    # switches, one device per bit with a finger per unit
-    set switch_defs {}
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        lappend switch_defs [sized $devices $switches nf [expr {1 << $bit}] viagb 100]
-    }
+    # each unit's switch sits under its own bottom plate, right of the top plate's strip,
+    # so that a floating plate carries only its switch's drain and a short stub
+    set switch [sized $devices $switches topc 0 botc 1 viagl 100 viagr 100]
+    set switch_x [expr {$cx2 - 0.6}]
+    set plate_via [expr {$px2 - 0.3}]
     set nfet [sized $devices [matching $devices xinvn*] viagb 100]
     set pfet [sized $devices [matching $devices xinvp*] viagt 100]
 
-    # rows from the bottom: trim pins, vss rail, inverters, vdd rail, gate channel, vss rail, switches, bit buses
+    # rows from the bottom: trim pins, vss rail, inverters, vdd rail, gate buses
     set left 3.0
     set rail_c {0.8 1.5}
     lassign [extent [shapes $nfet metal1]] - nm1 - -
@@ -61,15 +60,9 @@ proc kelf::draw_carray {} {
     set pfet_y [expr {$nfet_y + $nr2 + 2.0 - $pr1}]
     set gap_y [expr {($nfet_y + $nr2 + $pfet_y + $pr1) / 2.0}]
     set rail_b [list [expr {$pfet_y + $pm2 - 0.2}] [expr {$pfet_y + $pm2 + 0.5}]]
-    set channel_y [expr {[lindex $rail_b 1] + 0.6}]
-    set rail_a [list [expr {$channel_y + 0.6}] [expr {$channel_y + 1.3}]]
-    lassign [extent [shapes [lindex $switch_defs 0] metal1]] - sm1 - -
-    lassign [extent [shapes [lindex $switch_defs 0] psubdiff]] - - - sr2
-    set switch_y [expr {[lindex $rail_a 1] - 0.2 - $sm1}]
-    set strap_y [expr {$switch_y + $sr2 + 0.6}]
     set buses {}
     for {set bit 0} {$bit < $bits} {incr bit} {
-        lappend buses [expr {$strap_y + 1.2 + 2.0 * $bit}]
+        lappend buses [expr {[lindex $rail_b 1] + 1.0 + 1.0 * $bit}]
     }
     set array_y [expr {[lindex $buses end] + 0.2 + 1.6}]
     set ring_y [expr {$array_y - $py1 + $ty}]
@@ -79,7 +72,7 @@ proc kelf::draw_carray {} {
     set rows 6
     set map $kelf::carray_map
     set counters [dict create]
-    set lines {}
+    set gates [dict create]
     set strips {}
     for {set i 0} {$i < $rows} {incr i} {
         for {set j 0} {$j < $columns} {incr j} {
@@ -106,30 +99,70 @@ proc kelf::draw_carray {} {
             }
             if {$ring} continue
 
-            # inner units and the inner dummy drop their plate on metal2
-            set row [expr {$i - 1}]
-            set via_x [expr {$x + $px2 - 0.3}]
-            set line_x [expr {$x + $px2 + $track * ($row + 1)}]
-            via via2 $via_x [expr {$y + $ty}]
-            wire metal2 0.2 $via_x [expr {$y + $ty}] $line_x [expr {$y + $ty}]
-            lappend lines [list $kind $line_x [expr {$y + $ty}]]
-            if {$kind ne "d"} {
-                via via4 [expr {$x + $tx}] [expr {$y + $ty}]
-                if {![dict exists $strips $j]} {
-                    dict set strips $j [list [expr {$x + $tx}] [expr {$y + $ty}]]
-                }
+            # the inner dummy's plate joins the vss line of its gap
+            set vss_x [expr {$x + $px2 + $track}]
+            set plate_y [expr {$y + $ty}]
+            if {$kind eq "d"} {
+                via via2 [expr {$x + $plate_via}] $plate_y
+                wire metal2 0.2 [expr {$x + $plate_via}] $plate_y $vss_x $plate_y
+                continue
+            }
+
+            # switch: drain up to the plate, source and ring to the gap's vss line, gate down to its line
+            set sx [expr {$x + $switch_x}]
+            place $switch switch${kind}_[dict get $counters $kind] $sx $plate_y
+            set device [mos $switch $sx $plate_y]
+            lassign [dict get $device columns] source drain
+            lassign [dict get $device ring] ring_x1 ring_y1 ring_x2 ring_y2
+            lassign [centre $source] source_x source_y
+            lassign [centre $drain] drain_x drain_y
+            rect metal1 [expr {$ring_x1 + 0.085}] [expr {$source_y - 0.1}] $source_x [expr {$source_y + 0.1}]
+            via via1 $drain_x $drain_y
+            wire metal2 0.2 $drain_x $drain_y [expr {$x + $plate_via}] $drain_y
+            via via2 [expr {$x + $plate_via}] $drain_y
+            set strap_y [expr {$ring_y2 - 0.5}]
+            wire metal1 0.23 [expr {$ring_x2 - 0.085}] $strap_y $vss_x $strap_y
+            via via1 $vss_x $strap_y
+            lassign [lindex [dict get $device gates] 0] a b c d
+            set gate_x [expr {($a + $c) / 2.0}]
+            set stub_y [expr {$ring_y1 - 0.4}]
+            rect metal1 [expr {$gate_x - 0.13}] $stub_y [expr {$gate_x + 0.13}] $d
+            dict lappend gates [list $j $kind] [list $gate_x $stub_y]
+
+            # top plate onto the column's out strip
+            via via4 [expr {$x + $tx}] $plate_y
+            if {![dict exists $strips $j]} {
+                dict set strips $j [list [expr {$x + $tx}] $plate_y]
             }
         }
     }
     set array_top [expr {$array_y + $rows * $pitch_y - 1.2}]
     set array_right [expr {$left + $columns * $pitch_x - $gap}]
+    set top_ring_y [expr {$ring_y + ($rows - 1) * $pitch_y}]
 
-    # the inner dummy's plate joins the ring below it
-    foreach line $lines {
-        lassign $line kind x y
-        if {$kind eq "d"} {
-            wire metal2 0.2 $x $y $x $ring_y
-            via via2 $x $ring_y
+    # gap lines: vss from the bottom ring to the top ring, then the column's gate lines from their buses
+    set bus_xs [dict create]
+    for {set j 1} {$j < $columns - 1} {incr j} {
+        set gap_x [expr {$left - $px1 + $j * $pitch_x + $px2}]
+        set vss_x [expr {$gap_x + $track}]
+        wire metal2 0.2 $vss_x $ring_y $vss_x $top_ring_y
+        via via2 $vss_x $ring_y
+        via via2 $vss_x $top_ring_y
+        set slot 2
+        foreach key [lsort -index 1 [lsearch -all -inline -index 0 [dict keys $gates] $j]] {
+            set bit [lindex $key 1]
+            set line_x [expr {$gap_x + $track * $slot}]
+            set highest [lindex $buses $bit]
+            foreach stub [dict get $gates $key] {
+                lassign $stub gate_x stub_y
+                wire metal1 0.26 $gate_x $stub_y $line_x $stub_y
+                via via1 $line_x $stub_y
+                set highest [expr {max($highest, $stub_y)}]
+            }
+            wire metal2 0.2 $line_x [lindex $buses $bit] $line_x $highest
+            via via2 $line_x [lindex $buses $bit]
+            dict lappend bus_xs $bit $line_x
+            incr slot
         }
     }
 
@@ -174,62 +207,11 @@ proc kelf::draw_carray {} {
     rect metal2 0 [expr {$bus_y - 0.3}] $stack_x [expr {$bus_y + 0.3}]
     terminal out metal2 3 0 [expr {$bus_y - 0.3}] 0.6 [expr {$bus_y + 0.3}]
 
-    # switches under the array, the low bits nearest their units at the centre
-    set switch_columns {5 4 6 3 7}
+    # inverters under the array, the low bits nearest the centre, each output up to its gate bus
+    set inverter_columns {5 4 6 3 7}
     set inverters {}
-    set switches_right 0
     for {set bit 0} {$bit < $bits} {incr bit} {
-        set def [lindex $switch_defs $bit]
-        set x [expr {$left - $px1 + [lindex $switch_columns $bit] * $pitch_x + ($cx1 + $cx2) / 2.0}]
-        place $def switch$bit $x $switch_y
-        set device [mos $def $x $switch_y]
-        lassign [dict get $device ring] ring_x1 ring_y1 ring_x2 ring_y2
-        lassign [dict get $device metal] - metal_y1 - -
-        set joiner_x [expr {$ring_x1 - 0.5}]
-
-        # gate bars along each row of poly contacts, joined left of the ring
-        set tops {}
-        set bottoms {}
-        foreach gate [dict get $device gates] {
-            lassign $gate a b c d
-            rect metal1 [expr {$a - 0.05}] $b [expr {$c + 0.05}] $d
-            if {[lindex $gate 1] > $switch_y} { lappend tops $gate } else { lappend bottoms $gate }
-        }
-        foreach row [list $tops $bottoms] {
-            lassign [lindex $row 0] - b - d
-            lassign [lindex $row end] - - c -
-            rect metal1 [expr {$joiner_x - 0.07}] $b $c $d
-        }
-        lassign [lindex $tops 0] - - - top_y
-        lassign [lindex $bottoms 0] - bottom_y - -
-        rect metal1 [expr {$joiner_x - 0.15}] $bottom_y [expr {$joiner_x + 0.15}] $top_y
-        via via1 $joiner_x $switch_y
-        set switches_right [expr {max($switches_right, $ring_x2)}]
-
-        # sources down to the ring, drains up to a strap and the bit's bus
-        set drains {}
-        set index 0
-        foreach column [dict get $device columns] {
-            lassign [centre $column] cx cy
-            via via1 $cx $cy
-            if {$index % 2} {
-                wire metal2 0.2 $cx $cy $cx $strap_y
-                lappend drains $cx
-            } else {
-                set tap_y [expr {$metal_y1 + 0.115}]
-                wire metal2 0.2 $cx $cy $cx $tap_y
-                via via1 $cx $tap_y
-            }
-            incr index
-        }
-        set riser [expr {([lindex $drains 0] + [lindex $drains end]) / 2.0}]
-        wire metal2 0.3 [lindex $drains 0] $strap_y [lindex $drains end] $strap_y
-        wire metal2 0.3 $riser $strap_y $riser [lindex $buses $bit]
-        lappend lines [list $bit $riser $strap_y]
-        via via2 $riser [lindex $buses $bit]
-
-        # inverter under the left of the switch
-        set inverter_x [expr {$ring_x1 + 1.2}]
+        set inverter_x [expr {$left - $px1 + [lindex $inverter_columns $bit] * $pitch_x + ($cx1 + $cx2) / 2.0}]
         lappend inverters $inverter_x
         place $nfet invn$bit $inverter_x $nfet_y
         place $pfet invp$bit $inverter_x $pfet_y
@@ -255,9 +237,9 @@ proc kelf::draw_carray {} {
         lassign [centre [lindex [dict get $p columns] 1]] - py
         via via1 $dx $dy
         via via1 $dx $py
-        wire metal2 0.2 $dx $dy $dx $channel_y
-        wire metal2 0.2 $dx $channel_y $joiner_x $channel_y
-        wire metal2 0.2 $joiner_x $channel_y $joiner_x $switch_y
+        wire metal2 0.2 $dx $dy $dx [lindex $buses $bit]
+        via via2 $dx [lindex $buses $bit]
+        dict lappend bus_xs $bit $dx
 
         # input, the gates joined through the gap and taken to a pin at the bottom edge
         set n_top [lindex [lsort -real -index 1 [dict get $n gates]] end]
@@ -270,33 +252,20 @@ proc kelf::draw_carray {} {
         terminal trim$bit metal2 [expr {8 - $bit}] [expr {$trim_x - 0.3}] 0 [expr {$trim_x + 0.3}] 0.6
     }
 
-    # bit buses
+    # gate buses
     for {set bit 0} {$bit < $bits} {incr bit} {
-        set xs {}
-        foreach line $lines {
-            lassign $line kind x y
-            if {$kind eq $bit} {
-                lappend xs $x
-                if {$y > [lindex $buses $bit]} {
-                    wire metal2 0.2 $x $y $x [lindex $buses $bit]
-                    via via2 $x [lindex $buses $bit]
-                }
-            }
-        }
-        set xs [lsort -real $xs]
+        set xs [lsort -real [dict get $bus_xs $bit]]
         wire metal3 0.5 [lindex $xs 0] [lindex $buses $bit] [lindex $xs end] [lindex $buses $bit]
     }
 
     # vss rails and the MIM ring on a stitch at the left edge, vdd at the right edge
     set right [expr {$array_right + 2.0}]
     rect metal1 0 [lindex $rail_c 0] [expr {[tcl::mathfunc::max {*}$inverters] + 2.0}] [lindex $rail_c 1]
-    rect metal1 0 [lindex $rail_a 0] [expr {$switches_right + 1.0}] [lindex $rail_a 1]
     rect metal1 1.5 [lindex $rail_b 0] $right [lindex $rail_b 1]
     rect metal3 0 [expr {$ring_y - 1.0}] [expr {$left + 1.0}] [expr {$ring_y + 1.0}]
     wire metal2 0.6 0.3 [expr {[lindex $rail_c 0] + 0.3}] 0.3 $ring_y
     via via2 0.3 $ring_y
     via via1 0.3 [expr {([lindex $rail_c 0] + [lindex $rail_c 1]) / 2.0}]
-    via via1 0.3 [expr {([lindex $rail_a 0] + [lindex $rail_a 1]) / 2.0}]
     terminal vss metal2 2 0 [expr {[lindex $rail_c 0]}] 0.6 [expr {[lindex $rail_c 1]}]
     set vdd_y [expr {([lindex $rail_b 0] + [lindex $rail_b 1]) / 2.0}]
     via via1 [expr {$right - 0.3}] $vdd_y

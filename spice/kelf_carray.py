@@ -32,10 +32,11 @@ def netlist():
         lines += ["", f"* bit {bit}, {count} unit" + ("s" if count > 1 else "")]
         for index in range(1, count + 1):
             note = "  $ lsb, off residual included" if bit == 0 else ""
-            lines.append(f"xunit{bit}_{index} out plate{bit} {capacitor} w={UNIT_SIDE:g} l={UNIT_SIDE:g}{note}")
+            lines.append(f"xunit{bit}_{index} out plate{bit}_{index} {capacitor} w={UNIT_SIDE:g} l={UNIT_SIDE:g}{note}")
         for index in range(1, count + 1):
             note = "  $ one per unit, ron far below 1/wc" if bit == 0 else ""
-            lines.append(f"xswitch{bit}_{index} plate{bit} on{bit} vss vss {mosfet(SWITCH_WIDTH, 0.15, 'nfet_01v8')}{note}")
+            lines.append(f"xswitch{bit}_{index} plate{bit}_{index} on{bit} vss vss "
+                         f"{mosfet(SWITCH_WIDTH, 0.15, 'nfet_01v8')}{note}")
         note = "  $ minimum inverter" if bit == 0 else ""
         lines.append(f"xinvn{bit} on{bit} trim{bit} vss vss {mosfet(0.42, 0.15, 'nfet_01v8')}{note}")
         lines.append(f"xinvp{bit} on{bit} trim{bit} vdd vdd {mosfet(0.84, 0.15, 'pfet_01v8')}")

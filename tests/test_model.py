@@ -440,3 +440,17 @@ def test_fit_stops_on_an_unknown_corner():
     done = run("fit", "--corner", "nokit_27C_1v80")
     assert done.returncode != 0
     assert "unknown corner" in done.stderr
+
+
+def test_unnamed_unit_plates_join_their_bit(tmp_path):
+    text = (CASES / "model_extracted.spice").read_text()
+    units = "".join(f"X{10 + index} out net_{index} sky130_fd_pr__cap_mim_m3_1 l=6.8 w=6.8\n"
+                    f"X{20 + index} vss xc_on4 net_{index} vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                    f"Cw{30 + index} net_{index} vss 2f\n" for index in range(2))
+    text = text.replace("Cw18 xc_plate4 vss 58f\n", units + "Cw40 net_0 net_1 1f\nCw41 net_1 xc_plate3 3f\n")
+    (tmp_path / "core.spice").write_text(text)
+    assert model.plates(tmp_path / "core.spice")["net_1"] == 4
+    found = model.wiring(tmp_path / "core.spice", CASES / "model_top.spice")
+    couplings = {(first, second): value * 1e15 for first, second, value in found["couplings"]}
+    assert found["ground"]["plate4"] * 1e15 == pytest.approx(4)
+    assert couplings[("plate3", "plate4")] == pytest.approx(26)

@@ -1,4 +1,4 @@
-* kelf_carray and kelf_c1 at 2.5 mhz: admittance of out and voltage of each bottom plate against trim code
+* kelf_carray and kelf_c1 at 2.5 mhz: admittance of out and voltage of one bottom plate of each bit against trim code
 .include ../../spice/kelf_carray.spice
 .include ../../spice/kelf_c1.spice
 
@@ -40,25 +40,25 @@ while code < 32
   echo yout_re_$&code = $&value
   let value = -imag(i(vout))
   echo yout_im_$&code = $&value
-  let value = real(v(xarray.plate0))
+  let value = real(v(xarray.plate0_1))
   echo plate0_re_$&code = $&value
-  let value = imag(v(xarray.plate0))
+  let value = imag(v(xarray.plate0_1))
   echo plate0_im_$&code = $&value
-  let value = real(v(xarray.plate1))
+  let value = real(v(xarray.plate1_1))
   echo plate1_re_$&code = $&value
-  let value = imag(v(xarray.plate1))
+  let value = imag(v(xarray.plate1_1))
   echo plate1_im_$&code = $&value
-  let value = real(v(xarray.plate2))
+  let value = real(v(xarray.plate2_1))
   echo plate2_re_$&code = $&value
-  let value = imag(v(xarray.plate2))
+  let value = imag(v(xarray.plate2_1))
   echo plate2_im_$&code = $&value
-  let value = real(v(xarray.plate3))
+  let value = real(v(xarray.plate3_1))
   echo plate3_re_$&code = $&value
-  let value = imag(v(xarray.plate3))
+  let value = imag(v(xarray.plate3_1))
   echo plate3_im_$&code = $&value
-  let value = real(v(xarray.plate4))
+  let value = real(v(xarray.plate4_1))
   echo plate4_re_$&code = $&value
-  let value = imag(v(xarray.plate4))
+  let value = imag(v(xarray.plate4_1))
   echo plate4_im_$&code = $&value
   if code = 0
     let value = -real(i(vz))
