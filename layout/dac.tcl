@@ -170,22 +170,29 @@ proc kelf::draw_dac {} {
         [expr {$ay - $ry1 + ($rows + 2) * $pitch_y + [lindex $strap 1]}]
     reach vss $spine [expr {$ay - $ry1 + [lindex $strap 0] + 0.16}] $vss_y
 
-    # tracks down to the buses, nbias up to its bus
+    # every slot of every column, dummies included, runs the whole height of the array, so that
+    # each gate sees the same metal2; the drain tracks go on down to the buses, nbias up to its bus,
+    # and a slot that no unit of its column uses is tied to the vss strap below the array
     set nbias_y [expr {$array_top + 0.75}]
+    set strap_y [expr {$ay - $ry1 + ([lindex $strap 0] + [lindex $strap 1]) / 2.0}]
     set tracks {}
-    dict for {key top} $tops {
-        lassign $key net j
-        set x [expr {$ax - $rx1 + $j * $pitch_x + [dict get $slot $net]}]
-        wire metal2 0.3 $x $top $x [dict get $bus_y $net]
-        via via2 $x [dict get $bus_y $net]
-        land $net [dict get $bus_y $net] $x
-        lappend tracks $x
-    }
-    dict for {j low} $lows {
-        set x [expr {$ax - $rx1 + $j * $pitch_x + [dict get $slot nbias]}]
-        wire metal2 0.3 $x $low $x $nbias_y
-        via via2 $x $nbias_y
-        land nbias $nbias_y $x
+    for {set j 0} {$j < $columns + 2} {incr j} {
+        foreach net $nets {
+            set x [expr {$ax - $rx1 + $j * $pitch_x + [dict get $slot $net]}]
+            if {$net eq "nbias" && [dict exists $lows $j]} {
+                wire metal2 0.3 $x $ay $x $nbias_y
+                via via2 $x $nbias_y
+                land nbias $nbias_y $x
+            } elseif {[dict exists $tops [list $net $j]]} {
+                wire metal2 0.3 $x $array_top $x [dict get $bus_y $net]
+                via via2 $x [dict get $bus_y $net]
+                land $net [dict get $bus_y $net] $x
+                lappend tracks $x
+            } else {
+                wire metal2 0.3 $x $ay $x $array_top
+                via via1 $x $strap_y
+            }
+        }
     }
 
     # switches and inverters, one slice a bit, placed clear of the tracks

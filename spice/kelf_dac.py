@@ -1,4 +1,4 @@
-"""Type out spice/kelf_dac.spice: 31 base units and binary groups of 1 to 16 units."""
+"""Type out spice/kelf_dac.spice: 30 base units and binary groups of 1 to 16 units."""
 
 import sys
 from pathlib import Path
