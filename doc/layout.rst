@@ -19,8 +19,8 @@ The picture is written by ``make layout-picture PICTURE=doc/kelf_core_layout.png
 Floor plan
 ----------
 
-The core is 231.1 um by 198.2 um (45817 um² in the sign-off run of
-signoff/kelf_core.toml). The DAC, the OTA and the DDA sit in a lower row, in
+The core is 231.1 um by 189.0 um (43674 um² in ``signoff run
+signoff/kelf_core.toml --only drc,lvs``). The DAC, the OTA and the DDA sit in a lower row, in
 that order from the left, above a vss rail. A channel of horizontal metal3
 tracks at a 1.3 um pitch runs over the row and carries vss, vdd, nbias, vref,
 in, fb, w, out, z and the five trim lines. The C array, R1 and C1 sit above the
@@ -49,8 +49,13 @@ Matching
 --------
 
 The DAC's unit sinks form a common-centroid array inside a ring of dummies,
-with bit 0 at the centre. Each bit's C units are point-symmetric about the
-centre of the C array, inside a ring of dummies. The OTA's pair is
+with bit 0 at the centre. The seven metal2 tracks of each column run over
+every unit and dummy of the array, so every gate has the same 4.2 um² of metal
+over it (see the note on the DAC's track order). Each bit's C units are
+point-symmetric about the centre of the C array, inside a ring of dummies.
+Each switched unit has a bottom plate of its own with its own switch under
+it, so a floating plate carries only its own metal and a short stub (see the
+note on the C array's plate lines). The OTA's pair is
 interdigitated ABAB BABA by pairs of fingers, the DDA's pairs ABBA, each row
 with a dummy finger at each end. R1 is four res_high_po_1p41 segments side by
 side between two dummies. The switched C units are written top plate first
@@ -68,7 +73,7 @@ commit of this document).
 ====== ================== ============= ====================================================
 Net    Schematic estimate Extracted     Largest parts of the extraction
 ====== ================== ============= ====================================================
-out    80 fF              206 fF        114 fF to vss, 65 fF to the five plate nets, 8 fF to vref
+out    80 fF              206 fF        114 fF to vss, 71 fF to the 31 plate nets, 8 fF to vref
 z      60 fF              57 fF         17 fF to vss, 9 fF to vdd, 7 fF to the OTA mirror
 w      40 fF              69 fF         34 fF to vss, 8 fF to the DDA's cm node, 6 fF to fb
 ====== ================== ============= ====================================================

@@ -58,10 +58,10 @@ Blocks
 +--------------+----------------+------------+--------------------------------------------------------------+
 | Cell         | Size (um)      | Pins       | Contents                                                     |
 +==============+================+============+==============================================================+
-| kelf_carray  | 117.8 x 98.0   | vdd vss    | 3 fixed MIM units and 31 switched units in a 4 by 8          |
+| kelf_carray  | 118.6 x 88.6   | vdd vss    | 3 fixed MIM units and 31 switched units in a 4 by 8          |
 |              |                | out        | common-centroid array inside a ring of 28 dummies, with one  |
-|              |                | trim4..0   | inner dummy beside the LSB; 5 multi-finger switches and 5    |
-|              |                |            | inverters below the array                                    |
+|              |                | trim4..0   | inner dummy beside the LSB; a switch under each unit's       |
+|              |                |            | bottom plate, 5 inverters below the array                    |
 +--------------+----------------+------------+--------------------------------------------------------------+
 | kelf_c1      | 76.7 x 56.1    | z vss      | C1 as 2 by 2 MIM units, Rs as 4 res_high_po segments in      |
 |              |                |            | parallel between 2 dummies                                   |
@@ -69,10 +69,10 @@ Blocks
 | kelf_r1      | 12.5 x 27.5    | w out vss  | the 4 segments of R1 in series between 2 dummies, in one     |
 |              |                |            | guard ring                                                   |
 +--------------+----------------+------------+--------------------------------------------------------------+
-| kelf_dac     | 69.7 x 68.7    | vdd vss    | 64 unit sinks in a 5 by 13 common-centroid array inside a    |
-|              |                | nbias tail | ring of 40 dummies, with one inner dummy beside bit 0; buses |
-|              |                | trim4..0   | below the array, then one slice of switches and inverter for |
-|              |                |            | each bit                                                     |
+| kelf_dac     | 69.7 x 68.7    | vdd vss    | 61 unit sinks (30 base, 31 switched) in a common-centroid    |
+|              |                | nbias tail | array of 13 rows of 5 with 4 spare dummies outermost, inside |
+|              |                | trim4..0   | a ring of 40 dummies; buses below the array, then one slice  |
+|              |                |            | of switches and inverter for each bit                        |
 +--------------+----------------+------------+--------------------------------------------------------------+
 | kelf_ota     | 29.7 x 29.9    | vdd vss    | input pair as 16 fingers between 2 dummies, pfet mirror as   |
 |              |                | vp vn z    | 24 fingers of half width between 2 dummies                   |
@@ -99,19 +99,22 @@ The pins of the three transistor blocks lie on these edges.
 +--------------+----------------------------------------------+----------------------+
 
 In kelf_carray every bit's units are point-symmetric about the centre of the
-array. The bottom plates of the switched units are on their bit's plate net and
-the top plates on out, so out carries top plates only. Dummies have both plates
-on vss, so the match drops them. The trim pins and switch gates are at the
-bottom edge, away from out, which leaves at the top left.
+array. Each switched unit has its top plate on out and its bottom plate on a
+net of its own, with its own switch under the plate (see the note on the C
+array's plate lines), so out carries top plates only. The gap beside each
+column carries a vss line and the gate lines of the column's bits. Dummies
+have both plates on vss, so the match drops them. The trim pins and gate
+buses are at the bottom edge, away from out, which leaves at the top left.
 
 In kelf_dac, bit 0 sits at the centre of the unit array and every other
 group is placed in pairs point-symmetric about it, the pairs spread over the
-distance from the centre. The odd base unit pairs with an inner dummy next to
-the centre, which moves the base's centroid by 0.1 um. Each unit's drain and
+distance from the centre. An odd base would pair its last unit with an inner
+dummy next to the centre; the base of 30 needs none. Each unit's drain and
 gate reach metal2 tracks over the right of the unit, the tail track nearest
 the drain and the nbias track farthest from it (see the note on the DAC's
-track order). The drain tracks run down to the buses and the nbias tracks up
-to theirs. Sources, dummies and the shared unit rings are tied by a metal1
+track order). All seven tracks run over every unit and dummy of every column,
+so every gate has the same metal over it. The drain tracks continue down to
+the buses and the nbias tracks up to theirs, and unused ones end on vss. Sources, dummies and the shared unit rings are tied by a metal1
 strap under each row. The switch slices sit below the buses where no track
 comes down, and each trim line ends at its switch gates, so it meets the tail
 only at the on switch.
@@ -221,9 +224,10 @@ values, extracted layout). Couplings under 2 fF are left out.
 
 The capacitance on out and on the C1 plate, and that between w and cm, includes
 the metal4 contact strip over each MIM's own bottom plate, which Magic counts
-although capm shields it in silicon (see the note on MIM top plates). The plate-to-plate couplings come from
-the shared plate nets, which are open (see the note on the C array's plate
-lines).
+although capm shields it in silicon (see the note on MIM top plates). The kelf_carray and kelf_dac figures
+were taken with the shared plate nets of the C array and the DAC's earlier
+tracks; the C array's plates now carry about 3.8 fF a unit besides out (see
+the note on the C array's plate lines).
 
 With the extracted kelf_ota and kelf_dac, or the extracted kelf_dda, in place
 of their schematics, the block benches gave the figures below at tt_27C_1v80
