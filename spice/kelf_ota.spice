@@ -18,18 +18,28 @@ xinn6 z vn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 
 xinn7 z vn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xinn8 z vn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* pfet mirror, vsg near vdd/2
-xmird1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 6x12 um sets balance at mid-rail
-xmird2 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmird3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmird4 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmird5 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmird6 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmiro1 z mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmiro2 z mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmiro3 z mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmiro4 z mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmiro5 z mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmiro6 z mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* pfet mirror, two devices a side, each on its own degeneration resistor
+xmird1 mirror mirror sd1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.22 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ l 0.22 so that vsg plus the resistor's drop keeps the balance at mid-rail
+xmird2 mirror mirror sd2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.22 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmiro1 z mirror so1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.22 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmiro2 z mirror so2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.22 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* degeneration, four segments of about 10 kohm a device
+xrd1a vdd rd1ab vss sky130_fd_pr__res_high_po_0p69 l=19.5  $ 40 kohm cuts the mirror's mismatch about twofold for 0.3 deg of lag at ss
+xrd1b rd1ab rd1bc vss sky130_fd_pr__res_high_po_0p69 l=19.5
+xrd1c rd1bc rd1cd vss sky130_fd_pr__res_high_po_0p69 l=19.5
+xrd1d rd1cd sd1 vss sky130_fd_pr__res_high_po_0p69 l=19.5
+xrd2a vdd rd2ab vss sky130_fd_pr__res_high_po_0p69 l=19.5
+xrd2b rd2ab rd2bc vss sky130_fd_pr__res_high_po_0p69 l=19.5
+xrd2c rd2bc rd2cd vss sky130_fd_pr__res_high_po_0p69 l=19.5
+xrd2d rd2cd sd2 vss sky130_fd_pr__res_high_po_0p69 l=19.5
+xro1a vdd ro1ab vss sky130_fd_pr__res_high_po_0p69 l=19.5
+xro1b ro1ab ro1bc vss sky130_fd_pr__res_high_po_0p69 l=19.5
+xro1c ro1bc ro1cd vss sky130_fd_pr__res_high_po_0p69 l=19.5
+xro1d ro1cd so1 vss sky130_fd_pr__res_high_po_0p69 l=19.5
+xro2a vdd ro2ab vss sky130_fd_pr__res_high_po_0p69 l=19.5
+xro2b ro2ab ro2bc vss sky130_fd_pr__res_high_po_0p69 l=19.5
+xro2c ro2bc ro2cd vss sky130_fd_pr__res_high_po_0p69 l=19.5
+xro2d ro2cd so2 vss sky130_fd_pr__res_high_po_0p69 l=19.5
 
 .ends kelf_ota
