@@ -5,9 +5,10 @@ from pathlib import Path
 
 UNITS = 32
 RATIO = 4
-RB_LENGTH = 27.44
+RB_LENGTH = 26.68
 RX_SEGMENTS = 46
 RX_LENGTH = 45.6
+RX_FILTER_SIDE = 30
 
 
 def junction(width):
@@ -36,7 +37,7 @@ def netlist():
     lines += [
         "",
         "* rb, same width as r1 so both track",
-        f"xrb degen vss vss sky130_fd_pr__res_high_po_1p41 l={RB_LENGTH} $ sets iu to 0.217 ua",
+        f"xrb degen vss vss sky130_fd_pr__res_high_po_1p41 l={RB_LENGTH} $ puts code 16 at 2.47 mhz at tt",
         "",
         "* rx, about 1.0 mohm from vdd into rb",
         "* its current rises with vdd and carries part of the ptat drop on rb, so iu falls with the supply,",
@@ -47,6 +48,11 @@ def netlist():
     nodes = ["vdd"] + [f"rx{index}" for index in range(1, RX_SEGMENTS)] + ["degen"]
     lines += [f"xrx{index} {nodes[index]} {nodes[index + 1]} vss sky130_fd_pr__res_high_po_0p69 l={RX_LENGTH}"
               for index in range(RX_SEGMENTS)]
+    lines += [
+        "",
+        "* 1.8 pf at rx's middle keeps supply ripple above about 0.3 mhz out of the bias",
+        f"xcrx {nodes[RX_SEGMENTS // 2]} vss sky130_fd_pr__cap_mim_m3_1 w={RX_FILTER_SIDE} l={RX_FILTER_SIDE}",
+    ]
     lines += [
         "",
         "* start-up",
