@@ -10,7 +10,7 @@ EXTRACTED := build/extracted/kelf_core.spice
 CORE ?= $(EXTRACTED)
 ON_CORE = $(if $(CORE),--core $(CORE))
 
-.PHONY: all netlists gmid trim operate capture codes offset supply-trace supply-split crossings layout layout-picture extract model-fit model-temperature model-yield logic-dice trim-logic plots logic flow test check
+.PHONY: all netlists gmid trim operate capture codes offset supply-trace supply-split ripple crossings layout layout-picture extract model-fit model-temperature model-yield logic-dice trim-logic plots logic flow test check
 
 all: check
 
@@ -46,6 +46,10 @@ supply-trace: $(CORE)
 supply-split:
 	$(PYTHON) -m kelf.bench benches/core_supply_split.sp --corner tt_27C_1v80 --out build/supply_split
 	$(PYTHON) -m kelf.supply build/supply_split --parts ota,dac,dda,carray
+
+# supply ripple at 100 kHz and 2.5 MHz to out against VDD/2, code 16
+ripple: $(CORE)
+	$(PYTHON) -m kelf.bench benches/supply_ripple.sp --corner $(CORNER) --out build/ripple/$(CORNER) $(ON_CORE)
 
 # draws kelf_core into build/layout (GDS and .mag), log in build/layout.log
 GDS := build/layout/kelf_core.gds
