@@ -84,6 +84,67 @@ code 0, and moved the balance of z from −4.8 mV to −45.7 mV, because the
 mirror's doublet already sets about half of the OTA's lag (see the note on the
 OTA phase lag). It was not taken into the drawn core.
 
+Degenerated mirror
+------------------
+
+The OTA's mirror then went from six devices a side (W = 12 um, L = 0.5 um) to
+two (W = 16 um, L = 0.22 um), each with its source on its own chain of four
+res_high_po_0p69 segments of l = 19.5 um (about 40 kOhm) from vdd. With a gm
+of about 50 uS a device, the resistor divides the mirror's threshold mismatch
+by about 3, and the shorter channel lowers VSG by about the resistor's drop,
+which keeps the balance. The smaller gate area offsets the higher impedance of
+the mirror node, so the lag of Gm rises by at most 0.28° (see the note on the
+OTA phase lag). On ``benches/blocks/ota_gm.sp`` (tt_27C_1v80, schematic,
+ideal bias) the balance of z against VDD/2 is +52, -15 and -69 mV at codes 0,
+16 and 31 (+19, -5 and -21 mV before), and Gm times the output resistance is
+48.7, 53.2 and 56.6 (56.8, 57.0 and 57.3 before). The output offset over 40
+samples at tt_27C_1v80 (benches/offset.sp with ``--seed 1`` to ``40``,
+extracted core) is -0.84 mV with a sigma of 1.76 mV, so mean and 3 sigma lie
+between -6.11 and +4.43 mV.
+
+The degenerated diode has a higher impedance than the short one, so more of
+the pair's signal current is lost in the pair's own output resistance. Gm at
+code 16 fell from 124.5 to 120.8 uS (ota_gm.sp, tt_27C_1v80), and more at
+high codes than at low ones. Rb was shortened from 27.44 to 26.68 um to bring
+code 16 back to 2.470 MHz at tt_27C_1v80 (see the note on the supply term of
+f0), but the trim span at tt_27C_1v80 fell from 1.859 to 1.830 (codes bench,
+extracted core, 1.8090 to 3.3099 MHz). Code 31 at ss_0C_1v62 went from 2.6265
+to 2.6174 MHz, and code 0 at ff_85C_1v98 from 2.3743 to 2.3834 MHz. The
+largest step is 2.127%, 2.180% and 2.091% at tt_27C_1v80, ss_0C_1v62 and
+ff_85C_1v98.
+
+The attribution above was then repeated on the new core with the same
+samples. Drawing the mirror renumbers the devices of the extraction, so every
+device draws anew and the samples do not compare one to one with the earlier
+ones. Code 31 at ss_0C_1v62, samples 1 to 10, extracted core, Rb at 26.68 um:
+
+============================ ====== ============ =================
+Mismatch taken out           Spread Worst sample Share of variance
+============================ ====== ============ =================
+none                         0.759% 2.5750 MHz
+OTA pfet mirror              0.721% 2.5768 MHz   about 10%
+OTA mirror resistors         0.759% 2.5737 MHz   none
+OTA mirror and its resistors 0.722% 2.5755 MHz   about 10%
+OTA input pair               0.763% 2.5749 MHz   none
+DDA                          0.344% 2.5956 MHz   about 79%
+kelf_bias                    0.816% 2.5849 MHz   none
+DAC sinks and switches       0.809% 2.5764 MHz   none
+C array and C1               0.761% 2.5746 MHz   none
+R1 and Rs                    0.729% 2.5803 MHz   about 8%
+kelf_ref                     0.760% 2.5750 MHz   none
+============================ ====== ============ =================
+
+Sample 6 is the worst at 2.57503 MHz, just above the 2.575 MHz of the
+specification. With these draws the DDA carries most of the spread, where it
+carried about 18% before, so part of the drop of the total from 0.934% to
+0.759% is the luck of the new draws. The mirror's own part is read better
+with every other group taken out: with only the OTA's mirror and its
+resistors left in the mismatch, the spread of code 31 is 0.368% against
+0.755% for the short mirror on the earlier core, a quarter of the variance.
+The runs used the codes deck cut down to code 31, with the groups' instances
+given mult = 1e6 in copies of the extraction and of the bias and reference
+netlists.
+
 Result
 ------
 
@@ -91,5 +152,8 @@ With the 32-unit bias, the same 60 runs as above give code 31 at ss_0C_1v62
 and 0 C from 2.5682 to 2.6470 MHz, so sample 6 alone stays below 2.575 MHz.
 Code 0 at ff_85C_1v98 now stays at or below 2.3690 MHz at 0 C and 2.3872 MHz
 at 85 C, inside the 2.40 MHz budget, and the largest step is 2.2824%
-(ss_0C_1v62 at 85 C, sample 9). The spread of code 31 stays open in
-signoff/pending with 2.5682 MHz.
+(ss_0C_1v62 at 85 C, sample 9). With the degenerated mirror every sample
+of code 31 at ss_0C_1v62 and 0 C is within the limit, the worst at
+2.57503 MHz, and the mean less 3 sigma is 2.551 MHz. The runs at ff_85C_1v98
+and at 85 C were not repeated with the degenerated mirror, so the row stays
+open in signoff/pending.

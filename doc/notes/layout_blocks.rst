@@ -74,9 +74,9 @@ Blocks
 |              |                | trim4..0   | below the array, then one slice of switches and inverter for |
 |              |                |            | each bit                                                     |
 +--------------+----------------+------------+--------------------------------------------------------------+
-| kelf_ota     | 29.7 x 29.9    | vdd vss    | input pair as 16 fingers between 2 dummies, pfet mirror as   |
-|              |                | vp vn z    | 24 fingers of half width between 2 dummies                   |
-|              |                | tail       |                                                              |
+| kelf_ota     | 29.7 x 69.9    | vdd vss    | input pair as 16 fingers between 2 dummies, pfet mirror as   |
+|              |                | vp vn z    | 4 two-finger cells between 2 dummy cells, and above them its |
+|              |                | tail       | 16 degeneration segments between 2 dummies                   |
 +--------------+----------------+------------+--------------------------------------------------------------+
 | kelf_dda     | 63.5 x 74.2    | vdd vss    | bias units in 2 rows, sinks and tails in 1 row, each input   |
 |              |                | nbias z v  | pair as 8 fingers, the lvt mirror as 8 and the second stage  |
@@ -116,9 +116,15 @@ strap under each row. The switch slices sit below the buses where no track
 comes down, and each trim line ends at its switch gates, so it meets the tail
 only at the on switch.
 
-The OTA's pair is ABAB BABA by pairs of fingers, which share a drain, and the
-mirror alternates diode and output pairs the same way. Its end dummies sit on
-tail and on vdd. In kelf_dda each input pair is ABBA, the lvt mirror ABBA, and
+The OTA's pair is ABAB BABA by pairs of fingers, which share a drain, and its
+end dummies sit on tail. Every mirror device has a source of its own, so each
+is a cell of its own with its drain between its two sources, and the cells'
+rings are laid onto each other in the order diode, output, output, diode
+between two dummy cells on vdd. The degeneration resistors are one row of
+res_high_po_0p69 segments above them, four in series for each device in the
+same order, with a dummy segment on the ring at each end. Their ends reach a
+second set of rails, which is joined to the rails over the mirror beside the
+rows, so that no drop from the resistors crosses one from the mirror. In kelf_dda each input pair is ABBA, the lvt mirror ABBA, and
 the sink row places the two tails and the output sinks symmetric about its
 middle, with the sink diode at one end beside a dummy on nd. The Miller MIM has
 w on its top plate, as written, and cm on its bottom plate, which reaches Rz

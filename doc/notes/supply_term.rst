@@ -125,3 +125,74 @@ f0 is given against 2.5 MHz with the code kept at 27 C and 1.8 V. The worst
 change, −0.168% at ss_0C_1v62 and 0 C, meets the plan's 0.3%. The steeper
 temperature slope widens the drift over temperature, which runs from −1.87%
 to +0.99% against ±3% for the stretch row.
+
+Degenerated OTA mirror
+----------------------
+
+The OTA's mirror was then degenerated with res_high_po for its mismatch (see
+the note on brackets under mismatch). Its output device now sees its own
+source resistor, so its current depends less on the voltage between its drain
+and vdd. The split bench (``make supply-split``, schematic core, tt_27C_1v80,
+code 16) shows how much of the core's share the mirror carried:
+
+======= ============ ==================
+Block   Short mirror Degenerated mirror
+======= ============ ==================
+OTA     +1.084%      +0.733%
+DDA     +0.019%      +0.019%
+DAC     +0.002%      +0.002%
+C array +0.003%      +0.003%
+======= ============ ==================
+
+About a third of the OTA's share came from the mirror. The rest stays with the
+pair, whose two drains still sit at different voltages when vdd moves (see
+Causes). On the extracted core ``make supply-trace`` then gave the shares
+below. The reference's share rose from +0.41% to +0.61%. vref sets the OTA's
+input common mode, and the degenerated OTA follows it more than the short
+mirror did, but that part was not split further.
+
+============================== ======= ========= ======== ========= =============
+Bias                           Total   kelf_bias kelf_ref kelf_core f0 at code 16
+============================== ======= ========= ======== ========= =============
+short mirror, Rb 27.44 um      -0.082% -1.563%   +0.408%  +1.107%   2.4699 MHz
+degenerated, Rb 27.44 um       -0.237% -1.508%   +0.606%  +0.733%   2.4241 MHz
+degenerated, Rb 26.68 um       -0.160% -1.423%   +0.608%  +0.729%   2.4702 MHz
+degenerated, no rx, Rb 32.0 um +2.343% +1.061%   +0.609%  +0.729%   2.5260 MHz
+============================== ======= ========= ======== ========= =============
+
+The degenerated mirror lowers Gm by about 3% (see the note on brackets under
+mismatch), so Rb went from 27.44 um to 26.68 um to bring code 16 back to
+2.470 MHz at tt_27C_1v80. The slope over temperature is now +0.0058 %/K.
+
+The compensation resistor rx stays. Without it the bias's own share turns to
++1.06%, and the supply term reaches +2.34%, far over the plan's 0.5%. The
+pair's part of the OTA's share would need a cascode, which the specification
+rules out for headroom, so no change at the source that was tried removes the
+need for rx. The
+last row was run with rx removed and Rb lengthened until code 16 came close
+to 2.5 MHz.
+
+Supply ripple
+-------------
+
+The ripple bench (benches/supply_ripple.sp, ``make ripple CORNER=...``) puts
+10 mV on vdd through 1 Ohm with 1 nF across vdd, holds the input on a quiet
+VDD/2 and reads out against half the supply node at code 16. Rx has no filter
+of its own, so a MIM capacitor of 30 um by 30 um (about 1.8 pF) was placed at
+its middle, which turns its path into a low-pass near 0.3 MHz. The bench gives
+on the extracted core, with the bias and reference as schematics:
+
+=========== =============== ============= =============== =============
+Corner      100 kHz, filter 100 kHz, none 2.5 MHz, filter 2.5 MHz, none
+=========== =============== ============= =============== =============
+tt_27C_1v80 8.99 dB         9.00 dB       6.68 dB         6.66 dB
+ss_0C_1v62  8.13 dB         8.13 dB       6.36 dB         6.37 dB
+ff_85C_1v98 10.16 dB        10.17 dB      6.64 dB         6.60 dB
+=========== =============== ============= =============== =============
+
+The filter hardly moves the figure, because rx is not the main path. With 10 mV
+on the bias's rail alone at tt_27C_1v80, nbias carries 154 uV at 2.5 MHz
+without the filter and 132 uV with it, and out moves by 148 uV and 127 uV.
+The beta multiplier's own pfets, which sit on vdd, carry most of that. Both
+figures miss the plan's 20 dB by far, for the reason given in the note on
+supply ripple.

@@ -78,10 +78,10 @@ extracted macro, and the drawn core in Layout of the core.
 | Cell | Ports | Contents |
 |---|---|---|
 | kelf | vdd vss in out trim4 trim3 trim2 trim1 trim0 | bias, reference and core |
-| kelf_bias | vdd vss nbias pbias | beta multiplier of 32 units a side on res_high_po with a self-disabling start-up and a supply compensation resistor |
+| kelf_bias | vdd vss nbias pbias | beta multiplier of 32 units a side on res_high_po with a self-disabling start-up and a filtered supply compensation resistor |
 | kelf_ref | vdd vss nbias vref fb | res_high_po divider, RC filter, unity-gain five-transistor buffer |
 | kelf_core | vdd vss in out vref nbias w fb trim4 trim3 trim2 trim1 trim0 | OTA, DDA, trim DAC, C1 with Rs, R1 and the C array; drawn (see Layout of the core) |
-| kelf_ota | vdd vss vp vn z tail | five-transistor OTA, nfet_01v8_lvt pair at gm/ID near 25 |
+| kelf_ota | vdd vss vp vn z tail | five-transistor OTA, nfet_01v8_lvt pair at gm/ID near 25, pfet mirror degenerated in res_high_po |
 | kelf_dda | vdd vss nbias z v fb vref w | two-stage Miller differential-difference buffer |
 | kelf_dac | vdd vss nbias tail trim4 trim3 trim2 trim1 trim0 | 30 base units and binary groups of 1 to 16 units steered to the tail |
 | kelf_c1 | z vss | Rs (860 Ω) in series with C1 (5.1 pF) |
@@ -110,8 +110,8 @@ extracted core unless `CORE=` is given. `make trim-logic` runs the production
 trim with kelf_trim in the loop through d_cosim. `make crossings` runs the
 codes, startup and both loop benches at the five crossings of the
 specification's ranges, `make supply-trace` and `make supply-split` split the
-supply term of f0, and `python3 -m kelf.trim target --codes FIRST-LAST`
-measures the target phase of the search. `make model-fit` fits the model at
+supply term of f0, `make ripple` reads supply ripple at out, and `python3 -m
+kelf.trim target --codes FIRST-LAST` measures the target phase of the search. `make model-fit` fits the model at
 one corner, and `make model-temperature` and `make model-yield` make its
 records. `make logic` runs the trim logic's benches in Icarus and `make flow`
 its stock OpenROAD flow, both of which signoff also runs as benches. `make
