@@ -56,7 +56,7 @@ def netlist():
     lines += [
         "",
         "* start-up",
-        "* the pull-up always conducts, so it is kept long to bleed only about 0.1 uA",
+        "* the pull-up always conducts and is kept long, bleeding 0.15 ua at ss_0C_1v62 to 0.42 ua at ff_85C_1v98",
         f"xsa pull vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 {junction(0.42)}",
         f"xsb sense vss pull vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 {junction(0.42)}",
         f"xsc sense nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 {junction(2)} $ outpulls the bleed once running",
