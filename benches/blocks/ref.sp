@@ -14,7 +14,11 @@ cl vref 0 0.3p
 
 * open-loop copy of the buffer, dc feedback through a large inductor
 vin inp 0 {vdd/2}
-xbuf vb 0 nbias inp fb out kelf_ref_buffer
+xbuf vb 0 nbias inp fb out cascode kelf_ref_buffer
+
+* cascode gate at 0.65 of the supply, as in kelf_ref
+xrc1 vb cascode 0 sky130_fd_pr__res_high_po_0p69 l=147
+xrc2 cascode 0 0 sky130_fd_pr__res_high_po_0p69 l=273
 lbreak out fb 1g
 cbreak fb drive 1
 vac drive 0 dc 0 ac 1

@@ -9,7 +9,11 @@ xnb nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4
 
 * loop broken at fb, dc closed through a large inductor
 vin inp 0 {vdd/2}
-xbuf vdd 0 nbias inp fb out kelf_ref_buffer
+xbuf vdd 0 nbias inp fb out cascode kelf_ref_buffer
+
+* cascode gate at 0.65 of the supply, as in kelf_ref
+xrc1 vdd cascode 0 sky130_fd_pr__res_high_po_0p69 l=147
+xrc2 cascode 0 0 sky130_fd_pr__res_high_po_0p69 l=273
 lbreak out fb 1g
 cbreak fb drive 1
 vac drive 0 dc 0 ac 1

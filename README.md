@@ -79,7 +79,7 @@ extracted macro, and the drawn core in Layout of the core.
 |---|---|---|
 | kelf | vdd vss in out trim4 trim3 trim2 trim1 trim0 | bias, reference and core |
 | kelf_bias | vdd vss nbias pbias | beta multiplier of 32 units a side on res_high_po with a self-disabling start-up and a supply compensation resistor |
-| kelf_ref | vdd vss nbias vref fb | res_high_po divider, RC filter, unity-gain five-transistor buffer |
+| kelf_ref | vdd vss nbias vref fb | res_high_po divider with a tap for the cascodes, RC filter, unity-gain buffer with a cascoded nfet_01v8_lvt pair |
 | kelf_core | vdd vss in out vref nbias w fb trim4 trim3 trim2 trim1 trim0 | OTA, DDA, trim DAC, C1 with Rs, R1 and the C array; drawn (see Layout of the core) |
 | kelf_ota | vdd vss vp vn z tail | five-transistor OTA, nfet_01v8_lvt pair at gm/ID near 25 |
 | kelf_dda | vdd vss nbias z v fb vref w | two-stage Miller differential-difference buffer |
