@@ -39,14 +39,14 @@ x1p a z t1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60
 x2n m fb t2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 x2p a vref t2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* mirror, lvt for headroom at ss, l=1 for gain
-xm1 m m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm2 a m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* mirror, lvt for headroom at ss, l=1 for gain, at the second stage's density
+xm1 m m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=1 ad=2.204 as=2.204 pd=15.78 ps=15.78
+xm2 a m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=1 ad=2.204 as=2.204 pd=15.78 ps=15.78
 
-* second stage, 150 uA at mirror density
-xo w a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=46 l=1 ad=13.34 as=13.34 pd=92.58 ps=92.58
+* second stage, 190 uA at mirror density, narrow to keep the load on a small
+xo w a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
-* output sink, 14 units for 150 uA
+* output sink, 18 units for 190 uA, which puts the output pole clear of the crossing in the macro
 xs1 w nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs2 w nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs3 w nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -61,6 +61,10 @@ xs11 w nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16
 xs12 w nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs13 w nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs14 w nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs15 w nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs16 w nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs17 w nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs18 w nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * miller compensation, 0.45 pF
 xcc w cm sky130_fd_pr__cap_mim_m3_1 w=15 l=15

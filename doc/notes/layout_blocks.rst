@@ -78,7 +78,7 @@ Blocks
 |              |                | vp vn z    | 24 fingers of half width between 2 dummies                   |
 |              |                | tail       |                                                              |
 +--------------+----------------+------------+--------------------------------------------------------------+
-| kelf_dda     | 63.5 x 74.2    | vdd vss    | bias units in 2 rows, sinks and tails in 1 row, each input   |
+| kelf_dda     | 68.7 x 71.7    | vdd vss    | bias units in 2 rows, sinks and tails in 1 row, each input   |
 |              |                | nbias z v  | pair as 8 fingers, the lvt mirror as 8 and the second stage  |
 |              |                | fb vref w  | as 4, every row between 2 dummies, and the Miller MIM with   |
 |              |                |            | Rz above it                                                  |
