@@ -5,7 +5,9 @@ The plan of KELF was read against its specification before design work, by
 hand calculation from the kit's model files and without simulation. A second
 reading of the plan followed, with five more cases (R1 to R5 below). The
 assembled schematics were then simulated at their corners and at the crossings
-of the specification's ranges, and the plan read again, which gave E1 to E10. Each
+of the specification's ranges, and the plan read again, which gave E1 to E10.
+The landed macro with its core drawn was measured and read once more, which
+gave F1 to F14, and the plan's additions for it gave P1 to P4. Each
 finding gives its failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. A covering test that does not exist yet is
 marked as not built, and its item stands in signoff/pending.
@@ -277,3 +279,180 @@ Review of the assembled macro
        draws one DAC unit's drain onto the wrong net, and its build redraws
        the core, so the match of signoff/kelf_core.toml catches it.
      - the faults checks of signoff/kelf.toml and signoff/kelf_core.toml
+
+Review of the macro with its core drawn
+---------------------------------------
+
+F9, F12, P1, P2 and P4 belong to the power-down mode and the drawn macro,
+which are not built yet. They stand in signoff/pending under their own keys.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 12 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The reference buffer's nfet_01v8 pair needed 0.662 V of Vgs at
+       ss_0C_1v62, which left its tail 148 mV of Vds against 77 mV of Vdsat.
+       vref stayed below 40 mV until 3.5 µs after a 1 µs ramp, and the same
+       headroom held the buffer's gain at 295.5.
+     - risks startup and offset
+     - Fixed: a nfet_01v8_lvt pair (16/8) under nfet_01v8_lvt cascodes, whose
+       gates sit on a tap of the divider at 0.65 VDD, with a pfet_01v8_lvt
+       mirror. An lvt pair alone gave the headroom but only about 195 of
+       gain. The tail now keeps 0.195 V above Vdsat at ss_0C_1v62 in the
+       macro, the gain is 389 to 450 over the corners, and the filter
+       capacitor went to 64 by 64 µm, so start-up is at most 8.55 µs at every
+       corner and crossing (see the notes on reference buffer gain and
+       reference start-up).
+     - startup and reference_loop at every corner, ``make crossings``,
+       benches/blocks/ref.sp
+   * - F2
+     - The buffer's margin in the macro was 62.2° at ff_85C_1v98 and 63.1° at
+       ff_0C_1v98, under the 65° budget. The loop gain also rises back
+       through 0 dB near f0, which the loop reader did not report.
+     - risks buffer_stability
+     - Fixed: 18 output sinks in place of 14 (about 43 µA more) and a
+       narrower second stage and mirror. buffer_loop gives at least 67.8° at
+       every corner and crossing. The loop reader reports every crossing in
+       both directions. The rising one is the resonator's pole pair seen
+       from the buffer's port, about 90° − atan(Q) from 180°, so it is
+       printed apart from pm_deg and gates nothing (see the note on the
+       rising crossing of the buffer's loop).
+     - buffer_loop at every corner, ``make crossings``, loop-reader tests
+       with a loop gain that rises back through 0 dB
+   * - F3
+     - The OTA's pfet mirror (6 × 12/0.5 a side) carried about 47% of the
+       variance of code 31 at ss_0C_1v62, and a mirror of four times the area
+       raised the lag of Gm from 2.66° to 6.79°.
+     - risks both brackets under mismatch and the supply term
+     - Fixed: a mirror of 2 × 16/0.22 a side, each device on its own
+       res_high_po source chain of about 40 kΩ. Its own spread of code 31
+       fell from 0.755% to 0.368% and the lag of Gm rose by at most 0.28°.
+       The OTA's share of the supply term fell from +1.08% to +0.73%. The
+       degeneration costs about 3% of Gm and a little of the trim span (see
+       the notes on brackets under mismatch and on the supply term).
+     - the two bracket rows under mismatch, the attribution run,
+       ``make supply-split``
+   * - F4
+     - Rx put 20% to 25% of Rb's current in from the supply with no filter,
+       and supply ripple was never measured.
+     - risks f0_drift and supply rejection
+     - Measured: without Rx the trimmed supply term is +2.34%, against
+       −0.16% with it, so Rx stays, with a MIM filter at its middle. The
+       ripple bench gives 27.6 to 30.7 dB at out and 6.4 to 6.7 dB against
+       VDD/2 at 2.5 MHz, because the reference's filter holds vref still
+       while VDD/2 moves. The filter on Rx changes these by less than 0.1 dB.
+       The 20 dB budget against VDD/2 stays open in signoff/pending (see the
+       notes on the supply term and on supply ripple).
+     - ``make ripple``, ``make supply-trace``
+   * - F5
+     - R1's four segments of l = 19.5 µm were 4.77 kΩ each by the kit's model
+       with its end resistance, so R1 was 19.1 kΩ against 20 kΩ.
+     - risks q_trim
+     - Fixed: segments of l = 20.5 µm, 5.00 kΩ each at tt_27C_1v80 (op of one
+       segment at 50 mV), and code 16 re-centred with Rb.
+     - q_trim, codes
+   * - F6
+     - With 10 mismatch samples at ss_0C_1v62, code 31 fell to 2.5682 MHz in
+       one of them, and the rows sampled mismatch at typical only.
+     - blocks code31_bracket on a slow die
+     - Rows code31_bracket_ss_mismatch and code0_bracket_ff_mismatch hold
+       every one of 10 samples at ss_0C_1v62 and ff_85C_1v98 to the
+       specification's brackets. Their means and spreads are in Results of
+       the extracted macro.
+     - the two rows in signoff/kelf.toml
+   * - F7
+     - Each floating plate carried its bit's plate line, about 2% of the
+       span.
+     - risks the span and both brackets
+     - Fixed: every switched unit has its own plate net and its own switch
+       under it. C(0)/C(31) on the extraction went from 2.003 to 2.021
+       against 2.060 with no plate wiring, about 0.45% of f0 span (see the
+       note on the C array's plate lines).
+     - codes on the extraction, LVS of signoff/kelf_core.toml
+   * - F8
+     - The DAC's metal2 tracks covered 0.6 to 3.6 µm² of a unit's gate,
+       unevenly down the array, and the top dummies were bare.
+     - risks code steps under mismatch
+     - Fixed: all seven track slots run over every column, dummies included,
+       so every gate has 4.2 µm² of metal2 over it (see the note on the DAC's
+       track order).
+     - code_step_mismatch, LVS
+   * - F10
+     - kelf_trim waited for ever for a phase word that never came.
+     - risks production
+     - Fixed: a counter of its own ends the search 1000 clocks (20 µs) after
+       the measure pulse with done and timeout high and trim back on
+       stored_code.
+     - logic bench (a word that never comes, one at the last clock that is
+       taken and one a clock later), reset test, flow bench
+   * - F11
+     - Magic counts the metal4 contact over each MIM's bottom plate although
+       capm shields it, so every extracted f0 reads low.
+     - risks code0_bracket in silicon
+     - Bounded: layout/mim_overlap.tcl extracts each MIM size alone, and the
+       model's temperature record reads f0 against code both on the
+       extracted wiring and with that overlap taken out (see Results of the
+       extracted macro).
+     - ``make model-temperature``, model tests
+   * - F13
+     - Comments that disagreed with the design: the DAC's base count, the
+       start-up bleed, the DAC's unit count in the layout note, and a planted
+       Rb fault that rewrote Rb's comment.
+     - minor
+     - Fixed: the comments give 30 base units and a bleed of 0.15 µA at
+       ss_0C_1v62 to 0.42 µA at ff_85C_1v98 (op of the bias alone), the
+       layout note gives 61 units, and the planted Rb fault changes only
+       Rb's value.
+     - reading
+   * - F14
+     - kelf_trim's hold slack is timed in the kit's 1.95 V view with nominal
+       RC only, and the main bench checked reset 1 ns after it, which fails
+       at gate level.
+     - minor
+     - Fixed: the datasheet names the fast view, and the bench checks reset
+       three clocks after it.
+     - flow bench, logic bench
+   * - F9
+     - A power-down must leave no branch drawing current and wake on ena.
+     - new mode
+     - Not built.
+     - not built (powerdown bench, enable slip)
+   * - F12
+     - Only the core is drawn, and there is no macro layout, pin placement or
+       LEF.
+     - blocks use as a hard macro
+     - Not built.
+     - not built (signoff/kelf_bias.toml, kelf_ref.toml, kelf_macro.toml)
+   * - P1
+     - With nbias low the DDA's second-stage gate floats and would drive
+       about 45 µA through R1 into the switch that holds out at vss.
+     - blocks the power-down current row
+     - Not built.
+     - not built (powerdown bench)
+   * - P2
+     - The reference's filter capacitor starts from a rail after power-down
+       and needs about 10 µs at ss_0C_1v62 to come within 5 mV.
+     - risks wake-up
+     - Not built.
+     - not built (powerdown bench)
+   * - P3
+     - The law is balanced at both ends, so span gained raises the largest
+       step.
+     - risks code_step
+     - The span that F7 recovered went to the code 31 end, where the step
+       of code 0 to 1 is now the largest. The span that the degenerated
+       mirror cost outweighs it, so every step stays within 2.3% at the
+       corners (codes bench) and under the silicon reading of the model.
+     - codes at every corner, code_step_mismatch, ``make model-temperature``
+   * - P4
+     - The drawn macro needs about 0.10 to 0.11 mm², over the 0.09 mm² first
+       budgeted.
+     - minor
+     - Not built. The budget is 0.11 mm² from a floor plan.
+     - not built (kelf_macro.toml's area)
