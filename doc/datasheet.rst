@@ -172,6 +172,7 @@ phase_valid    input     the word and its code are valid
 measure        output    one-clock pulse 2 µs after each code change
 trim           output    trim code to the macro's trim pins
 done           output    asserted once the code is kept; trim holds it
+timeout        output    asserted with done when a phase word never came; trim follows stored_code
 ============== ========= ==========================================================
 
 All inputs but rst_n are synchronous to clk. kelf_trim takes a phase word only
@@ -179,17 +180,25 @@ when phase_valid arrives after the measure pulse of the present code and
 phase_code equals the code on trim, so a word that is stale or measured at
 the previous code is ignored. The search measures at most six codes. The
 phase word saturates and never wraps, so a code far from the tone reads full
-scale with its own sign.
+scale with its own sign. A word must come within 1000 clocks (20 µs, parameter
+TIMEOUT_NS) of its measure pulse. Otherwise the search ends with done and
+timeout high and trim back on stored_code, so a dead die or a lost word cannot
+hang the tester. The wait has its own 10-bit counter, well beyond the 3.2 µs
+read of 8 cycles and the tester's latency.
 
 The logic bench of signoff feeds kelf_trim the model's phase words of 240
 dice spread evenly over the three corners and a little beyond them, so that
 every code from 0 to 31 is kept, and 13 dice made with exact ties, the tone on
 a code and saturated words. Stale and late words, a second start and a reset
-in mid-search are drawn over them. It finds no failure against the Python
+in mid-search are drawn over them. 18 more dice get their word at the last
+clock that is still taken, never, or one clock after it, at one of their
+measurements. It finds no failure against the Python
 search, and the reset test finds no unknown output. The stock OpenROAD flow at the slow
 (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5% derate
 routes with no violation, with 6.283 ns of setup slack and 0.140 ns of hold
-slack. In the trim bench kelf_trim runs in the loop with the transistors
+slack. The fast corner is the kit's 1.95 V Liberty view with nominal RC, the
+fastest view the kit has, so hold is not timed at the 1.98 V end of the
+macro's supply or at minimum RC. In the trim bench kelf_trim runs in the loop with the transistors
 through ngspice's d_cosim, and the bench fails unless its kept code is the one
 that the Python search gives on the same phase words. Both agree at every
 corner and mismatch sample of sign-off.
