@@ -3,31 +3,34 @@ proc kelf::draw_dda {} {
     set units [expect $devices xu* {pd nbias vss vss}]
     set diode [expect $devices xpd {pd pd vdd vdd}]
     set sources [expect $devices xps* {nd pd vdd vdd}]
+    set tail_sources [expect $devices xpt* {ndt pd vdd vdd}]
     set sink [expect $devices xnd {nd nd vss vss}]
-    set tail1 [expect $devices xt1? {t1 nd vss vss}]
-    set tail2 [expect $devices xt2? {t2 nd vss vss}]
+    set tail_diode [expect $devices xnt {ndt ndt vss vss}]
+    set tail1 [expect $devices xt1? {t1 ndt vss vss}]
+    set tail2 [expect $devices xt2? {t2 ndt vss vss}]
     set outputs [expect $devices xs* {w nd vss vss}]
     foreach {name nodes} {x1n {m v t1 vss} x1p {a z t1 vss} x2n {m fb t2 vss} x2p {a vref t2 vss}
             xm1 {m m vdd vdd} xm2 {a m vdd vdd} xo {w a vdd vdd} xcc {w cm} xrz {a cm vss}} {
         expect $devices $name $nodes
     }
-    covered $devices {xu* xpd xps* xnd xt1? xt2? xs* x1n x1p x2n x2p xm1 xm2 xo xcc xrz}
+    covered $devices {xu* xpd xps* xpt* xnd xnt xt1? xt2? xs* x1n x1p x2n x2p xm1 xm2 xo xcc xrz}
     if {[llength $units] % 2} {
         error "the bias units are drawn as two equal rows"
     }
     start kelf_dda
 
-    # rows from the bottom: bias units twice, sinks, input pairs, mirror and second stage, bias mirror
+    # rows from the bottom: bias units twice, sinks, tails, input pairs, mirror and second stage, bias mirror
     set half [expr {[llength $units] / 2}]
     set plans [dict create \
         units_a [row_plan $devices [dict create u [lrange $units 0 $half-1]] 8.0 1 top] \
         units_b [row_plan $devices [dict create u [lrange $units $half end]] 8.0 1 top] \
-        sinks [row_plan $devices [dict create nd $sink t1 $tail1 t2 $tail2 s $outputs] 8.0 1 top] \
+        sinks [row_plan $devices [dict create nd $sink s $outputs] 8.0 1 top] \
+        tails [row_plan $devices [dict create nt $tail_diode t1 $tail1 t2 $tail2] 8.0 1 top] \
         pair1 [row_plan $devices {n x1n p x1p} 10.0 0 bottom] \
         pair2 [row_plan $devices {n x2n p x2p} 10.0 0 bottom] \
         mirror [row_plan $devices {d xm1 o xm2} 12.0 0 bottom] \
         stage [row_plan $devices {o xo} 12.0 0 bottom] \
-        bias [row_plan $devices [dict create d $diode s $sources] 4.0 1 bottom]]
+        bias [row_plan $devices [dict create d $diode s $sources t $tail_sources] 4.0 1 bottom]]
     dict for {name plan} $plans {
         lassign [ring_of [lindex $plan 0]] a b c d
         set width($name) [expr {$c - $a}]
@@ -36,7 +39,7 @@ proc kelf::draw_dda {} {
 
     # supply and bias nets tied left of the rows, signal nets right of them
     set ties [dict create]
-    foreach net {vdd vss nbias pd nd t1} {
+    foreach net {vdd vss nbias pd nd ndt t1} {
         dict set ties $net [expr {1.3 + 0.7 * [dict size $ties]}]
     }
     set left [expr {1.3 + 0.7 * [dict size $ties] + 0.5}]
@@ -44,7 +47,7 @@ proc kelf::draw_dda {} {
 
     # wells of pfet rows side by side need 1.27 um between them
     set well_gap 2.0
-    set main [expr {max($width(sinks), $width(pair1) + $gap + $width(pair2), \
+    set main [expr {max($width(sinks), $width(tails), $width(pair1) + $gap + $width(pair2), \
         $width(mirror) + $well_gap + $width(stage), $width(bias))}]
     foreach net {t2 m a w} index {0 1 2 3} {
         dict set ties $net [expr {$left + $main + 1.0 + 0.7 * $index}]
@@ -57,15 +60,17 @@ proc kelf::draw_dda {} {
     set top_a [expr {$bottom_a + $height(units_a)}]
     lassign [stack $top_a {nbias pd vss}] above_a bottom_b
     set top_b [expr {$bottom_b + $height(units_b)}]
-    lassign [stack $top_b {nbias vss nd t1 t2 w}] above_b bottom_s
+    lassign [stack $top_b {nbias vss nd w}] above_b bottom_s
     set top_s [expr {$bottom_s + $height(sinks)}]
-    lassign [stack $top_s {nd vss v z fb vref}] above_s bottom_p
+    lassign [stack $top_s {nd vss ndt t1 t2}] above_s bottom_t
+    set top_t [expr {$bottom_t + $height(tails)}]
+    lassign [stack $top_t {ndt vss v z fb vref}] above_t bottom_p
     set top_p [expr {$bottom_p + max($height(pair1), $height(pair2))}]
     lassign [stack $top_p {t a m gate}] above_p bottom_m
     set top_m [expr {$bottom_m + max($height(mirror), $height(stage))}]
     lassign [stack $top_m {vdd a m w pd}] above_m bottom_d
     set top_d [expr {$bottom_d + $height(bias)}]
-    lassign [stack $top_d {nd pd}] above_d -
+    lassign [stack $top_d {nd ndt pd}] above_d -
     set vdd_y [expr {[dict get $above_d pd] + 1.25}]
     dict set above_d vdd $vdd_y
 
@@ -73,10 +78,13 @@ proc kelf::draw_dda {} {
     put_row [dict get $plans units_a] units_a $left $bottom_a $nets vss vss $below_a [pick $above_a {nbias nbias}]
     put_row [dict get $plans units_b] units_b $left $bottom_b $nets vss vss [pick $above_a {pd pd vss vss}] [pick $above_b {nbias nbias}]
 
-    set nets [dict create nd {gate nd drain nd} t1 {gate nd drain t1} t2 {gate nd drain t2} s {gate nd drain w}]
+    set nets [dict create nd {gate nd drain nd} s {gate nd drain w}]
     put_row [dict get $plans sinks] sinks $left $bottom_s $nets vss vss [dict remove $above_b nbias] [pick $above_s {nd nd}]
 
-    set gates [dict remove $above_s nd]
+    set nets [dict create nt {gate ndt drain ndt} t1 {gate ndt drain t1} t2 {gate ndt drain t2}]
+    put_row [dict get $plans tails] tails $left $bottom_t $nets vss vss [dict remove $above_s nd] [pick $above_t {ndt ndt}]
+
+    set gates [dict remove $above_t ndt]
     set nets [dict create n {gate v drain m} p {gate z drain a}]
     put_row [dict get $plans pair1] pair1 $left $bottom_p $nets t1 vss [pick $above_p {t1 t a a m m}] $gates
     set nets [dict create n {gate fb drain m} p {gate vref drain a}]
@@ -89,7 +97,7 @@ proc kelf::draw_dda {} {
     set stage_x [expr {$left + $width(mirror) + $well_gap}]
     put_row [dict get $plans stage] stage $stage_x $bottom_m $nets vdd vdd [pick $above_m {vdd vdd w w}] [pick $above_p {a gate}]
 
-    set nets [dict create d {gate pd drain pd} s {gate pd drain nd}]
+    set nets [dict create d {gate pd drain pd} s {gate pd drain nd} t {gate pd drain ndt}]
     put_row [dict get $plans bias] bias $left $bottom_d $nets vdd vdd $above_d [pick $above_m {pd pd}]
 
     # Miller capacitor right of the ties, top plate first as written; nulling resistor above it
@@ -139,12 +147,13 @@ proc kelf::draw_dda {} {
     # rails of one net tied beside the rows
     set tied [dict create \
         vdd [list [dict get $above_m vdd] $vdd_y] \
-        vss [list $vss_y [dict get $above_a vss] [dict get $above_b vss] [dict get $above_s vss]] \
+        vss [list $vss_y [dict get $above_a vss] [dict get $above_b vss] [dict get $above_s vss] [dict get $above_t vss]] \
         nbias [list [dict get $above_a nbias] [dict get $above_b nbias]] \
         pd [list [dict get $below_a pd] [dict get $above_a pd] [dict get $above_m pd] [dict get $above_d pd]] \
         nd [list [dict get $above_b nd] [dict get $above_s nd] [dict get $above_d nd]] \
-        t1 [list [dict get $above_b t1] [dict get $above_p t]] \
-        t2 [list [dict get $above_b t2] [dict get $above_p t]] \
+        ndt [list [dict get $above_s ndt] [dict get $above_t ndt] [dict get $above_d ndt]] \
+        t1 [list [dict get $above_s t1] [dict get $above_p t]] \
+        t2 [list [dict get $above_s t2] [dict get $above_p t]] \
         m [list [dict get $above_p m] [dict get $above_m m]] \
         a [list [dict get $above_p a] [dict get $above_p gate] [dict get $above_m a] $a_y] \
         w [list [dict get $above_b w] $strip_y [dict get $above_m w]]]
@@ -155,8 +164,8 @@ proc kelf::draw_dda {} {
     # pins, w at the right edge below the capacitor
     set edge [expr {max($cap_x + $px2, $vss_x, $left + $width(units_a)) + 1.0}]
     foreach {name index net y} [list vdd 1 vdd $vdd_y vss 2 vss $vss_y nbias 3 nbias [dict get $above_a nbias] \
-            z 4 z [dict get $above_s z] v 5 v [dict get $above_s v] fb 6 fb [dict get $above_s fb] \
-            vref 7 vref [dict get $above_s vref]] {
+            z 4 z [dict get $above_t z] v 5 v [dict get $above_t v] fb 6 fb [dict get $above_t fb] \
+            vref 7 vref [dict get $above_t vref]] {
         rail_pin $name $index $net 0.3 $y
     }
     rail_pin w 8 w [expr {$edge - 0.3}] [dict get $above_b w]
