@@ -19,7 +19,7 @@ The picture is written by ``make layout-picture PICTURE=doc/kelf_core_layout.png
 Floor plan
 ----------
 
-The core is 231.1 um by 189.0 um (43674 um² in ``signoff run
+The core is 239.2 um by 199.4 um (47709 um² in ``signoff run
 signoff/kelf_core.toml --only drc,lvs``). The DAC, the OTA and the DDA sit in a lower row, in
 that order from the left, above a vss rail. A channel of horizontal metal3
 tracks at a 1.3 um pitch runs over the row and carries vss, vdd, nbias, vref,

@@ -34,7 +34,7 @@ TRIM_VDD = 1.8
 # (--codes 14-20 at tt, 25-31 at ss, 0-6 at ff), with the bias and reference as schematics
 # (the schematic core gave -3.20 at tt). It holds the pair's compression at this amplitude
 # as well as the lags, so it differs from the AC phase. The procedure uses the tt figure.
-TRANSIENT_TARGETS = {"tt_27C_1v80": -2.988, "ss_0C_1v62": -3.048, "ff_85C_1v98": -3.140}
+TRANSIENT_TARGETS = {"tt_27C_1v80": -2.983, "ss_0C_1v62": -3.041, "ff_85C_1v98": -3.132}
 TARGET_PHASE = round(TRANSIENT_TARGETS["tt_27C_1v80"], 2)
 
 # eight tones over one 2.3% code step on each side of the nominal tone

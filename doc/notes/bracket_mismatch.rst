@@ -145,15 +145,55 @@ The runs used the codes deck cut down to code 31, with the groups' instances
 given mult = 1e6 in copies of the extraction and of the bias and reference
 netlists.
 
+The DDA's tails
+---------------
+
+The extraction shares the DDA's draws among its groups in a way that a new
+layout reshuffles, so the DDA's own groups were taken apart on the schematic
+core, where the instance names hold still. Code 31 at ss_0C_1v62, samples 1
+to 10 (the codes deck cut down to code 31, ``python3 -m kelf.bench`` with
+``--seed``, the schematic core written into one file with the group's
+instances given mult = 1e6, Rb at 25.87 um, spread as the standard deviation
+of the 10 values over their mean):
+
+============================ ====== ============ =================
+Mismatch taken out           Spread Worst sample Share of variance
+============================ ====== ============ =================
+none                         0.787% 2.7034 MHz
+the whole DDA                0.476% 2.7089 MHz   about 64%
+its two tails                0.485% 2.7094 MHz   about 62%
+its input pairs              0.763% 2.7028 MHz   about 6%
+its mirror                   0.801% 2.7031 MHz   none
+second stage, sinks, bias    0.787% 2.7034 MHz   none
+============================ ====== ============ =================
+
+The two tails (four nfet_01v8 of W = 8 um, L = 1 um each) set the ratio of the
+two pairs' transconductance, which is the gain from z to w, and f0 goes with
+its square root. Note that a nested .include of a copied core is not read
+from the copy's folder, so such copies must be written into one file.
+
+Every device of the sink row (the sink diode, both tails and the 18 output
+sinks) was first made W = 16 um, L = 2 um, four times the area at the same
+W/L. The spread of code 31 over samples 1 to 10 on the extraction fell to
+about 0.52% (sample standard deviation), but buffer_loop fell to 55.2 deg at ff_85C_1v98 (from 68.1),
+because of the larger sinks on w, so this version was not kept. The tails
+alone at W = 16 um, L = 2 um on the W = 8 um, L = 1 um diode would carry
+14.5 uA against 9.6 uA of the diode (op at tt_27C_1v80), since the short
+device's threshold is lower, so the tails got a diode of their own at their
+size, fed by six more pfet units from pd, and a row of their own in the
+layout. This adds 10 uA. Over 30 samples on the schematic core the spread of
+code 31 fell from 0.865% to 0.726% (sample standard deviation), and the buffer's margin stayed at
+68.4 deg at ff_85C_1v98 (extracted core).
+
 Result
 ------
 
-With the 32-unit bias, the same 60 runs as above give code 31 at ss_0C_1v62
-and 0 C from 2.5682 to 2.6470 MHz, so sample 6 alone stays below 2.575 MHz.
-Code 0 at ff_85C_1v98 now stays at or below 2.3690 MHz at 0 C and 2.3872 MHz
-at 85 C, inside the 2.40 MHz budget, and the largest step is 2.2824%
-(ss_0C_1v62 at 85 C, sample 9). With the degenerated mirror every sample
-of code 31 at ss_0C_1v62 and 0 C is within the limit, the worst at
-2.57503 MHz, and the mean less 3 sigma is 2.551 MHz. The runs at ff_85C_1v98
-and at 85 C were not repeated with the degenerated mirror, so the row stays
-open in signoff/pending.
+The rows code31_bracket_ss_mismatch and code0_bracket_ff_mismatch of
+signoff/kelf.toml judge the 10 samples of sign-off at ss_0C_1v62 and
+ff_85C_1v98. Run with ``signoff sim signoff/kelf.toml codes --corner
+ss_0C_1v62 --samples 10`` (and ff_85C_1v98) on the extracted core with Rb at
+25.82 um, code 31 at ss_0C_1v62 ran from 2.6027 to 2.6507 MHz (sigma
+0.0181 MHz) and code 0 at ff_85C_1v98 from 2.3776 to 2.4099 MHz (sigma
+0.0121 MHz). Rb was then lengthened to 25.91 um to give both rows the same
+margin. The figures of the final design, with the means and 3 sigma of each
+row and the model's silicon reading, are in Results of the extracted macro.

@@ -78,10 +78,10 @@ Blocks
 |              |                | vp vn z    | 4 two-finger cells between 2 dummy cells, and above them its |
 |              |                | tail       | 16 degeneration segments between 2 dummies                   |
 +--------------+----------------+------------+--------------------------------------------------------------+
-| kelf_dda     | 68.7 x 71.7    | vdd vss    | bias units in 2 rows, sinks and tails in 1 row, each input   |
-|              |                | nbias z v  | pair as 8 fingers, the lvt mirror as 8 and the second stage  |
-|              |                | fb vref w  | as 4, every row between 2 dummies, and the Miller MIM with   |
-|              |                |            | Rz above it                                                  |
+| kelf_dda     | 96.1 x 84.6    | vdd vss    | bias units in 2 rows, the sinks in 1 row and the tails with  |
+|              |                | nbias z v  | their diode in another, each input pair as 8 fingers, the    |
+|              |                | fb vref w  | lvt mirror as 8 and the second stage as 4, every row between |
+|              |                |            | 2 dummies, and the Miller MIM with Rz above it               |
 +--------------+----------------+------------+--------------------------------------------------------------+
 
 The pins of the three transistor blocks lie on these edges.
