@@ -55,8 +55,20 @@ module kelf_trim_reset_tb;
     phase = 'z;
   endtask
 
-  initial begin
+  task automatic search(bit answering);
     int clocks;
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+    clocks = 0;
+    while (done !== 1'b1 && clocks < SEARCH_CLOCKS) begin
+      @(negedge clk);
+      clocks++;
+      if (answering && measure === 1'b1) answer(trim < 5'd12 ? -3 : 5);
+    end
+  endtask
+
+  initial begin
     logic [4:0] kept;
     bit gave_up;
     clk = 1'bx;
@@ -83,28 +95,11 @@ module kelf_trim_reset_tb;
     stored_code = 5'b10010;
     repeat (5) @(negedge clk);
 
-    // one search on words that always favour the lower code
-    start = 1'b1;
-    @(negedge clk);
-    start = 1'b0;
-    clocks = 0;
-    while (done !== 1'b1 && clocks < SEARCH_CLOCKS) begin
-      @(negedge clk);
-      clocks++;
-      if (measure === 1'b1) answer(trim < 5'd12 ? -3 : 5);
-    end
+    // one search on words that always favour the lower code, then one whose first word never comes
+    search(1);
     kept = trim;
     repeat (20) @(negedge clk);
-
-    // one search whose first word never comes
-    start = 1'b1;
-    @(negedge clk);
-    start = 1'b0;
-    clocks = 0;
-    while (done !== 1'b1 && clocks < SEARCH_CLOCKS) begin
-      @(negedge clk);
-      clocks++;
-    end
+    search(0);
     gave_up = timeout === 1'b1 && trim === stored_code;
     repeat (20) @(negedge clk);
 

@@ -10,8 +10,8 @@ module kelf_trim_tb;
   localparam int STEPS = 6;
   localparam int SEARCH_CLOCKS = 2 * STEPS * (SETTLE_CLOCKS + TIMEOUT_CLOCKS);
 
-  // the last latency whose word is still taken, counted as this bench counts it
-  localparam int EDGE_LATENCY = TIMEOUT_CLOCKS - 2;
+  // a word TIMEOUT_CLOCKS after the measure pulse is too late, and one a clock earlier is still taken
+  localparam int EDGE_LATENCY = TIMEOUT_CLOCKS - 1;
   localparam int HOLD_CLOCKS = 150;
 
   localparam int STALE = 1;
