@@ -32,8 +32,11 @@ def trace_path():
 
 
 def made_with(deck, core):
-    """Whether a run's deck exists and included this netlist of kelf_core."""
-    return deck.exists() and str(Path(core).resolve()) in deck.read_text()
+    """Whether a run's deck exists, included this netlist of kelf_core and is newer than it and every schematic."""
+    if not deck.exists() or str(Path(core).resolve()) not in deck.read_text():
+        return False
+    sources = [Path(core), *(ROOT / "spice").glob("*.spice"), ROOT / "kelf" / "trim.py"]
+    return deck.stat().st_mtime >= max(source.stat().st_mtime for source in sources)
 
 
 def ensure(core):
