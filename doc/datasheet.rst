@@ -118,7 +118,7 @@ Curves
 .. image:: datasheet_gain.png
 
 Gain against frequency at codes 0, 16 and 31 (codes bench at tt_27C_1v80,
-extracted core). The peaks sit at 1.79, 2.47 and 3.33 MHz, and the dotted line
+extracted core). The peaks sit at 1.81, 2.48 and 3.31 MHz, and the dotted line
 marks 2.5 MHz.
 
 .. image:: datasheet_f0_codes.png
@@ -130,7 +130,7 @@ marks 2.5 MHz ±1.5%.
 
 A production trim at tt_27C_1v80 with kelf_trim in the loop (``make
 trim-logic``, extracted core). The search measures codes 16, 24, 20, 18 and
-17 and keeps 17. The dotted line is the target phase.
+17 and keeps 16. The dotted line is the target phase.
 
 The plots are written by ``make plots``.
 
@@ -142,14 +142,14 @@ each code change it waits 2 µs and measures the phase of out against the tone
 over 8 whole cycles, φ = arg(out/in) + 180°. φ is positive when f0 lies above
 the tone, and one degree is about 0.55% of f0. The search sets the bits from
 the most significant one and keeps a bit when φ is at most the target phase
-φt = −3.12°. It then keeps whichever of the last code c and c + 1 gives the
+φt = −2.98°. It then keeps whichever of the last code c and c + 1 gives the
 smaller |φ − φt|, c on a tie. φt is the phase of a die whose small-signal gain
 peak sits on the tone, taken from a transient on the extracted core because
 the OTA pair compresses at this amplitude (see Model). The kept code is stored
 off the macro and loaded into stored_code of kelf_trim at every power-up.
 
 Trimmed to eight tones spread over one code step on each side of 2.5 MHz, the
-worst f0/tone − 1 is −0.92% at tt, +1.13% at ss and −0.85% at ff (``make
+worst f0/tone − 1 is +0.81% at tt, +0.97% at ss and +0.95% at ff (``make
 capture``, extracted core).
 
 Trim logic
@@ -208,7 +208,7 @@ Layout
 
 .. image:: kelf_core_layout.png
 
-kelf_core is 231.1 µm by 198.2 µm (45817 µm²). The DAC units and the C units
+kelf_core is 239.2 µm by 199.4 µm (47709 µm²). The DAC units and the C units
 are common-centroid arrays with dummies, the OTA and DDA pairs are
 interdigitated with end dummies, and R1 is four matched segments side by side
 (see Layout of the core). kelf_bias and kelf_ref are not drawn in this

@@ -306,7 +306,7 @@ which are not built yet. They stand in signoff/pending under their own keys.
        mirror. An lvt pair alone gave the headroom but only about 195 of
        gain. The tail now keeps 0.195 V above Vdsat at ss_0C_1v62 in the
        macro, the gain is 389 to 450 over the corners, and the filter
-       capacitor went to 64 by 64 µm, so start-up is at most 8.55 µs at every
+       capacitor went to 64 by 64 µm, so start-up is at most 8.54 µs at every
        corner and crossing (see the notes on reference buffer gain and
        reference start-up).
      - startup and reference_loop at every corner, ``make crossings``,
@@ -317,8 +317,8 @@ which are not built yet. They stand in signoff/pending under their own keys.
        through 0 dB near f0, which the loop reader did not report.
      - risks buffer_stability
      - Fixed: 18 output sinks in place of 14 (about 43 µA more) and a
-       narrower second stage and mirror. buffer_loop gives at least 67.8° at
-       every corner and crossing. The loop reader reports every crossing in
+       narrower second stage and mirror. buffer_loop gives at least 66.1° at
+       every corner and crossing (ss_0C_1v62 with the passives low). The loop reader reports every crossing in
        both directions. The rising one is the resonator's pole pair seen
        from the buffer's port, about 90° − atan(Q) from 180°, so it is
        printed apart from pm_deg and gates nothing (see the note on the
@@ -363,8 +363,12 @@ which are not built yet. They stand in signoff/pending under their own keys.
      - blocks code31_bracket on a slow die
      - Rows code31_bracket_ss_mismatch and code0_bracket_ff_mismatch hold
        every one of 10 samples at ss_0C_1v62 and ff_85C_1v98 to the
-       specification's brackets. Their means and spreads are in Results of
-       the extracted macro.
+       specification's brackets. The DDA's tails, which carried about 62% of
+       the spread, now have four times the area on a diode of their own, and
+       code 16 is centred between the two rows. Their means and spreads are in
+       Results of the extracted macro. Mean less 3σ of code 31 still lies
+       below the limit, and the passive crossings miss the 1% budget, because
+       the trim's span is short (see signoff/pending).
      - the two rows in signoff/kelf.toml
    * - F7
      - Each floating plate carried its bit's plate line, about 2% of the
@@ -397,8 +401,12 @@ which are not built yet. They stand in signoff/pending under their own keys.
      - risks code0_bracket in silicon
      - Bounded: layout/mim_overlap.tcl extracts each MIM size alone, and the
        model's temperature record reads f0 against code both on the
-       extracted wiring and with that overlap taken out (see Results of the
-       extracted macro).
+       extracted wiring and with that overlap taken out. The silicon reading
+       raises f0 by 0.85% to 1.27%. At the specification's temperatures both
+       brackets and every step hold under both readings, but code 0 at
+       ff_85C_1v98 reaches 2.430 MHz at 45 C in the silicon reading, and its
+       worst mismatch sample would pass 2.425 MHz (see Results of the
+       extracted macro and signoff/pending).
      - ``make model-temperature``, model tests
    * - F13
      - Comments that disagreed with the design: the DAC's base count, the

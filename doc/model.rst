@@ -109,14 +109,15 @@ model's phase.
 ============ ========== ======================= ====================== ===================
 Corner       Codes      Transient target        Model phase at peak    Compression offset
 ============ ========== ======================= ====================== ===================
-tt_27C_1v80  14 to 20   −3.123 deg              −1.635 deg (code 17)   +1.488 deg
-ss_0C_1v62   25 to 31   −3.341 deg              −1.924 deg (code 28)   +1.417 deg
-ff_85C_1v98  0 to 6     −2.937 deg              −1.485 deg (code 2)    +1.452 deg
+tt_27C_1v80  14 to 20   −2.983 deg              −1.611 deg (code 16)   +1.372 deg
+ss_0C_1v62   25 to 31   −3.041 deg              −1.743 deg (code 28)   +1.298 deg
+ff_85C_1v98  0 to 6     −3.132 deg              −1.805 deg (code 2)    +1.327 deg
 ============ ========== ======================= ====================== ===================
 
-All three at 27 C and 1.8 V. The procedure uses −3.12 degrees at every corner.
-The targets of ss and ff differ from it by −0.22 and +0.18 degrees, which
-moves their trims by about 0.12% of f0 against the 1.15% of half a step.
+All three at 27 C and 1.8 V. The procedure uses −2.98 degrees at every corner.
+The targets of ss and ff differ from it by −0.06 and −0.15 degrees, which
+moves their trims by about 0.03% and 0.08% of f0 against the 1.1% of half a
+step.
 
 Records
 -------
@@ -130,25 +131,26 @@ the extracted core):
 =========== ====== =========== =========== ===========
 Corner      Temp   Code 0      Code 16     Code 31
 =========== ====== =========== =========== ===========
-tt_27C_1v80 0 C    1.7819 MHz  2.4483 MHz  3.2961 MHz
-tt_27C_1v80 27 C   1.7941 MHz  2.4689 MHz  3.3270 MHz
-tt_27C_1v80 85 C   1.7952 MHz  2.4761 MHz  3.3415 MHz
-ss_0C_1v62  0 C    1.3985 MHz  1.9327 MHz  2.6209 MHz
-ss_0C_1v62  45 C   1.4105 MHz  1.9539 MHz  2.6537 MHz
-ss_0C_1v62  85 C   1.4080 MHz  1.9532 MHz  2.6551 MHz
-ff_85C_1v98 0 C    2.3540 MHz  3.2132 MHz  4.2934 MHz
-ff_85C_1v98 45 C   2.3767 MHz  3.2521 MHz  4.3519 MHz
-ff_85C_1v98 65 C   2.3780 MHz  3.2565 MHz  4.3598 MHz
-ff_85C_1v98 85 C   2.3747 MHz  3.2542 MHz  4.3585 MHz
+tt_27C_1v80 0 C    1.8041 MHz  2.4681 MHz  3.2955 MHz
+tt_27C_1v80 27 C   1.8132 MHz  2.4830 MHz  3.3170 MHz
+tt_27C_1v80 85 C   1.8081 MHz  2.4796 MHz  3.3143 MHz
+ss_0C_1v62  0 C    1.4143 MHz  1.9485 MHz  2.6223 MHz
+ss_0C_1v62  45 C   1.4230 MHz  1.9633 MHz  2.6444 MHz
+ss_0C_1v62  85 C   1.4177 MHz  1.9578 MHz  2.6377 MHz
+ff_85C_1v98 0 C    2.3846 MHz  3.2339 MHz  4.2814 MHz
+ff_85C_1v98 45 C   2.3995 MHz  3.2592 MHz  4.3187 MHz
+ff_85C_1v98 65 C   2.3976 MHz  3.2582 MHz  4.3180 MHz
+ff_85C_1v98 85 C   2.3913 MHz  3.2509 MHz  4.3092 MHz
 =========== ====== =========== =========== ===========
 
-No code moves by more than 0.98% against 27 C, and the largest step is
-2.239%. Untrimmed f0 peaks inside the range, near 65 C, and not at either end.
-Code 0 at ff_85C_1v98 is highest there (2.3780 MHz), 0.92% below the 2.40 MHz
-budget and 1.9% below the specification's 2.425 MHz, while the codes bench
+No code moves by more than 0.68% against 27 C, and the largest step is
+2.221%. Untrimmed f0 peaks inside the range, near 45 C, and not at either end.
+Code 0 at ff_85C_1v98 is highest there (2.3995 MHz), just below the 2.40 MHz
+budget and 1.05% below the specification's 2.425 MHz, while the codes bench
 checks 0 C and 85 C only. Code 31 is lowest at ss_0C_1v62 and 0 C
-(2.6209 MHz). The model follows the codes bench's 0 C and 85 C figures
-within 0.3%.
+(2.6223 MHz). The same record reads every corner and temperature again with
+the MIM overlap that Magic counts taken out (the silicon reading, see Results
+of the extracted macro).
 
 ``make model-yield`` trims 1000 model dice (seed 1) with the production search
 on the model's phase less the compression offset, and counts the share whose
@@ -159,12 +161,12 @@ passives, and moves each parameter from the tt fit towards the ss or ff fit.
 R1 and Rs follow the resistor draw, C1 and the MIM units the capacitor draw,
 and Gm follows 1/R of the bias times its transistor share. Mismatch is drawn
 per unit device with the spread of 16 samples of the kit's tt_mm section
-(1.64% for a DAC sink, 0.41% for an R1 segment, 0.47% for an Rs segment,
+(1.60% for a DAC sink, 0.37% for an R1 segment, 0.51% for an Rs segment,
 0.07% for a C unit and 1.35% for the bias current). All 1000 dice trim within
-±1.5%: trimmed f0 runs from −1.08% to +1.02% (σ 0.55%), at codes 6 to 25.
-The OTA's pfet mirror, which carries the largest share of the spread of
+±1.5%: trimmed f0 runs from −0.98% to +1.08% (σ 0.55%), at codes 6 to 25.
+The DDA's tails and the OTA's mirror, which carry most of the spread of
 untrimmed f0 over the transistor samples (see the note on brackets under
-mismatch), is not among the drawn units, so the model's dice spread less
+mismatch), are not among the drawn units, so the model's dice spread less
 before the trim than the transistor samples do.
 The dice reach the corners' own codes (2 and 28) only at 3σ, so the corners
 themselves stay the rows of the trim bench.

@@ -17,10 +17,10 @@ the extracted core, with kelf_bias and kelf_ref as schematics.
 ========================== ======== ===============================================
 Term                       Value    Basis
 ========================== ======== ===============================================
-k                          0.0302   least-squares fit of Gm(code)/Gm(0), OTA bench
+k                          0.0295   least-squares fit of Gm(code)/Gm(0), OTA bench
 m                          0.0158   least-squares fit of C(code)/C(0), C-array bench
-k in the macro             0.0279   fit of (f0(code)/f0(0))² to the law, codes bench
-m in the macro             0.0148   fit of (f0(code)/f0(0))² to the law, codes bench
+k in the macro             0.0278   fit of (f0(code)/f0(0))² to the law, codes bench
+m in the macro             0.0143   fit of (f0(code)/f0(0))² to the law, codes bench
 ========================== ======== ===============================================
 
 The fit in the macro holds the 32 measured centre frequencies within 0.15% at
@@ -40,7 +40,7 @@ DAC bits                     1, 2, 4, 8 and 16 unit sinks                       
 C array, fixed part          three 21.11 um MIM squares                         5.71 pF array at code 0
 C array, switched units      31 MIM squares of 6.80 um, top plate on out        95.7 fF a code
 C1                           four 25.08 um MIM squares                          5.11 pF
-Rs                           four res_high_po_1p41, l=13.76, in parallel        860 Ω, lead 3.96° at 2.5 MHz
+Rs                           four res_high_po_1p41, l=13.76, in parallel        860 Ω, lead 3.95° at 2.5 MHz
 ============================ ================================================== ==========================
 
 The base sets k, because the tail current rises by 1/30 of its code-0 value per
@@ -59,17 +59,19 @@ tt_27C_1v80``, schematic).
 ==== ========= ======= ================ ============== ====== ======= ===========
 Code Tail (uA) Gm (uS) Gm(code)/Gm(0)   1 + k·code     gm/ID  Rz (kΩ) Gm·Rz
 ==== ========= ======= ================ ============== ====== ======= ===========
-0    6.49      83.7    1.000            1.000          26.1   679     56.8
-1    6.70      86.3    1.031            1.030          26.1   658     56.8
-8    8.21      104.3   1.246            1.242          25.7   546     56.9
-16   9.94      124.5   1.487            1.483          25.4   458     57.0
-24   11.66     144.4   1.724            1.725          25.1   396     57.2
-31   13.17     161.6   1.929            1.936          24.9   355     57.3
+0    6.49      81.9    1.000            1.000          26.1   595     48.7
+1    6.70      84.3    1.030            1.030          26.1   582     49.0
+8    8.21      101.6   1.241            1.236          25.7   504     51.1
+16   9.94      120.8   1.476            1.472          25.4   441     53.2
+24   11.66     139.7   1.707            1.708          25.1   394     55.1
+31   13.17     155.9   1.905            1.914          24.8   363     56.6
 ==== ========= ======= ================ ============== ====== ======= ===========
 
-Gm follows the tail current to a power of about 0.93, because the input pair
-sits in moderate inversion, and the straight line stays within 0.35% of the
-measured Gm at every code.
+Gm follows the tail current to a power of about 0.91, because the input pair
+sits in moderate inversion, and the straight line stays within 0.45% of the
+measured Gm at every code. The pfet mirror's source resistors in res_high_po
+lower Rz, so Gm·Rz runs from 48.7 at code 0 to 56.6 at code 31, against
+about 57 at every code before them.
 
 C against code
 --------------
@@ -186,9 +188,10 @@ compresses, which lowers the phase by about 1.3 degrees against a 4 mVpp tone,
 so the target is taken from transients and not from the AC phase.
 ``python3 -m kelf.trim target --core build/extracted/kelf_core.spice`` at
 tt_27C_1v80 (extracted core, bias and reference as schematics) measures codes
-14 to 20, fits the phase against ln(f0/2.5 MHz) and gives −3.123 degrees
-(slope 181.3 degrees, largest residual 0.03 degrees). The procedure uses
-−3.12 degrees. The schematic core gave −3.20 degrees.
+14 to 20, fits the phase against ln(f0/2.5 MHz) and gives −2.983 degrees
+(slope 194 degrees, largest residual 0.04 degrees). The procedure uses
+−2.98 degrees. Before the buffers, the OTA's mirror and R1 changed, the same
+run gave −3.123 degrees, and the schematic core −3.20 degrees.
 
 Source
 ------

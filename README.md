@@ -12,7 +12,7 @@ binary group of MIM units out of C, so that
 
     f0(code) = f0(0)·sqrt((1 + k·code)/(1 − m·code))
 
-with k = 0.0279 and m = 0.0148 in the macro with its core extracted (see Trim law).
+with k = 0.0278 and m = 0.0143 in the macro with its core extracted (see Trim law).
 
 ```
  in ──────────────────► V ┐
@@ -82,11 +82,11 @@ extracted macro, and the drawn core in Layout of the core.
 | kelf_ref | vdd vss nbias vref fb | res_high_po divider with a tap for the cascodes, RC filter, unity-gain buffer with a cascoded nfet_01v8_lvt pair |
 | kelf_core | vdd vss in out vref nbias w fb trim4 trim3 trim2 trim1 trim0 | OTA, DDA, trim DAC, C1 with Rs, R1 and the C array; drawn (see Layout of the core) |
 | kelf_ota | vdd vss vp vn z tail | five-transistor OTA, nfet_01v8_lvt pair at gm/ID near 25, pfet mirror degenerated in res_high_po |
-| kelf_dda | vdd vss nbias z v fb vref w | two-stage Miller differential-difference buffer |
+| kelf_dda | vdd vss nbias z v fb vref w | two-stage Miller differential-difference buffer, its tails on a diode of their own |
 | kelf_dac | vdd vss nbias tail trim4 trim3 trim2 trim1 trim0 | 30 base units and binary groups of 1 to 16 units steered to the tail |
 | kelf_c1 | z vss | Rs (860 Ω) in series with C1 (5.1 pF) |
-| kelf_carray | vdd vss out trim4 trim3 trim2 trim1 trim0 | fixed MIM part and 31 switched 96 fF units, top plates on out |
-| kelf_trim | clk rst_n start stored_code[4:0] phase[7:0] phase_code[4:0] phase_valid measure trim[4:0] done | trim search in synthesisable SystemVerilog (rtl/kelf_trim.sv), 50 MHz clock, run through the stock OpenROAD flow on sky130_fd_sc_hd |
+| kelf_carray | vdd vss out trim4 trim3 trim2 trim1 trim0 | fixed MIM part and 31 switched 96 fF units, top plates on out, each with its own plate and switch |
+| kelf_trim | clk rst_n start stored_code[4:0] phase[7:0] phase_code[4:0] phase_valid measure trim[4:0] done timeout | trim search in synthesisable SystemVerilog (rtl/kelf_trim.sv), 50 MHz clock, run through the stock OpenROAD flow on sky130_fd_sc_hd |
 
 The input must sit within 50 mV of VDD/2, and the output may be loaded by at
 most 0.2 pF and no DC path. The circuits are hand-written SPICE in spice/,
