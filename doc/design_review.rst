@@ -318,8 +318,10 @@ which are not built yet. They stand in signoff/pending under their own keys.
      - risks buffer_stability
      - Fixed: 18 output sinks in place of 14 (about 43 µA more) and a
        narrower second stage and mirror. buffer_loop gives at least 66.1° at
-       every corner and crossing (ss_0C_1v62 with the passives low). The loop reader reports every crossing in
-       both directions. The rising one is the resonator's pole pair seen
+       every corner and crossing (ss_0C_1v62 with the passives low). The
+       sinks take the supply current to 358.2 µA at tt_27C_1v80, over the
+       plan's 350 µA (signoff/pending). The loop reader reports every
+       crossing in both directions. The rising one is the resonator's pole pair seen
        from the buffer's port, about 90° − atan(Q) from 180°, so it is
        printed apart from pm_deg and gates nothing (see the note on the
        rising crossing of the buffer's loop).
@@ -343,8 +345,8 @@ which are not built yet. They stand in signoff/pending under their own keys.
        and supply ripple was never measured.
      - risks f0_drift and supply rejection
      - Measured: without Rx the trimmed supply term is +2.34%, against
-       −0.16% with it, so Rx stays, with a MIM filter at its middle. The
-       ripple bench gives 27.6 to 30.7 dB at out and 6.4 to 6.7 dB against
+       −0.111% with it, so Rx stays, with a MIM filter at its middle. The
+       ripple bench gives 28.1 to 31.1 dB at out and 6.31 to 6.62 dB against
        VDD/2 at 2.5 MHz, because the reference's filter holds vref still
        while VDD/2 moves. The filter on Rx changes these by less than 0.1 dB.
        The 20 dB budget against VDD/2 stays open in signoff/pending (see the
