@@ -3,8 +3,39 @@ Run times
 
 These are measured figures, not gates. They come from one run of .ci/run in a
 fresh clone with an empty HOME on an 8-core machine with nothing else running,
-at commit 5b234e0, with the core drawn and extracted, the trim logic in the
-loop of the trim bench, the model bench and the stock flow of kelf_trim.
+at commit a45e63c, with the core drawn and extracted, the trim logic in the
+loop of the trim bench, the model bench, the stock flow of kelf_trim and the
+two bracket rows over mismatch at the slow and fast corners. The run's folder
+was /tmp/ci.run; its wall time is the difference of two ``date +%s`` stamps
+taken before and after .ci/run.
+
+========================================== ===========
+Step                                       Wall time
+========================================== ===========
+whole .ci/run (packages, layout, pytest,   8 min 51 s
+signoff on both configurations)
+pytest (209 tests)                         17 s
+signoff run signoff/kelf.toml, spec group  396 s
+signoff run signoff/kelf.toml, faults      78 s
+signoff run signoff/kelf_core.toml         about 38 s (pex 2 s, lvs 2 s,
+                                           drc 5 s, spec 25 s, faults 4 s)
+========================================== ===========
+
+The spec group ran 27 rows: the trim bench (kelf_trim in the loop through
+d_cosim), the operate, codes, offset, buffer_loop, reference_loop, startup
+and model benches at the three corners, the operate bench at the four supply
+and temperature combinations of each corner, the codes bench at 0 C and 85 C
+of each corner, 10 (trim, codes) or 40 (offset) mismatch samples at typical,
+10 mismatch samples of the codes bench at ss_0C_1v62 and at ff_85C_1v98, and
+the logic benches and the flow once each. The faults group reran the rows of
+three planted faults. Both configurations ended in SIGNOFF PASS. The CPU time
+of this run was not measured. The plan's budget for CI on 8 cores is at most 25 minutes.
+
+At commit 615ca3c the whole .ci/run took 12 min 42 s in a fresh clone; the
+times of its steps were not kept in this checkout.
+
+Earlier run at commit 5b234e0, before the review's repairs and the bracket
+rows over mismatch:
 
 ========================================== ===========
 Step                                       Wall time

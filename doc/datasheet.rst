@@ -44,7 +44,7 @@ binary group of MIM units out of C, so that
 
    f_0(\mathrm{code}) = f_0(0)\,\sqrt{\frac{1 + k\,\mathrm{code}}{1 - m\,\mathrm{code}}}
 
-with k = 0.0279 and m = 0.0148 in the macro (codes bench at tt_27C_1v80,
+with k = 0.0278 and m = 0.0143 in the macro (codes bench at tt_27C_1v80,
 extracted core).
 
 Pins
@@ -80,32 +80,45 @@ Trim                         once, at 27 C and 1.8 V
 Characteristics
 ---------------
 
-From ``signoff run signoff/kelf.toml`` at tt_27C_1v80, ss_0C_1v62 (res and cap
-high) and ff_85C_1v98 (res and cap low), with 10 fixed-seed mismatch samples at
-typical (40 for the offset). The specification's limit is in the second
-column.
+From ``signoff run signoff/kelf.toml`` in the CI run of Run times at commit
+a45e63c, at tt_27C_1v80, ss_0C_1v62 (res and cap high) and ff_85C_1v98 (res
+and cap low), with 10 fixed-seed mismatch samples at typical (40 for the
+offset) and 10 at ss_0C_1v62 and ff_85C_1v98 for the brackets under
+mismatch. The specification's limit is in the second column.
 
 ========================================== ==================== ============================= ==================
 Quantity                                   Limit                Measured                      Source
 ========================================== ==================== ============================= ==================
-f0 after trim, every corner                2.4625 to 2.5375 MHz 2.4740 to 2.5175 MHz          extracted core
-f0 after trim, 10 mismatch samples         2.4625 to 2.5375 MHz 2.4787 to 2.5157 MHz          extracted core
-Kept code                                                       2 (ff), 17 (tt), 28 (ss)      extracted core
-Q after trim                               1.2 to 2.0           1.470 to 1.621                extracted core
-f0 at code 0, 0 C and 85 C                 at most 2.425 MHz    at most 2.3743 MHz            extracted core
-f0 at code 31, 0 C and 85 C                at least 2.575 MHz   at least 2.6265 MHz           extracted core
-Largest code step                          at most 2.5%         2.229%                        extracted core
-Gain at 2.5 MHz after trim                 −1.5 to 1.5 dB       0.587 to 1.152 dB             extracted core
-f0 over 0 to 85 C and 1.62 to 1.98 V       ±5% (stretch ±3%)    −1.87% to +0.99%              extracted core
-THD, 40 mVpp at f0                         at most −40 dBc      −60.4 to −56.2 dBc            extracted core
-Supply current, tt, trimmed                at most 450 µA       277.5 µA                      extracted core
-Output noise at f0 (stretch, .noise)       at most 150 nV/√Hz   61.6 to 98.6 nV/√Hz           extracted core
-Output offset, 3σ of 40 samples            ±15 mV               −6.85 mV, +6.23 mV            extracted core
-Buffer phase margin                        at least 60 deg      62.2 to 78.7 deg              extracted core
-Reference phase margin                     at least 60 deg      80.6 to 82.0 deg              extracted core
-Start-up after 1 µs and 100 µs ramps       at most 20 µs        5.90 to 9.05 µs               extracted core
-Model f0 against transistors               ±2%                  −0.249% to +0.038%            model
+f0 after trim, every corner                2.4625 to 2.5375 MHz 2.4778 to 2.4973 MHz          extracted core
+f0 after trim, 10 mismatch samples         2.4625 to 2.5375 MHz 2.4781 to 2.5217 MHz          extracted core
+Kept code                                                       2 (ff), 16 (tt), 28 (ss)      extracted core
+Q after trim                               1.2 to 2.0           1.566 to 1.715                extracted core
+f0 at code 0, 0 C and 85 C                 at most 2.425 MHz    at most 2.3893 MHz            extracted core
+f0 at code 31, 0 C and 85 C                at least 2.575 MHz   at least 2.6203 MHz           extracted core
+f0 at code 0, ff, 10 mismatch samples      at most 2.425 MHz    2.3720 to 2.4042 MHz          extracted core
+f0 at code 31, ss, 10 mismatch samples     at least 2.575 MHz   2.5968 to 2.6448 MHz          extracted core
+Largest code step                          at most 2.5%         2.199%                        extracted core
+Largest code step, 10 mismatch samples     at most 2.5%         2.201%                        extracted core
+Gain at 2.5 MHz after trim                 −1.5 to 1.5 dB       0.728 to 1.179 dB             extracted core
+f0 over 0 to 85 C and 1.62 to 1.98 V       ±5% (stretch ±3%)    −1.65% to −0.38%              extracted core
+THD, 40 mVpp at f0                         at most −40 dBc      −61.4 to −60.4 dBc            extracted core
+Supply current, tt, trimmed                at most 450 µA       358.2 µA                      extracted core
+Output noise at f0 (stretch, .noise)       at most 150 nV/√Hz   61.7 to 96.6 nV/√Hz           extracted core
+Output offset, 3σ of 40 samples            ±15 mV               −5.83 mV, +6.84 mV            extracted core
+Buffer phase margin                        at least 60 deg      68.4 to 79.7 deg              extracted core
+Reference phase margin                     at least 60 deg      75.1 to 79.2 deg              extracted core
+Start-up after 1 µs and 100 µs ramps       at most 20 µs        4.93 to 7.60 µs               extracted core
+Model f0 against transistors               ±2%                  +0.074% to +0.134%            model
+Supply ripple at 2.5 MHz, against VDD/2                         6.31 to 6.62 dB               extracted core
+Supply ripple at 2.5 MHz, on out alone                          28.1 to 31.1 dB               extracted core
 ========================================== ==================== ============================= ==================
+
+The two supply ripple lines come from ``make ripple`` at the three corners
+(10 mV on vdd through 1 Ω with 1 nF to vss, code 16), outside sign-off; the
+specification sets no limit on them, and the plan's 20 dB against VDD/2 is
+missed (see Results of the extracted macro). The brackets under mismatch
+keep every sample within the limit; their mean and 3σ are in the same
+document.
 
 The crossings of the specification's ranges (ss at 85 C and 1.62 V, ff at 0 C
 and 1.98 V, ff at 85 C and 1.62 V, and the passive corners against the
@@ -195,8 +208,8 @@ clock that is still taken, never, or one clock after it, at one of their
 measurements. It finds no failure against the Python
 search, and the reset test finds no unknown output. The stock OpenROAD flow at the slow
 (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5% derate
-routes with no violation, with 6.283 ns of setup slack and 0.140 ns of hold
-slack. The fast corner is the kit's 1.95 V Liberty view with nominal RC, the
+routes with no violation, with 6.277 ns of setup slack and 0.135 ns of hold
+slack (flow rows of the CI run of Run times). The fast corner is the kit's 1.95 V Liberty view with nominal RC, the
 fastest view the kit has, so hold is not timed at the 1.98 V end of the
 macro's supply or at minimum RC. In the trim bench kelf_trim runs in the loop with the transistors
 through ngspice's d_cosim, and the bench fails unless its kept code is the one

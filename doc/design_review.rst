@@ -59,8 +59,8 @@ First reading
      - blocks q_trim
      - Q is centred at typical by the ratio of C to C1 (C1 = 5.5 pF). Switching
        the trim units out of C rather than C1 (R4 below) keeps R1·C nearly
-       constant after trim. The trim bench gives Q from 1.470 to 1.620 over
-       the corners (extracted core).
+       constant after trim. The trim bench gives Q from 1.566 to 1.715 over
+       the corners (extracted core, CI run of Run times).
      - trim bench (q at every corner)
    * - DR5
      - A two-stage Miller buffer cannot give the 0.9 GHz that a 0.4° excess
@@ -181,15 +181,16 @@ Review of the assembled macro
      - The untrimmed corner spread was cut by the supply compensation of the
        bias (E4) and the raised temperature slope (E3), and the trim re-sized
        on the extracted core (30 base units, 6.80 um C units, fixed part of
-       21.11 um). Code 0 stays at or below 2.40 MHz and code 31 at or above
-       2.60 MHz at tt, ss and ff at 0 C and 85 C with at least 1.02% to spare,
-       and every step is at most 2.243% at the corners and 2.282% over 10
-       mismatch samples at each corner and temperature. Code 16 is re-centred
-       on the extraction. Mismatch on top of the ss and ff corners spreads the
-       brackets beyond the corners' own. The bias's 32 units a side halve its
-       share, but code 31 still falls to 2.5682 MHz in one sample at
-       ss_0C_1v62, mostly through the OTA's pfet mirror (see the note on
-       brackets under mismatch), which stays open in signoff/pending.
+       21.11 um), later re-sized again with the C array's own plates (F7).
+       In the CI run of Run times (commit a45e63c) code 0 stays at or below
+       2.40 MHz and code 31 at or above 2.60 MHz at tt, ss and ff at 0 C and
+       85 C, with 0.45% to spare at the least (code 0 at ff_85C_1v98, 85 C),
+       and every step is at most 2.1987% at the corners and 2.2007% over the
+       10 mismatch samples at typical. Code 16 is re-centred on the
+       extraction. Mismatch on top of the ss and ff corners spreads the
+       brackets beyond the corners' own; the rows of F6 hold every sample
+       within the specification, and what is left open is in
+       signoff/pending (budget_bracket_crossings, budget_bracket_silicon).
      - codes bench with ``at`` temperatures 0 C and 85 C (rows
        code0_bracket_temps and code31_bracket_temps), ``make crossings``,
        ``make capture`` at the three corners (see Results of the extracted

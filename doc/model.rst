@@ -53,45 +53,46 @@ then simulates the whole macro on the transistors (extracted core, bias and
 reference as schematics) at codes 0, 16 and 31. It prints f0_error_pct, the
 worst f0_model/f0_transistors − 1, and every fitted parameter.
 
-Agreement, from the model bench of ``signoff run signoff/kelf.toml`` (model
-against the extracted core):
+Agreement, from the model bench of ``signoff run signoff/kelf.toml`` in the
+CI run of Run times at commit a45e63c (model against the extracted core):
 
 ============ ======== ======== ======== ============ =======================
 Corner       Code 0   Code 16  Code 31  f0_error_pct Q at code 16, model
                                                      against transistors
 ============ ======== ======== ======== ============ =======================
-tt_27C_1v80  +0.038%  −0.042%  −0.198%  −0.198       1.595 against 1.607
-ss_0C_1v62   −0.015%  −0.083%  −0.213%  −0.213       1.526 against 1.532
-ff_85C_1v98  +0.014%  −0.079%  −0.249%  −0.249       1.691 against 1.714
+tt_27C_1v80  +0.120%  +0.134%  +0.115%  0.1345       1.688 against 1.710
+ss_0C_1v62   +0.074%  +0.083%  +0.078%  0.0826       1.605 against 1.620
+ff_85C_1v98  +0.085%  +0.088%  +0.083%  0.0883       1.807 against 1.842
 ============ ======== ======== ======== ============ =======================
 
-The error grows towards code 31 and has not been traced to a part. Wiring
-that the model leaves out (the OTA's tail and mirror nodes, the DDA's inner
-nodes, R1's capacitance to the substrate) is the likely cause.
+The model reads f0 0.07% to 0.13% high, nearly the same at every code, and
+its Q 1% to 2% low. Before the review's repairs the error grew towards code
+31 (−0.25% at ff_85C_1v98, commit 5b234e0); it no longer does. Neither the
+old slope nor the error that remains has been traced to a part.
 
 Fitted parameters from the same runs:
 
 ====================== ============ ============ ============
 Parameter              tt_27C_1v80  ss_0C_1v62   ff_85C_1v98
 ====================== ============ ============ ============
-Gm0 at code 0          82.4 µS      69.9 µS      101.1 µS
-Gm0 at code 16         122.5 µS     103.8 µS     150.8 µS
-Gm0 at code 31         159.0 µS     134.6 µS     196.0 µS
-τ at code 16           2.80 ns      3.35 ns      2.19 ns
-Rz at code 16          466 kΩ       559 kΩ       363 kΩ
-Cz at code 16          86.8 fF      93.3 fF      80.5 fF
-β+                     0.99948      0.99957      0.99939
-β−                     0.99913      0.99911      0.99901
-R1                     19.08 kΩ     21.27 kΩ     16.93 kΩ
+Gm0 at code 0          87.0 µS      74.0 µS      106.0 µS
+Gm0 at code 16         128.4 µS     109.1 µS     156.7 µS
+Gm0 at code 31         165.6 µS     140.7 µS     202.3 µS
+τ at code 16           2.52 ns      2.97 ns      2.06 ns
+Rz at code 16          421 kΩ       485 kΩ       343 kΩ
+Cz at code 16          66.5 fF      71.9 fF      61.1 fF
+β+                     0.99940      0.99949      0.99928
+β−                     0.99905      0.99903      0.99891
+R1                     20.00 kΩ     22.30 kΩ     17.75 kΩ
 Rs                     860 Ω        959 Ω        763 Ω
 C1                     5.10 pF      5.73 pF      4.51 pF
 C array, fixed part    2.71 pF      3.05 pF      2.39 pF
 C array, unit          96.6 fF      110.7 fF     83.6 fF
-Output noise, code 16  77.3 nV/√Hz  76.0 nV/√Hz  84.3 nV/√Hz
-Output offset, code 16 −0.71 mV     −3.86 mV     +3.42 mV
+Output noise, code 16  76.1 nV/√Hz  73.1 nV/√Hz  85.0 nV/√Hz
+Output offset, code 16 +0.36 mV     −2.96 mV     +4.41 mV
 ====================== ============ ============ ============
 
-The extracted wiring adds 206 fF on out, 57 fF on z, 89 fF on w and 94 fF on
+The extracted wiring adds 207 fF on out, 51 fF on z, 102 fF on w and 95 fF on
 vref (vref with the 30 fF wire load of kelf, which stays schematic).
 
 Target phase and compression

@@ -103,14 +103,15 @@ Centre frequency against code
 The codes bench runs the whole macro at all 32 codes and reads f0 and Q at the
 gain peak of each AC run. Each corner runs at its own temperature and supply;
 figures from the extracted core with kelf_bias and kelf_ref as schematics
-(the codes runs of ``make plots``).
+(codes rows of ``signoff run signoff/kelf.toml`` in the CI run of Run times,
+commit a45e63c).
 
 =============================== ========== =========== ============ ======
 Corner                          Code 0     Code 31     Largest step Span
 =============================== ========== =========== ============ ======
-tt_27C_1v80                     1.7934 MHz 3.3336 MHz  2.187%       1.859
-ss_0C_1v62                      1.3988 MHz 2.6265 MHz  2.229%       1.878
-ff_85C_1v98                     2.3743 MHz 4.3694 MHz  2.166%       1.840
+tt_27C_1v80                     1.8110 MHz 3.3132 MHz  2.162%       1.830
+ss_0C_1v62                      1.4132 MHz 2.6203 MHz  2.199%       1.854
+ff_85C_1v98                     2.3893 MHz 4.3056 MHz  2.117%       1.802
 =============================== ========== =========== ============ ======
 
 The step is largest at the two ends of the code range and smallest near
@@ -119,27 +120,27 @@ the code rises. The passive corners move the steps because the MIM moves while
 the load and the OTA's input on the output node do not. DAC unit mismatch
 moves single steps most at the binary carries (codes 7 to 8 and 15 to 16). The
 largest step over the 10 mismatch samples of ``signoff run signoff/kelf.toml``
-is 2.241% (tt_27C_1v80, sample 9); the samples at 0 C and 85 C are in the note
+is 2.2007% (tt_27C_1v80, sample 6); the samples at 0 C and 85 C are in the note
 on widening the trim span. These set the span, since every step must stay at
 most 2.3% at every corner and over the mismatch samples.
 
-Code 16 gives 2.4699 MHz at tt_27C_1v80 on the extracted core, 1.2% below
-2.5 MHz, so that the two worst brackets below keep nearly equal margins (see
-Layout of the core for the re-centring).
+Code 16 gives 2.4797 MHz at tt_27C_1v80 on the extracted core (model bench
+of the same run), 0.81% below 2.5 MHz, so that the two worst brackets below
+keep nearly equal margins (see Layout of the core for the re-centring).
 
 After the production trim, ``signoff run signoff/kelf.toml`` (trim bench,
-extracted core) kept:
+extracted core, same run) kept:
 
 ============== ===== ========== ======
 Corner         Code  f0         Q
 ============== ===== ========== ======
-tt_27C_1v80    17    2.5175 MHz 1.604
-ss_0C_1v62     28    2.4841 MHz 1.470
-ff_85C_1v98    2     2.4740 MHz 1.621
+tt_27C_1v80    16    2.4797 MHz 1.710
+ss_0C_1v62     28    2.4778 MHz 1.566
+ff_85C_1v98    2     2.4973 MHz 1.715
 ============== ===== ========== ======
 
-Over its 10 mismatch samples at tt_27C_1v80 the trim kept codes 16 to 18, with
-f0 from 2.4787 to 2.5157 MHz and Q from 1.5728 to 1.6254.
+Over its 10 mismatch samples at tt_27C_1v80 the trim kept codes 16 and 17,
+with f0 from 2.4781 to 2.5217 MHz and Q from 1.6962 to 1.7267.
 
 Brackets over temperature
 -------------------------
@@ -149,23 +150,26 @@ design budgets, 1% inside the specification's 2.425 and 2.575 MHz) at 0 C and
 85 C of every corner, with the corner's own supply. The rows
 code0_bracket_temps and code31_bracket_temps hold the limits at both
 temperatures. The margin is the distance from the budget, and that from the
-limit in parentheses. Extracted core, ``signoff sim signoff/kelf.toml codes
---corner tt_27C_1v80,ss_0C_1v62,ff_85C_1v98 --at temp=0,85``:
+limit in parentheses. Extracted core, the rows code0_bracket_temps and
+code31_bracket_temps in the same run:
 
 =========== ====== ====== =========== =========== ===========================
 Corner      Temp   Supply Code 0      Code 31     Margin of the nearer bracket
 =========== ====== ====== =========== =========== ===========================
-tt          0 C    1.80 V 1.7813 MHz  3.3030 MHz  25.8% (26.5%), code 0
-tt          85 C   1.80 V 1.7949 MHz  3.3478 MHz  25.2% (26.0%), code 0
-ss          0 C    1.62 V 1.3988 MHz  2.6265 MHz  1.02% (2.00%), code 31
-ss          85 C   1.62 V 1.4080 MHz  2.6595 MHz  2.29% (3.28%), code 31
-ff          0 C    1.98 V 2.3527 MHz  4.3051 MHz  1.97% (2.98%), code 0
-ff          85 C   1.98 V 2.3743 MHz  4.3694 MHz  1.07% (2.09%), code 0
+tt          0 C    1.80 V 1.8019 MHz  3.2925 MHz  24.92% (25.70%), code 0
+tt          85 C   1.80 V 1.8064 MHz  3.3091 MHz  24.73% (25.51%), code 0
+ss          0 C    1.62 V 1.4132 MHz  2.6203 MHz  0.78% (1.76%), code 31
+ss          85 C   1.62 V 1.4165 MHz  2.6335 MHz  1.29% (2.27%), code 31
+ff          0 C    1.98 V 2.3820 MHz  4.2801 MHz  0.75% (1.77%), code 0
+ff          85 C   1.98 V 2.3893 MHz  4.3056 MHz  0.45% (1.47%), code 0
 =========== ====== ====== =========== =========== ===========================
 
-Every bracket keeps more than 1% to its budget. Untrimmed f0 at tt_27C_1v80 and
-1.8 V barely moves with temperature: from 0 C to 85 C code 0 rises by
-+0.009 %/K and code 31 by +0.016 %/K (taken against the 27 C value). The
+Every bracket meets its budget and keeps at least 1.47% to the
+specification's limit. The thinnest are code 0 at ff_85C_1v98, 0.45% beyond
+the budget at 85 C, and code 31 at ss_0C_1v62, 0.78% beyond it at 0 C; their
+spread under mismatch is in Results of the extracted macro. Untrimmed f0 at tt_27C_1v80 and 1.8 V barely moves with
+temperature: from 0 C to 85 C code 0 rises by +0.003 %/K and code 31 by
++0.006 %/K (taken against the 27 C value). The
 high_po resistors of the resonator rise by about +0.05 %/K in the kit's model,
 and Gm·Rb rises by +0.114 %/K (see the note on the bias temperature slope), so
 the two nearly cancel in f0.

@@ -27,44 +27,49 @@ with k = 0.0278 and m = 0.0143 in the macro with its core extracted (see Trim la
 ## Results
 
 The figures below come from `signoff run signoff/kelf.toml` in the CI run of
-Run times, with kelf_core extracted from its layout (`make extract`,
-capacitance only) and kelf_bias and kelf_ref as schematics with junction areas
-and estimated wire loads, at tt_27C_1v80, ss_0C_1v62 and ff_85C_1v98 and fixed-seed mismatch
-samples at typical. The trim bench runs the trim logic kelf_trim in the loop
-with the transistors through ngspice's d_cosim, and its kept code is compared
-with the Python procedure's. The core's own row comes from `signoff run
-signoff/kelf_core.toml` on the same extraction. The model row compares the
-Python model (see Model) with the transistors, and the logic and flow rows
-judge the RTL and its stock OpenROAD flow.
+Run times at commit a45e63c, with kelf_core extracted from its layout (`make
+extract`, capacitance only) and kelf_bias and kelf_ref as schematics with
+junction areas and estimated wire loads, at tt_27C_1v80, ss_0C_1v62 and
+ff_85C_1v98 and fixed-seed mismatch samples at typical, and at ss_0C_1v62 and
+ff_85C_1v98 for the two bracket rows under mismatch. Signoff labels every
+figure of this configuration "met on the schematic" because kelf_bias and
+kelf_ref have no layout. The trim bench runs the trim logic kelf_trim in the
+loop with the transistors through ngspice's d_cosim, and its kept code is
+compared with the Python procedure's. The core's own row comes from `signoff
+run signoff/kelf_core.toml` on the same extraction. The model row compares
+the Python model (see Model) with the transistors, and the logic and flow
+rows judge the RTL and its stock OpenROAD flow.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| f0 after trim, every process corner | 2.4625 to 2.5375 MHz | 2.4740 MHz | ff_85C_1v98, code 2 (range 2.4740 to 2.5175) | met, extracted core |
-| f0 after trim, 10 mismatch samples | 2.4625 to 2.5375 MHz | 2.4787 MHz | tt_27C_1v80 sample 7, codes 16 to 18 (range 2.4787 to 2.5157) | met, extracted core |
-| Q after trim | 1.2 to 2.0 | 1.470 | ss_0C_1v62 (range 1.470 to 1.621) | met, extracted core |
-| Q after trim, 10 mismatch samples | 1.2 to 2.0 | 1.573 | tt_27C_1v80 sample 6 (range 1.573 to 1.625) | met, extracted core |
-| f0 at code 0, at 0 C and 85 C | at most 2.425 MHz | 2.3743 MHz | ff_85C_1v98, 85 C | met, extracted core |
-| f0 at code 31, at 0 C and 85 C | at least 2.575 MHz | 2.6265 MHz | ss_0C_1v62, 0 C | met, extracted core |
-| largest code step | at most 2.5% | 2.229% | ss_0C_1v62 | met, extracted core |
-| largest code step, 10 mismatch samples | at most 2.5% | 2.241% | tt_27C_1v80, sample 9 | met, extracted core |
-| core code step (kelf_core.toml) | at most 2.5% | 2.229% | ss_0C_1v62 | met, extracted core |
-| gain at 2.5 MHz, typical (function_tt) | -1.5 to 1.5 dB | 0.886 dB | tt_27C_1v80 | met, extracted core |
-| gain at 2.5 MHz, every corner | -1.5 to 1.5 dB | 1.152 dB | ff_85C_1v98 (range 0.587 to 1.152 dB) | met, extracted core |
-| f0 over 0 to 85 C and 1.62 to 1.98 V | -5% to 5% | -1.87% | ff_85C_1v98 trimmed, 0 C, 1.98 V (range -1.87 to +0.99) | met, extracted core |
-| f0 over supply and temperature (stretch) | -3% to 3% | -1.87% | as above | met, extracted core |
-| THD, 40 mVpp at f0 | at most -40 dBc | -56.2 dBc | ff_85C_1v98 (range -60.4 to -56.2) | met, extracted core |
-| supply current, typical, trimmed | at most 450 uA | 277.5 uA | tt_27C_1v80 | met, extracted core |
-| output noise at f0 (stretch, .noise) | at most 150 nV/rtHz | 98.6 nV/rtHz | ff_85C_1v98 (range 61.6 to 98.6) | met, extracted core |
-| output offset, 3 sigma of 40 samples | -15 to 15 mV | -6.85 mV | tt_27C_1v80 (+6.23 on the other side) | met, extracted core |
-| buffer phase margin, in the macro | at least 60 deg | 62.2 deg | ff_85C_1v98 (up to 78.7) | met, extracted core |
-| reference phase margin, in the macro | at least 60 deg | 80.6 deg | ff_85C_1v98 (up to 82.0) | met, extracted core |
-| start-up after 1 us and 100 us ramps | at most 20 us | 9.05 us | ss_0C_1v62 (from 5.90) | met, extracted core |
-| model f0 against transistors, codes 0, 16 and 31 | -2% to 2% | -0.249% | ff_85C_1v98, code 31 (-0.249 to +0.038) | met, model against extracted core |
-| trim logic bench, 253 dice (logic_bench) | 0 failures | 0 | RTL in Icarus | met |
+| f0 after trim, every process corner | 2.4625 to 2.5375 MHz | 2.4778 MHz | ss_0C_1v62, code 28 (range 2.4778 to 2.4973) | met, extracted core |
+| f0 after trim, 10 mismatch samples | 2.4625 to 2.5375 MHz | 2.4781 MHz | tt_27C_1v80 sample 9, codes 16 and 17 (range 2.4781 to 2.5217) | met, extracted core |
+| Q after trim | 1.2 to 2.0 | 1.7145 | ff_85C_1v98 (range 1.5664 to 1.7145) | met, extracted core |
+| Q after trim, 10 mismatch samples | 1.2 to 2.0 | 1.7267 | tt_27C_1v80 sample 7 (range 1.6962 to 1.7267) | met, extracted core |
+| f0 at code 0, at 0 C and 85 C | at most 2.425 MHz | 2.3893 MHz | ff_85C_1v98, 85 C | met, extracted core |
+| f0 at code 31, at 0 C and 85 C | at least 2.575 MHz | 2.6203 MHz | ss_0C_1v62, 0 C | met, extracted core |
+| f0 at code 31, 10 mismatch samples at ss_0C_1v62 (code31_bracket_ss_mismatch) | at least 2.575 MHz | 2.5968 MHz | sample 4 (range 2.5968 to 2.6448) | met, extracted core |
+| f0 at code 0, 10 mismatch samples at ff_85C_1v98 (code0_bracket_ff_mismatch) | at most 2.425 MHz | 2.4042 MHz | sample 5 (range 2.3720 to 2.4042) | met, extracted core |
+| largest code step | at most 2.5% | 2.1987% | ss_0C_1v62 | met, extracted core |
+| largest code step, 10 mismatch samples | at most 2.5% | 2.2007% | tt_27C_1v80, sample 6 | met, extracted core |
+| core code step (kelf_core.toml) | at most 2.5% | 2.1987% | ss_0C_1v62 | met, extracted core |
+| gain at 2.5 MHz, typical (function_tt) | -1.5 to 1.5 dB | 0.9923 dB | tt_27C_1v80 | met, extracted core |
+| gain at 2.5 MHz, every corner | -1.5 to 1.5 dB | 1.1791 dB | ff_85C_1v98 (range 0.7278 to 1.1791 dB) | met, extracted core |
+| f0 over 0 to 85 C and 1.62 to 1.98 V | -5% to 5% | -1.651% | ss_0C_1v62 trimmed, 0 C, 1.98 V (range -1.651 to -0.383) | met, extracted core |
+| f0 over supply and temperature (stretch) | -3% to 3% | -1.651% | as above | met, extracted core |
+| THD, 40 mVpp at f0 | at most -40 dBc | -60.41 dBc | tt_27C_1v80 (range -61.37 to -60.41) | met, extracted core |
+| supply current, typical, trimmed | at most 450 uA | 358.2 uA | tt_27C_1v80 | met, extracted core (over the plan's 350 uA, see signoff/pending) |
+| output noise at f0 (stretch, .noise) | at most 150 nV/rtHz | 96.6 nV/rtHz | ff_85C_1v98 (range 61.7 to 96.6) | met, extracted core |
+| output offset, 3 sigma of 40 samples | -15 to 15 mV | +6.84 mV | tt_27C_1v80 (-5.83 on the other side) | met, extracted core |
+| buffer phase margin, in the macro | at least 60 deg | 68.4 deg | ff_85C_1v98 (up to 79.7) | met, extracted core |
+| reference phase margin, in the macro | at least 60 deg | 75.1 deg | ff_85C_1v98 (up to 79.2) | met, extracted core |
+| start-up after 1 us and 100 us ramps | at most 20 us | 7.60 us | ss_0C_1v62 (from 4.93) | met, extracted core |
+| model f0 against transistors, codes 0, 16 and 31 | -2% to 2% | +0.134% | tt_27C_1v80, code 16 (+0.074 to +0.134) | met, model against extracted core |
+| trim logic bench, 271 dice (logic_bench) | 0 failures | 0 | RTL in Icarus | met |
 | trim logic outputs unknown after reset (logic_reset) | 0 | 0 | RTL in Icarus | met |
 | flow violations (routing DRC and antenna) | 0 | 0 | stock OpenROAD flow, sky130_fd_sc_hd | met |
-| flow setup slack, slow and fast, 5% derate | at least 0 ns | 6.283 ns | slow Liberty (ss_100C_1v60), 50 MHz clock | met |
-| flow hold slack, slow and fast, 5% derate | at least 0 ns | 0.140 ns | fast Liberty (ff_n40C_1v95) | met |
+| flow setup slack, slow and fast, 5% derate | at least 0 ns | 6.277 ns | slow Liberty (ss_100C_1v60), 50 MHz clock | met |
+| flow hold slack, slow and fast, 5% derate | at least 0 ns | 0.135 ns | fast Liberty (ff_n40C_1v95) | met |
 
 The verdict of that run is SIGNOFF PASS for both configurations, with its
 four planted faults caught. The plan's own budgets that are still missed stay
