@@ -131,8 +131,7 @@ def vectors(phase_lists, seed=SEED):
         dies.append((generator.randrange(CODES), flags, latency, kept, steps, words))
 
     # a timed-out search ends at its unanswered measurement with trim back at the stored code
-    for index, words in enumerate(phase_lists[:TIMEOUT_DICE]):
-        kept, steps = expected(words)
+    for index, (_, _, _, kept, steps, words) in enumerate(dies[:TIMEOUT_DICE]):
         kind = (EDGE, SILENT, PAST)[index % 3]
         flags = kind | (STALE if index % 2 else 0)
         stored = generator.randrange(CODES)
@@ -233,14 +232,15 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     try:
         phase_lists = dice()
+        count = len(phase_lists) + TIMEOUT_DICE
         (folder / "dice.txt").write_text(vectors(phase_lists))
         text = simulate(folder, "bench", [RTL, BENCH], "kelf_trim_tb", f"+vectors={folder / 'dice.txt'}")
-        failures = read_bench(text, len(phase_lists) + TIMEOUT_DICE)
+        failures = read_bench(text, count)
         text = simulate(folder, "reset", [RTL, RESET_BENCH], "kelf_trim_reset_tb")
         unknown = read_reset(text)
     except BenchError as error:
         sys.exit(f"error: {error}")
-    print(f"dice: {len(phase_lists) + TIMEOUT_DICE}, bench log {folder / 'bench.log'}, reset log {folder / 'reset.log'}")
+    print(f"dice: {count}, bench log {folder / 'bench.log'}, reset log {folder / 'reset.log'}")
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
 

@@ -77,13 +77,18 @@ def crossings(frequency, gain):
     return found
 
 
-def margin(frequency, gain, direction="falling"):
-    """Frequency and phase margin at the worst 0 dB crossing of one direction, or None if it has none."""
-    found = [item for item in crossings(frequency, gain) if item[2] == direction]
+def worst(found, direction):
+    """Frequency and phase margin of the crossing of one direction with the least margin, or None."""
+    found = [item for item in found if item[2] == direction]
     if not found:
         return None
     crossing, phase_margin, _ = min(found, key=lambda item: item[1])
     return crossing, phase_margin
+
+
+def margin(frequency, gain, direction="falling"):
+    """Frequency and phase margin at the worst 0 dB crossing of one direction, or None if it has none."""
+    return worst(crossings(frequency, gain), direction)
 
 
 def case_margin(folder, case):
@@ -105,20 +110,20 @@ def main(argv=None):
         results = {case: case_margin(args.folder, case) for case in args.cases}
     except MeasurementError as error:
         sys.exit(f"error: {error}")
-    worst = {}
     for case, found in results.items():
         for crossing, phase_margin, direction in found:
             print(f"case {case}: {direction} through 0 dB at {crossing / 1e6:.3f} MHz, margin {phase_margin:.2f} deg")
-            if direction not in worst or phase_margin < worst[direction][1]:
-                worst[direction] = (crossing, phase_margin)
+    every = [item for found in results.values() for item in found]
 
     # a falling crossing is the amplifier's own unity-gain crossing. The buffer's loop also rises back
     # through 0 dB near f0, where it is the resonator seen from the buffer's port and its phase is set by Q.
-    print(f"pm_deg = {worst['falling'][1]:.3f}")
-    print(f"ugf_mhz = {worst['falling'][0] / 1e6:.4f}")
-    if "rising" in worst:
-        print(f"rising_pm_deg = {worst['rising'][1]:.3f}")
-        print(f"rising_mhz = {worst['rising'][0] / 1e6:.4f}")
+    crossing, phase_margin = worst(every, "falling")
+    print(f"pm_deg = {phase_margin:.3f}")
+    print(f"ugf_mhz = {crossing / 1e6:.4f}")
+    rising = worst(every, "rising")
+    if rising:
+        print(f"rising_pm_deg = {rising[1]:.3f}")
+        print(f"rising_mhz = {rising[0] / 1e6:.4f}")
 
 
 if __name__ == "__main__":

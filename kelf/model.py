@@ -147,6 +147,12 @@ OVERLAP = Path(__file__).resolve().parent.parent / "build" / "mim_overlap"
 MIM_CELLS = [(SPICE / "kelf_carray.spice", {"out": "out"}), (SPICE / "kelf_c1.spice", {"plate": "c1_plate"})]
 
 
+def mim_size(words):
+    """Width and length in um of a MIM instance, from the words of its line."""
+    sizes = dict(word.split("=") for word in words if "=" in word)
+    return float(sizes["w"]), float(sizes["l"])
+
+
 def mim_overlap(folder=OVERLAP):
     """Plate-to-plate capacitance that Magic reports for each lone MIM size, as {(w, l): farads}.
 
@@ -162,8 +168,7 @@ def mim_overlap(folder=OVERLAP):
             if not words or words[0].startswith("*"):
                 continue
             if "sky130_fd_pr__cap_mim_m3_1" in words:
-                sizes = dict(word.split("=") for word in words if "=" in word)
-                device = (float(sizes["w"]), float(sizes["l"]))
+                device = mim_size(words)
             elif words[0].lower().startswith("c") and len(words) >= 4 and set(words[1:3]) == {"top", "bottom"}:
                 counted += spice_number(words[3])
         if device is None or counted <= 0:
@@ -191,8 +196,7 @@ def silicon(extracted, overlap, cells=MIM_CELLS):
             words = line.split("$")[0].split()
             if len(words) < 4 or "sky130_fd_pr__cap_mim_m3_1" not in words:
                 continue
-            sizes = dict(word.split("=") for word in words if "=" in word)
-            key = (float(sizes["w"]), float(sizes["l"]))
+            key = mim_size(words)
             if key not in overlap:
                 raise ModelError(f"no counted overlap for the {key[0]:g} x {key[1]:g} um MIM of {Path(path).name}")
             top, bottom = mim_node(words[1], tops), mim_node(words[2], tops)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .model import ModelError, spice_number
+from .model import ModelError, mim_size, spice_number
 from .model import plates as model_plates
 
 # the kit's MIM at typical, per um² and per um of edge
@@ -24,8 +24,7 @@ def capacitors(path):
         if words[0][0] in "Cc" and len(words) >= 4:
             parts.append((words[1], words[2], spice_number(words[3]), False))
         elif words[0][0] in "Xx" and any("cap_mim" in word for word in words):
-            params = dict(word.split("=") for word in words if "=" in word)
-            width, length = float(params["w"]), float(params["l"])
+            width, length = mim_size(words)
             parts.append((words[1], words[2], MIM_AREA * width * length + MIM_EDGE * 2 * (width + length), True))
     return parts
 

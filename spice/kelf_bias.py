@@ -37,7 +37,7 @@ def netlist():
     lines += [
         "",
         "* rb, same width as r1 so both track",
-        f"xrb degen vss vss sky130_fd_pr__res_high_po_1p41 l={RB_LENGTH} $ puts code 16 at 2.47 mhz at tt",
+        f"xrb degen vss vss sky130_fd_pr__res_high_po_1p41 l={RB_LENGTH} $ places code 16 so that both bracket rows under mismatch keep the same margin",
         "",
         "* rx, about 1.0 mohm from vdd into rb",
         "* its current rises with vdd and carries part of the ptat drop on rb, so iu falls with the supply,",
