@@ -182,7 +182,8 @@ Review of the assembled macro
        bias (E4) and the raised temperature slope (E3), and the trim re-sized
        on the extracted core (30 base units, 6.80 um C units, fixed part of
        21.11 um), later re-sized again with the C array's own plates (F7).
-       In the CI run of Run times (commit a45e63c) code 0 stays at or below
+       In the CI run of Run times (commit a45e63c, extracted core, bias and
+       reference as schematics) code 0 stays at or below
        2.40 MHz and code 31 at or above 2.60 MHz at tt, ss and ff at 0 C and
        85 C, with 0.45% to spare at the least (code 0 at ff_85C_1v98, 85 C),
        and every step is at most 2.1987% at the corners and 2.2007% over the
@@ -325,7 +326,10 @@ which are not built yet. They stand in signoff/pending under their own keys.
        crossing in both directions. The rising one is the resonator's pole pair seen
        from the buffer's port, about 90° − atan(Q) from 180°, so it is
        printed apart from pm_deg and gates nothing (see the note on the
-       rising crossing of the buffer's loop).
+       rising crossing of the buffer's loop). Against the plan's 65° read at
+       every crossing it gives 31.4° to 35.3° (buffer_loop in the CI run of
+       Run times and ``make crossings``, extracted core), which stays open
+       in signoff/pending.
      - buffer_loop at every corner, ``make crossings``, loop-reader tests
        with a loop gain that rises back through 0 dB
    * - F3

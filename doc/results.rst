@@ -46,8 +46,10 @@ ff_85C_1v98_passives_high      8.54 µs    80.4°            34.0°             
 ============================== ========== ================ ================= ===================
 
 Every crossing meets the specification's bracket, step, start-up and margin
-limits, and the plan's budgets of 10 µs for start-up and 65° for both
-margins. The two passive crossings miss the 1% budget beyond the brackets.
+limits, and the plan's budgets of 10 µs for start-up and 65° at the falling
+crossings of both loops. The plan reads its 65° at every 0 dB crossing; the
+rising crossing of the buffer's loop, 31.4° to 34.1° here, stays open in
+signoff/pending. The two passive crossings miss the 1% budget beyond the brackets.
 Code 0 at ss_0C_1v62 with the passives low lies 0.08% inside 2.425 MHz, and
 code 31 at ff_85C_1v98 with the passives high 0.70% above 2.575 MHz. The span
 of the trim (1.83 at tt_27C_1v80) is short of the 1.877 that these crossings
