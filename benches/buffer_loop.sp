@@ -18,12 +18,17 @@ rtrim2 drive2 trim2 1k
 rtrim3 drive3 trim3 1k
 rtrim4 drive4 trim4 1k
 
+* enabled through 1k
+vena enable 0 dc {vdd}
+rena enable ena 1k
+
 * the macro as in kelf, with w and fb apart
-xbias vdd 0 nbias pbias kelf_bias
-xref vdd 0 nbias vref vref kelf_ref
-xcore vdd 0 in out vref nbias w fb trim4 trim3 trim2 trim1 trim0 kelf_core
+xbias vdd 0 ena nbias pbias kelf_bias
+xref vdd 0 ena nbias vref vref kelf_ref
+xcore vdd 0 in out ena vref nbias w fb trim4 trim3 trim2 trim1 trim0 kelf_core
 cwire_nbias nbias 0 20f
 cwire_vref vref 0 30f
+cwire_ena ena 0 30f
 cload out 0 0.2p
 
 * probe between w and fb: a series voltage and a shunt current, one at a time

@@ -17,8 +17,9 @@ vcarray carray_supply 0 dc {vdd}
 vtone source 0 dc {vdd/2} ac 1
 rsource source in 1k
 
-xbias rest 0 nbias pbias kelf_bias
-xref rest 0 nbias vref vref kelf_ref
+rena rest ena 1k
+xbias rest 0 ena nbias pbias kelf_bias
+xref rest 0 ena nbias vref vref kelf_ref
 cwire_nbias nbias 0 20f
 cwire_vref vref 0 30f
 
@@ -26,7 +27,9 @@ cwire_vref vref 0 30f
 xota ota_supply 0 vref out z tail kelf_ota
 xdac dac_supply 0 nbias tail dac_supply 0 0 0 0 kelf_dac
 xc1 z 0 kelf_c1
-xdda dda_supply 0 nbias z in w vref w kelf_dda
+rena_dda dda_supply ena_dda 1k
+renb_dda 0 enb_dda 1k
+xdda dda_supply 0 ena_dda enb_dda nbias z in w vref w kelf_dda
 xr1a w r1ab 0 sky130_fd_pr__res_high_po_1p41 l=20.5
 xr1b r1ab r1bc 0 sky130_fd_pr__res_high_po_1p41 l=20.5
 xr1c r1bc r1cd 0 sky130_fd_pr__res_high_po_1p41 l=20.5

@@ -16,7 +16,10 @@ rtrim3 drive0 trim3 1k
 rtrim2 drive0 trim2 1k
 rtrim1 drive0 trim1 1k
 rtrim0 drive0 trim0 1k
-xkelf vdd 0 in out trim4 trim3 trim2 trim1 trim0 kelf
+* enabled through 1k
+vena enable 0 dc {vdd}
+rena enable ena 1k
+xkelf vdd 0 in out ena trim4 trim3 trim2 trim1 trim0 kelf
 cload out 0 0.2p
 
 .control

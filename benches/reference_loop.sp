@@ -13,12 +13,17 @@ rtrim2 drive0 trim2 1k
 rtrim1 drive0 trim1 1k
 rtrim0 drive0 trim0 1k
 
+* enabled through 1k
+vena enable 0 dc {vdd}
+rena enable ena 1k
+
 * the macro as in kelf, with vref and fb apart
-xbias vdd 0 nbias pbias kelf_bias
-xref vdd 0 nbias vref fb kelf_ref
-xcore vdd 0 in out vref nbias w w trim4 trim3 trim2 trim1 trim0 kelf_core
+xbias vdd 0 ena nbias pbias kelf_bias
+xref vdd 0 ena nbias vref fb kelf_ref
+xcore vdd 0 in out ena vref nbias w w trim4 trim3 trim2 trim1 trim0 kelf_core
 cwire_nbias nbias 0 20f
 cwire_vref vref 0 30f
+cwire_ena ena 0 30f
 cload out 0 0.2p
 
 * probe between vref and fb: a series voltage and a shunt current, one at a time

@@ -15,12 +15,17 @@ rtrim2 0 trim2 1k
 rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
 
+* ena rises with the supply through 1k
+vena enable 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+rena enable ena 1k
+
 * the macro as in kelf, with nbias reachable
-xbias vdd 0 nbias pbias kelf_bias
-xref vdd 0 nbias vref vref kelf_ref
-xcore vdd 0 in out vref nbias w w trim4 trim3 trim2 trim1 trim0 kelf_core
+xbias vdd 0 ena nbias pbias kelf_bias
+xref vdd 0 ena nbias vref vref kelf_ref
+xcore vdd 0 in out ena vref nbias w w trim4 trim3 trim2 trim1 trim0 kelf_core
 cwire_nbias nbias 0 20f
 cwire_vref vref 0 30f
+cwire_ena ena 0 30f
 cload out 0 0.2p
 
 * unit copy of the bias current

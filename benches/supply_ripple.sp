@@ -15,7 +15,9 @@ rtrim3 0 trim3 1k
 rtrim2 0 trim2 1k
 rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
-xkelf vdd 0 in out trim4 trim3 trim2 trim1 trim0 kelf
+* enabled from the rippled rail through 1k, as by logic on the same supply
+rena vdd ena 1k
+xkelf vdd 0 in out ena trim4 trim3 trim2 trim1 trim0 kelf
 cload out 0 0.2p
 
 * The ac run is linear in the ripple, which is valid at 10 mV because it moves no node of the

@@ -20,10 +20,15 @@ rtrim2 0 trim2 1k
 rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
 
+* each leaf enabled from its own rail through 1k
+rena_bias bias_supply ena_bias 1k
+rena_ref ref_supply ena_ref 1k
+rena_core core_supply ena_core 1k
+
 * the macro as in kelf, each leaf on its own rail
-xbias bias_supply 0 nbias pbias kelf_bias
-xref ref_supply 0 nbias vref vref kelf_ref
-xcore core_supply 0 in out vref nbias w w trim4 trim3 trim2 trim1 trim0 kelf_core
+xbias bias_supply 0 ena_bias nbias pbias kelf_bias
+xref ref_supply 0 ena_ref nbias vref vref kelf_ref
+xcore core_supply 0 in out ena_core vref nbias w w trim4 trim3 trim2 trim1 trim0 kelf_core
 cwire_nbias nbias 0 20f
 cwire_vref vref 0 30f
 cload out 0 0.2p

@@ -224,5 +224,5 @@ Layout
 kelf_core is 239.2 µm by 199.4 µm (47709 µm²). The DAC units and the C units
 are common-centroid arrays with dummies, the OTA and DDA pairs are
 interdigitated with end dummies, and R1 is four matched segments side by side
-(see Layout of the core). kelf_bias and kelf_ref are not drawn in this
+(see Layout). kelf_bias and kelf_ref are not drawn in this
 release and are simulated as schematics.

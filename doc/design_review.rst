@@ -119,7 +119,7 @@ Second reading
      - Fixed: kelf_core is drawn, and the trim, operate, codes, offset, loop
        and start-up benches run on its extraction with the bias and reference
        as schematics. The extraction puts 206 fF on out against an estimate
-       of 80 fF, and code 16 was re-centred on it (see Layout of the core).
+       of 80 fF, and code 16 was re-centred on it (see Layout).
      - every macro row of signoff/kelf.toml, and signoff/kelf_core.toml
    * - R2
      - The trim logic resets to code 16 and has no input for a stored code, so

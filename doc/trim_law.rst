@@ -25,7 +25,7 @@ m in the macro             0.0143   fit of (f0(code)/f0(0))² to the law, codes 
 
 The fit in the macro holds the 32 measured centre frequencies within 0.15% at
 tt_27C_1v80 and 27 C. Both terms are lower there than on the block benches.
-The OTA's input, the extracted wiring on out (see Layout of the core) and the
+The OTA's input, the extracted wiring on out (see Layout) and the
 output load sit on the output node as fixed capacitance, and the losses make f0
 follow Gm to a power a little under 0.5.
 
@@ -126,7 +126,7 @@ most 2.3% at every corner and over the mismatch samples.
 
 Code 16 gives 2.4797 MHz at tt_27C_1v80 on the extracted core (model bench
 of the same run), 0.81% below 2.5 MHz, so that the two worst brackets below
-keep nearly equal margins (see Layout of the core for the re-centring).
+keep nearly equal margins (see Layout for the re-centring).
 
 After the production trim, ``signoff run signoff/kelf.toml`` (trim bench,
 extracted core, same run) kept:

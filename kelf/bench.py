@@ -13,10 +13,12 @@ LEAVES = ["kelf_bias.spice", "kelf_ref.spice", "kelf_core.spice"]
 
 
 def leaves(core=None):
-    """The leaf cells' netlists, with another netlist of kelf_core (such as its extraction) if given."""
+    """The leaf cells' netlists: the schematics, or, given another netlist of kelf_core (such as its
+    extraction), that netlist and the bias's and the reference's of the same name beside it."""
     paths = [SPICE / leaf for leaf in LEAVES]
     if core:
-        paths = [Path(core).resolve() if path.name == "kelf_core.spice" else path for path in paths]
+        core = Path(core).resolve()
+        paths = [core if leaf == "kelf_core.spice" else core.parent / leaf for leaf in LEAVES]
     for path in paths:
         if not path.exists():
             raise FileNotFoundError(f"{path} is missing")
@@ -55,7 +57,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt_27C_1v80")
     parser.add_argument("--seed", type=int, help="mismatch sample (kit's _mm section)")
     parser.add_argument("--out", help="run folder (default build/blocks/DECK/CORNER)")
-    parser.add_argument("--core", help="netlist of kelf_core to use in place of the schematic, such as its extraction")
+    parser.add_argument("--core", help="netlist of kelf_core to use in place of the schematic, such as its extraction, with kelf_bias.spice and kelf_ref.spice beside it")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE", help="override a .param of the deck")
     args = parser.parse_args(argv)
     try:

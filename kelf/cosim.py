@@ -186,7 +186,9 @@ def deck(conditions, stop=STOP):
         f"vdd vdd 0 {TRIM_VDD:g}",
         f"vtone source 0 dc {TRIM_VDD / 2:g} sin({TRIM_VDD / 2:g} {AMPLITUDE:g} {TONE:g})",
         "rsource source in 1k",
-        "xkelf vdd 0 in out trim4 trim3 trim2 trim1 trim0 kelf",
+        f"vena enable 0 dc {TRIM_VDD:g}",
+        "rena enable ena 1k",
+        "xkelf vdd 0 in out ena trim4 trim3 trim2 trim1 trim0 kelf",
         "cload out 0 0.2p",
         *[f"rtrim{bit} drive{bit} trim{bit} 1k" for bit in range(BITS)],
         "",
@@ -328,7 +330,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt_27C_1v80")
     parser.add_argument("--seed", type=int, help="mismatch sample (kit's _mm section)")
     parser.add_argument("--folder", help="run folder (default build/cosim/CORNER)")
-    parser.add_argument("--core", help="netlist of kelf_core to use in place of the schematic, such as its extraction")
+    parser.add_argument("--core", help="netlist of kelf_core to use in place of the schematic, such as its extraction, with kelf_bias.spice and kelf_ref.spice beside it")
     args = parser.parse_args(argv)
     try:
         folder = args.folder or ROOT / "build/cosim" / (args.corner + (f"_seed{args.seed}" if args.seed else ""))

@@ -37,6 +37,22 @@ def read_wrdata(path, vectors):
     return scale, [data[:, 2 * index + 1] for index in range(vectors)]
 
 
+def average(time, values, start, end):
+    """Mean of a piecewise-linear trace from start to end, weighted by time."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or values.shape != time.shape or len(time) < 2:
+        raise MeasurementError("the trace is missing or not the length of its time vector")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))) or np.any(np.diff(time) <= 0):
+        raise MeasurementError("the trace is garbled")
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasurementError(f"the trace covers {time[0]:.4g} s to {time[-1]:.4g} s, not {start:.4g} s to {end:.4g} s")
+    inside = (time > start) & (time < end)
+    points = np.concatenate([[start], time[inside], [end]])
+    levels = np.interp(points, time, values)
+    return float(np.sum((levels[1:] + levels[:-1]) * np.diff(points)) / 2 / (end - start))
+
+
 def _window(time, frequency, cycles):
     """A uniform grid over the last whole cycles of a transient."""
     time = np.asarray(time, dtype=float)
@@ -76,6 +92,12 @@ def phase(time, vin, vout, frequency, cycles=8):
     source = _fundamental(time, vin, grid, frequency)
     angle = math.degrees(np.angle(_fundamental(time, vout, grid, frequency) / source)) + 180
     return angle - 360 if angle > 180 else angle
+
+
+def amplitude(time, values, frequency, cycles=8):
+    """Peak amplitude of the tone at frequency over the last whole cycles, zero when there is none."""
+    grid = _window(time, frequency, cycles)
+    return float(abs(_tone(time, values, grid, frequency)))
 
 
 def thd(time, values, frequency, cycles=8, harmonics=5):

@@ -518,7 +518,8 @@ UNIT_COUNTS = {"sink": 32, "r1": 8, "rs": 8, "cunit": 16, "c1": 4, "cfixed": 3}
 def units_deck(bias):
     """A deck of unit devices, each on a sense source of its own, as the core draws them."""
     lines = ["* unit devices of kelf_core for their mismatch", f".include {bias}",
-             "vsup vdd 0 {vdd}", "xbias vdd 0 nbias pbias kelf_bias", "vdrive drive 0 dc 0 ac 1", "vone one 0 1"]
+             "vsup vdd 0 {vdd}", "vena enable 0 {vdd}", "rena enable ena 1k",
+             "xbias vdd 0 ena nbias pbias kelf_bias", "vdrive drive 0 dc 0 ac 1", "vone one 0 1"]
     for index in range(UNIT_COUNTS["sink"]):
         lines += [f"vsink{index} sink{index} 0 {{vdd/2}}",
                   f"xsink{index} sink{index} nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58"]

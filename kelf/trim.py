@@ -81,7 +81,9 @@ def deck(conditions):
     for bit in range(BITS):
         lines.append(f"vtrim{bit} drive{bit} 0 dc {{b{bit}*vdd}} pwl(0 {{p{bit}*vdd}} 10n {{p{bit}*vdd}} 11n {{b{bit}*vdd}})")
         lines.append(f"rtrim{bit} drive{bit} trim{bit} 1k")
-    lines.append("xkelf vdd 0 in out trim4 trim3 trim2 trim1 trim0 kelf")
+    lines.append("vena enable 0 dc {vdd}")
+    lines.append("rena enable ena 1k")
+    lines.append("xkelf vdd 0 in out ena trim4 trim3 trim2 trim1 trim0 kelf")
     lines.append("cload out 0 0.2p")
     return "\n".join(lines) + "\n.end\n"
 
@@ -257,7 +259,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt_27C_1v80")
     parser.add_argument("--seed", type=int, help="mismatch sample (kit's _mm section)")
     parser.add_argument("--folder", help="run folder (default build/trim/CORNER)")
-    parser.add_argument("--core", help="netlist of kelf_core to use in place of the schematic, such as its extraction")
+    parser.add_argument("--core", help="netlist of kelf_core to use in place of the schematic, such as its extraction, with kelf_bias.spice and kelf_ref.spice beside it")
     parser.add_argument("--codes", type=code_range, default=range(14, 21), metavar="FIRST-LAST",
                         help="codes whose f0 lies around the tone, for target (default 14-20, which suits tt)")
     args = parser.parse_args(argv)

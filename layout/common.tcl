@@ -1,6 +1,7 @@
 namespace eval kelf {
     variable root [pwd]
     variable out [file join [pwd] build layout]
+    variable gds [file join [pwd] build layout]
     variable defs [dict create]
 }
 
@@ -280,7 +281,7 @@ proc kelf::pin {instance name} {
     return [bbox]
 }
 
-# cells are written to build/layout, the GDS beside them
+# cells are written to the block's folder under build/layout, the GDS beside that folder
 proc kelf::start {cell} {
     load $cell -silent
     cellname filepath $cell $kelf::out
@@ -306,7 +307,15 @@ proc kelf::finish {cell} {
 # resistors' rpm layer, so they extract as res_generic_po. One GDS is written a session.
 proc kelf::write_gds {cell} {
     load $cell
-    gds write [file join $kelf::out $cell.gds]
+    gds write [file join $kelf::gds $cell.gds]
+}
+
+# each block's cells in a folder of its own under build/layout, made afresh
+proc kelf::folder {block} {
+    set kelf::out [file join $kelf::root build layout $block]
+    file delete -force $kelf::out [file join $kelf::gds $block.gds]
+    file mkdir $kelf::out
+    cd $kelf::out
 }
 
 # schematic structure that a drawing relies on

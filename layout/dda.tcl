@@ -13,7 +13,10 @@ proc kelf::draw_dda {} {
             xm1 {m m vdd vdd} xm2 {a m vdd vdd} xo {w a vdd vdd} xcc {w cm} xrz {a cm vss}} {
         expect $devices $name $nodes
     }
-    covered $devices {xu* xpd xps* xpt* xnd xnt xt1? xt2? xs* x1n x1p x2n x2p xm1 xm2 xo xcc xrz}
+    # the power-down clamps are drawn with the core's enable devices, on the pins a and nd
+    expect $devices xca {a ena vdd vdd}
+    expect $devices xcn {nd enb vss vss}
+    covered $devices {xu* xpd xps* xpt* xnd xnt xt1? xt2? xs* x1n x1p x2n x2p xm1 xm2 xo xcc xrz xca xcn}
     if {[llength $units] % 2} {
         error "the bias units are drawn as two equal rows"
     }
@@ -169,6 +172,8 @@ proc kelf::draw_dda {} {
         rail_pin $name $index $net 0.3 $y
     }
     rail_pin w 8 w [expr {$edge - 0.3}] [dict get $above_b w]
+    rail_pin nd 9 nd [expr {$edge - 0.3}] [dict get $above_d nd]
+    rail_pin a 10 a [expr {$edge - 0.3}] $a_y
     land vss $vss_y [expr {$edge - 0.3}] 1.0
     land vdd $vdd_y [expr {$edge - 0.3}] 1.0
     draw_rails

@@ -1,5 +1,3 @@
-file delete -force build/layout
-file mkdir build/layout
 source layout/common.tcl
 source layout/r1.tcl
 source layout/c1.tcl
@@ -7,7 +5,8 @@ source layout/carray.tcl
 source layout/dac.tcl
 source layout/ota.tcl
 source layout/dda.tcl
-cd $kelf::out
+source layout/enable.tcl
+kelf::folder kelf_core
 drc off
 
 # a cell placed with the given orientation and its bounding box's lower left corner at x y
@@ -73,6 +72,8 @@ if {[catch {
     kelf::draw_dac
     kelf::draw_ota
     kelf::draw_dda
+    kelf::draw_enable
+    kelf::draw_hold
     kelf::start kelf_core
 
     # floor plan: DAC, OTA and DDA in the lower row, a channel of tracks, then the C array,
@@ -83,9 +84,13 @@ if {[catch {
     lassign [kelf::put kelf_dac dac 0 $margin 0] - - dac_right dac_top
     lassign [kelf::put kelf_ota ota 0 [expr {$dac_right + $gap}] 0] ota_left - ota_right
     lassign [kelf::put kelf_dda dda 0 [expr {$ota_right + $gap}] 0] dda_left - dda_right dda_top
+    lassign [kelf::put kelf_enable enable 0 [expr {$dda_right + 5.0}] 0] - - - enable_height
+    kelf::remove enable
+    lassign [kelf::put kelf_enable enable 0 [expr {$dda_right + 5.0}] [expr {$dda_top - $enable_height}]] \
+        enable_left - enable_right
     set pitch 1.3
     set channel [expr {$dda_top + 2.8}]
-    foreach net {vss vdd nbias vref in fb w out z trim4 trim3 trim2 trim1 trim0} {
+    foreach net {vss enb vdd nbias vref in ena fb w out z trim4 trim3 trim2 trim1 trim0} {
         set y($net) $channel
         set channel [expr {$channel + $pitch}]
     }
@@ -98,7 +103,7 @@ if {[catch {
     lassign [kelf::put kelf_r1 r1 h [expr {$carray_right + 4.0}] \
         [expr {[lindex $out_pin 1] + 0.3 - $r1_pin_top}]] r1_left r1_bottom r1_right
     lassign [kelf::put kelf_c1 c1 0 [expr {$r1_right + 7.4}] [expr {$upper + 4.0}]] c1_left - c1_right
-    set right [expr {max($c1_right, $dda_right + 6.0) + 2.0}]
+    set right [expr {max($c1_right, $enable_right + 5.5) + 2.0}]
 
     # supplies: a vss rail under the lower row, vdd and vss tracks in the channel, joined at the left
     set rail -3.5
@@ -132,7 +137,16 @@ if {[catch {
     kelf::riser $x_c1 $py $y(vss)
     kelf::tap $x_c1 $y(vss)
     kelf::track $y(vss) 1.0 $x_c1
-    kelf::track $y(vdd) 1.0 [expr {$dda_left - 4.0}]
+
+    # the enable cell's supplies: vss along the rail under the DDA and up its right side, vdd up to its track
+    lassign [kelf::middle enable vss] x_enable_vss py
+    kelf::wire metal3 1.0 [expr {$dda_left - 1.5}] $rail $x_enable_vss $rail
+    kelf::wire metal3 0.5 $x_enable_vss $rail $x_enable_vss $py
+    set x_enable_vdd [expr {$enable_right + 1.5}]
+    lassign [kelf::out_x enable vdd $x_enable_vdd] - py
+    kelf::riser $x_enable_vdd $py $y(vdd)
+    kelf::tap $x_enable_vdd $y(vdd)
+    kelf::track $y(vdd) 1.0 $x_enable_vdd
 
     # bias
     lassign [kelf::out_x dac nbias 7.5] - py
@@ -190,6 +204,38 @@ if {[catch {
     kelf::tap $x_vn $y(out)
     kelf::track $y(out) $x_vn $x_out
 
+    # out's hold beside its riser above the channel, enb up from its track, vss across to R1's riser
+    lassign [kelf::put kelf_hold hold 0 [expr {$x_out + 1.0}] [expr {$upper + 1.0}]] - - hold_right
+    lassign [kelf::middle hold out] px py
+    kelf::wire metal2 0.6 $px $py $x_out $py
+    kelf::climb $x_out $py
+    set x_enb [expr {$hold_right + 1.0}]
+    lassign [kelf::out_x hold enb $x_enb] - py
+    kelf::riser $x_enb $py $y(enb)
+    kelf::tap $x_enb $y(enb)
+    kelf::out_x hold vss $x_r1
+    set x_enable_enb [expr {$enable_right + 4.5}]
+    lassign [kelf::out_x enable enb $x_enable_enb] - py
+    kelf::riser $x_enable_enb $py $y(enb)
+    kelf::tap $x_enable_enb $y(enb)
+    kelf::track $y(enb) $x_enb $x_enable_enb
+
+    # ena from the left edge to the enable cell
+    set x_ena [expr {$enable_right + 2.5}]
+    lassign [kelf::out_x enable ena $x_ena] - py
+    kelf::riser $x_ena $py $y(ena)
+    kelf::tap $x_ena $y(ena)
+    kelf::track $y(ena) 1.0 $x_ena
+
+    # nd on metal2 and a on metal3, so that they may cross
+    foreach net {nd a} layer {metal2 metal3} x [list [expr {$dda_right + 1.0}] [expr {$dda_right + 2.0}]] {
+        lassign [kelf::middle dda $net] from_x from_y
+        lassign [kelf::middle enable $net] to_x to_y
+        kelf::wire $layer 0.5 $from_x $from_y $x $from_y
+        kelf::wire $layer 0.5 $x $from_y $x $to_y
+        kelf::wire $layer 0.5 $x $to_y $to_x $to_y
+    }
+
     # w: the DDA's output up its right side, R1 from above, and fb beside it to the right edge
     set x_w [expr {$dda_right + 3.0}]
     lassign [kelf::out_x dda w $x_w] - py
@@ -219,11 +265,12 @@ if {[catch {
     lassign [kelf::bounds carray] - - - top
     lassign [kelf::pin r1 out] x1 y1 x2
     kelf::terminal out metal2 4 $x1 $y1 $x2 $top
-    kelf::terminal vref metal3 5 1.0 [expr {$y(vref) - 0.25}] [expr {1.0 + $port}] [expr {$y(vref) + 0.25}]
-    kelf::terminal nbias metal3 6 1.0 [expr {$y(nbias) - 0.25}] [expr {1.0 + $port}] [expr {$y(nbias) + 0.25}]
-    kelf::terminal w metal3 7 [expr {$right - $port}] [expr {$y(w) - 0.25}] $right [expr {$y(w) + 0.25}]
-    kelf::terminal fb metal3 8 [expr {$right - $port}] [expr {$y(fb) - 0.25}] $right [expr {$y(fb) + 0.25}]
-    set index 9
+    kelf::terminal ena metal3 5 1.0 [expr {$y(ena) - 0.25}] [expr {1.0 + $port}] [expr {$y(ena) + 0.25}]
+    kelf::terminal vref metal3 6 1.0 [expr {$y(vref) - 0.25}] [expr {1.0 + $port}] [expr {$y(vref) + 0.25}]
+    kelf::terminal nbias metal3 7 1.0 [expr {$y(nbias) - 0.25}] [expr {1.0 + $port}] [expr {$y(nbias) + 0.25}]
+    kelf::terminal w metal3 8 [expr {$right - $port}] [expr {$y(w) - 0.25}] $right [expr {$y(w) + 0.25}]
+    kelf::terminal fb metal3 9 [expr {$right - $port}] [expr {$y(fb) - 0.25}] $right [expr {$y(fb) + 0.25}]
+    set index 10
     foreach net {trim4 trim3 trim2 trim1 trim0} {
         lassign [kelf::middle dac $net] px
         kelf::terminal $net metal2 $index [expr {$px - 0.3}] -1.8 [expr {$px + 0.3}] -1.2

@@ -1,5 +1,5 @@
 * kelf_dda
-.subckt kelf_dda vdd vss nbias z v fb vref w
+.subckt kelf_dda vdd vss ena enb nbias z v fb vref w
 
 * local bias, 8 units of iu
 xu1 pd nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -77,6 +77,10 @@ xs15 w nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16
 xs16 w nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs17 w nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs18 w nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* power-down clamps, second-stage gate to vdd and sink diode to vss, so that w lets go of r1
+xca a ena vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcn nd enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * miller compensation, 0.45 pF
 xcc w cm sky130_fd_pr__cap_mim_m3_1 w=15 l=15

@@ -52,6 +52,21 @@ def test_bench_param_needs_a_closing_end(tmp_path, monkeypatch):
         bench.prepare(deck, corners.corner("tt_27C_1v80"), params=["shift=0.05"])
 
 
+def test_an_extracted_core_brings_the_blocks_beside_it(tmp_path):
+    from kelf import bench
+    for leaf in bench.LEAVES:
+        (tmp_path / leaf).write_text(f"* {leaf}\n")
+    assert bench.leaves(tmp_path / "kelf_core.spice") == [tmp_path / leaf for leaf in bench.LEAVES]
+    assert bench.leaves() == [bench.SPICE / leaf for leaf in bench.LEAVES]
+
+
+def test_an_extracted_core_without_its_blocks_fails(tmp_path):
+    from kelf import bench
+    (tmp_path / "kelf_core.spice").write_text("* kelf_core\n")
+    with pytest.raises(FileNotFoundError, match="kelf_bias.spice"):
+        bench.leaves(tmp_path / "kelf_core.spice")
+
+
 def test_target_codes_read_as_a_range():
     from kelf.trim import code_range
 

@@ -72,6 +72,57 @@ def test_phase_fails_on_garbled_waveforms():
         measure.phase(time, np.full_like(vin, 0.9), vout, TONE)
 
 
+def test_amplitude_of_known_resonators():
+    for centre in (2.6e6, 2.5e6):
+        time, _, vout = waveforms(centre)
+        assert measure.amplitude(time, vout, TONE) == pytest.approx(0.02 * resonator(centre, 1.6, TONE)[0], rel=1e-3)
+
+
+def test_amplitude_reads_the_last_whole_cycles():
+    time, _, vout = waveforms(2.5e6)
+    # the tone doubles one cycle before the end
+    doubled = np.where(time > time[-1] - 1 / TONE, 2 * vout - 0.9, vout)
+    assert measure.amplitude(time, doubled, TONE, cycles=1) == pytest.approx(0.04, rel=1e-3)
+    assert measure.amplitude(time, doubled, TONE, cycles=2) == pytest.approx(0.03, rel=0.01)
+
+
+def test_amplitude_of_a_level_is_zero():
+    time, vin, _ = waveforms(2.5e6)
+    assert measure.amplitude(time, np.full_like(vin, 0.9), TONE) == pytest.approx(0, abs=1e-9)
+
+
+def test_amplitude_fails_on_garbled_waveforms():
+    time, vin, _ = waveforms(2.5e6)
+    broken = vin.copy()
+    broken[100] = np.inf
+    with pytest.raises(measure.MeasurementError):
+        measure.amplitude(time, broken, TONE)
+    with pytest.raises(measure.MeasurementError):
+        measure.amplitude(time, vin[:-5], TONE)
+    with pytest.raises(measure.MeasurementError):
+        measure.amplitude(time[time < 2e-6], vin[time < 2e-6], TONE, cycles=8)
+
+
+def test_average_of_a_step_and_a_ramp():
+    time = np.array([0.0, 1.0, 1.0 + 1e-9, 3.0, 4.0])
+    values = np.array([2.0, 2.0, 0.0, 0.0, 4.0])
+    # the window starts and ends between samples
+    assert measure.average(time, values, 0.5, 3.5) == pytest.approx((1.5 + 1e-9) / 3, rel=1e-6)
+    assert measure.average(time, -values, 3.0, 4.0) == pytest.approx(-2.0)
+
+
+def test_average_fails_outside_its_trace_or_on_garbage():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(measure.MeasurementError):
+        measure.average(time, time, 0.5, 1.5)
+    with pytest.raises(measure.MeasurementError):
+        measure.average(time, time, 0.6, 0.4)
+    with pytest.raises(measure.MeasurementError):
+        measure.average(time, time[:-1], 0.2, 0.4)
+    with pytest.raises(measure.MeasurementError):
+        measure.average(time, np.where(time > 0.5, np.nan, time), 0.2, 0.4)
+
+
 def test_wrdata_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasurementError, match="missing"):
         measure.read_wrdata(tmp_path / "tran.txt", 2)

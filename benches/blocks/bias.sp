@@ -2,7 +2,12 @@
 .include ../../spice/kelf_bias.spice
 
 vsup vdd 0 {vdd}
-xbias vdd 0 nbias pbias kelf_bias
+
+* enabled through 1k
+vena enable 0 dc {vdd}
+rena enable ena 1k
+
+xbias vdd 0 ena nbias pbias kelf_bias
 
 * gate loads of the macro
 cn nbias 0 10p

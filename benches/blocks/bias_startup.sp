@@ -3,7 +3,12 @@
 
 .param ramp=1u
 vsup vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-xbias vdd 0 nbias pbias kelf_bias
+
+* enabled through 1k
+vena enable 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+rena enable ena 1k
+
+xbias vdd 0 ena nbias pbias kelf_bias
 
 * gate loads of the macro
 cn nbias 0 10p

@@ -4,9 +4,15 @@
 
 * supplies and bias
 vdd vdd 0 {vdd}
+
 vbias vb 0 {vdd}
 ibn vb nbias 0.218u
 xbn nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* enabled through 1k
+vena enable 0 dc {vdd}
+rena enable ena 1k
+renb 0 enb 1k
 
 * inputs at mid-rail
 vref vref 0 {vdd/2}
@@ -14,7 +20,7 @@ vz z 0 {vdd/2} ac 1
 vv v 0 sin({vdd/2} {amp} 2.5e6 0) ac 0
 
 * buffer, r1 and the out node
-xdda vdd 0 nbias z v w vref w kelf_dda
+xdda vdd 0 ena enb nbias z v w vref w kelf_dda
 xr1 w out 0 sky130_fd_pr__res_high_po w=1 l=60.4
 cout out 0 5.4p
 

@@ -3,20 +3,26 @@
 
 * supplies and bias
 vdd vdd 0 {vdd}
+
 vbias vb 0 {vdd}
 ibn vb nbias 0.218u
 xbn nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vmid mid 0 {vdd/2}
 
+* enabled through 1k
+vena enable 0 dc {vdd}
+rena enable ena 1k
+renb 0 enb 1k
+
 * r1 into the 5.4 pF node
-xload vdd 0 nbias mid mid fb mid w kelf_dda
+xload vdd 0 ena enb nbias mid mid fb mid w kelf_dda
 lload w fb 1g
 cload fb test 1
 xr1 w out 0 sky130_fd_pr__res_high_po w=1 l=60.4
 cout out 0 5.4p
 
 * light load, wire only
-xlight vdd 0 nbias mid mid fbl mid wl kelf_dda
+xlight vdd 0 ena enb nbias mid mid fbl mid wl kelf_dda
 llight wl fbl 1g
 clight fbl test 1
 cwl wl 0 50f

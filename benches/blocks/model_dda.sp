@@ -3,13 +3,19 @@
 .include ../../spice/kelf_dda.spice
 
 vsup vdd 0 {vdd}
-xbias vdd 0 nbias pbias kelf_bias
+
+* enabled through 1k
+vena enable 0 dc {vdd}
+rena enable ena 1k
+renb 0 enb 1k
+
+xbias vdd 0 ena nbias pbias kelf_bias
 
 * inputs at mid-rail, each driven in turn
 vz z 0 dc {vdd/2} ac 0
 vv v 0 dc {vdd/2} ac 0
 vref vref 0 dc {vdd/2} ac 0
-xdda vdd 0 nbias z v w vref w kelf_dda
+xdda vdd 0 ena enb nbias z v w vref w kelf_dda
 
 * r1 as in kelf_core, into out held at mid-rail
 xr1a w r1ab 0 sky130_fd_pr__res_high_po_1p41 l=20.5

@@ -4,7 +4,12 @@
 .include ../../spice/kelf_dac.spice
 
 vsup vdd 0 {vdd}
-xbias vdd 0 nbias pbias kelf_bias
+
+* enabled through 1k
+vena enable 0 dc {vdd}
+rena enable ena 1k
+
+xbias vdd 0 ena nbias pbias kelf_bias
 
 * unit copy, to see that the bias runs
 vunit unit 0 {vdd/2}

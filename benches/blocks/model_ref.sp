@@ -3,8 +3,13 @@
 .include ../../spice/kelf_ref.spice
 
 vsup vdd 0 dc {vdd} ac 0
-xbias vdd 0 nbias pbias kelf_bias
-xref vdd 0 nbias vref vref kelf_ref
+
+* enabled through 1k
+vena enable 0 dc {vdd}
+rena enable ena 1k
+
+xbias vdd 0 ena nbias pbias kelf_bias
+xref vdd 0 ena nbias vref vref kelf_ref
 
 * test current into vref
 iref 0 vref dc 0 ac 1

@@ -2,6 +2,11 @@
 .include ../../spice/kelf_ref.spice
 
 vsup vdd 0 {vdd}
+
+* enabled through 1k
+vena enable 0 dc {vdd}
+rena enable ena 1k
+
 vbench vb 0 {vdd}
 
 * bias from an ideal unit current
@@ -9,7 +14,7 @@ ib vb nbias 0.218u
 xnb nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference with its gate load
-xref vdd 0 nbias vref vref kelf_ref
+xref vdd 0 ena nbias vref vref kelf_ref
 cl vref 0 0.3p
 
 * open-loop copy of the buffer, dc feedback through a large inductor

@@ -43,7 +43,7 @@ On the extracted core
 ---------------------
 
 Drawing the core added about 0.13 pF of wiring and plate capacitance to out
-(see Layout of the core), which flattens m, and the bottom plates of the
+(see Layout), which flattens m, and the bottom plates of the
 switched units moved to the switch side, which steepens it. The first
 extracted core ran with 29 base units, 6.80 um C units and a fixed part of
 three 20.68 um squares. After the bias gained its supply compensation

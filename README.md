@@ -21,7 +21,7 @@ with k = 0.0278 and m = 0.0143 in the macro with its core extracted (see Trim la
              │ OTA ──► Z ──Rs──┤C1                                ├──┤C array
  out ───► V− ┘                                                    │
  trim[4:0] ──► current DAC ──► OTA tail, and C array switches      (0.2 pF load)
- bias ──► DAC, DDA, reference
+ ena ──► bias (nbias) ──► DAC, DDA, reference ──► vref; with ena low every branch is off and out is held at vss
 ```
 
 ## Results
@@ -76,18 +76,18 @@ four planted faults caught. The plan's own budgets that are still missed stay
 listed in signoff/pending. The KELF datasheet gathers these figures with the
 pins and the trim logic's interface. The crossings, the capture sweep, the
 offset with the input moved by 50 mV and the supply term are in Results of the
-extracted macro, and the drawn core in Layout of the core.
+extracted macro, and the drawn blocks in Layout.
 
 ## Blocks
 
 | Cell | Ports | Contents |
 |---|---|---|
-| kelf | vdd vss in out trim4 trim3 trim2 trim1 trim0 | bias, reference and core |
-| kelf_bias | vdd vss nbias pbias | beta multiplier of 32 units a side on res_high_po with a self-disabling start-up and a filtered supply compensation resistor |
-| kelf_ref | vdd vss nbias vref fb | res_high_po divider with a tap for the cascodes, RC filter, unity-gain buffer with a cascoded nfet_01v8_lvt pair |
-| kelf_core | vdd vss in out vref nbias w fb trim4 trim3 trim2 trim1 trim0 | OTA, DDA, trim DAC, C1 with Rs, R1 and the C array; drawn (see Layout of the core) |
+| kelf | vdd vss in out ena trim4 trim3 trim2 trim1 trim0 | bias, reference and core |
+| kelf_bias | vdd vss ena nbias pbias | beta multiplier of 32 units a side on res_high_po with a self-disabling start-up that ena re-arms and a filtered supply compensation resistor; drawn |
+| kelf_ref | vdd vss ena nbias vref fb | res_high_po divider with a tap for the cascodes that ena opens, RC filter bypassed for a few microseconds after wake-up, unity-gain buffer with a cascoded nfet_01v8_lvt pair; drawn |
+| kelf_core | vdd vss in out ena vref nbias w fb trim4 trim3 trim2 trim1 trim0 | OTA, DDA, trim DAC, C1 with Rs, R1, the C array and out's hold to vss; drawn |
 | kelf_ota | vdd vss vp vn z tail | five-transistor OTA, nfet_01v8_lvt pair at gm/ID near 25, pfet mirror degenerated in res_high_po |
-| kelf_dda | vdd vss nbias z v fb vref w | two-stage Miller differential-difference buffer, its tails on a diode of their own |
+| kelf_dda | vdd vss ena enb nbias z v fb vref w | two-stage Miller differential-difference buffer, its tails on a diode of their own, its second-stage gate and sink diode clamped while ena is low |
 | kelf_dac | vdd vss nbias tail trim4 trim3 trim2 trim1 trim0 | 30 base units and binary groups of 1 to 16 units steered to the tail |
 | kelf_c1 | z vss | Rs (860 Ω) in series with C1 (5.1 pF) |
 | kelf_carray | vdd vss out trim4 trim3 trim2 trim1 trim0 | fixed MIM part and 31 switched 96 fF units, top plates on out, each with its own plate and switch |
@@ -96,16 +96,18 @@ extracted macro, and the drawn core in Layout of the core.
 The input must sit within 50 mV of VDD/2, and the output may be loaded by at
 most 0.2 pF and no DC path. The circuits are hand-written SPICE in spice/,
 except kelf_bias, kelf_dac and kelf_carray, which are typed out by the script
-of the same name beside them. kelf_core is drawn by layout/kelf_core.tcl with
-the kit's device generators, and every macro bench simulates its extraction
-with kelf_bias and kelf_ref as schematics, which carry junction areas and
-estimated wire loads. Sizes come from the gm/ID tables that `make gmid` builds
-from kit sweeps.
+of the same name beside them. The three leaf blocks are drawn by the scripts
+layout/kelf_core.tcl, kelf_bias.tcl and kelf_ref.tcl with the kit's device
+generators (see Layout), and every macro bench simulates their extractions.
+Only kelf's own routes (nbias, vref and ena between the blocks) are still
+estimated wire loads in spice/kelf.spice. Sizes come from the gm/ID tables
+that `make gmid` builds from kit sweeps.
 
 ## Use
 
     make trim CORNER=tt_27C_1v80    production trim: each step (code, phase), the kept code and its f0
-    make layout                     draw kelf_core into build/layout (make extract: its extracted netlist)
+    make layout                     draw kelf_core, kelf_bias and kelf_ref into build/layout
+                                    (make extract: their extracted netlists)
     make check                      regenerate the typed-out netlists, draw the core, run the tests,
                                     then signoff run on each configuration in signoff/
 
