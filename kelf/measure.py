@@ -1,6 +1,9 @@
 """Measurements on simulated waveforms and frequency responses: phase, gain peak, Q and THD."""
 
+import argparse
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +29,33 @@ def read_table(path, columns, rows=2):
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path} holds values that are not finite")
     return data
+
+
+def read_numbers(path, count):
+    """The count numbers of a short text file that a deck writes with echo."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasurementError(f"{path} is missing")
+    try:
+        numbers = [float(word) for word in path.read_text().split()]
+    except ValueError:
+        raise MeasurementError(f"{path} is garbled") from None
+    if len(numbers) != count:
+        raise MeasurementError(f"{path} is garbled: {len(numbers)} numbers where {count} belong")
+    return numbers
+
+
+def folder_parser(description):
+    """A post step's arguments: its run folder, from signoff's SIGNOFF_DIR unless given."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    return parser
+
+
+def run_folder(args):
+    if not args.folder:
+        sys.exit("error: no run folder (--folder or SIGNOFF_DIR)")
+    return Path(args.folder)
 
 
 def read_wrdata(path, vectors):

@@ -515,22 +515,44 @@ UNIT_SEEDS = range(1, 17)
 UNIT_COUNTS = {"sink": 32, "r1": 8, "rs": 8, "cunit": 16, "c1": 4, "cfixed": 3}
 
 
+# each unit device's netlist and instance, whose sizes the deck of units takes
+UNIT_SOURCES = {"r1": ("kelf_core.spice", "xr1a"), "rs": ("kelf_c1.spice", "xrsa"),
+                "cunit": ("kelf_carray.spice", "xunit0_1"), "c1": ("kelf_c1.spice", "xc1a"),
+                "cfixed": ("kelf_carray.spice", "xfixed1")}
+
+
+def unit_sizes(folder):
+    """The w=, l= words of each unit device of UNIT_SOURCES, as its netlist in folder gives them."""
+    sizes = {}
+    for name, (netlist, instance) in UNIT_SOURCES.items():
+        path = Path(folder) / netlist
+        for line in path.read_text().splitlines():
+            words = line.split("$")[0].split()
+            if words and words[0] == instance:
+                sizes[name] = " ".join(word for word in words if word.startswith(("w=", "l=")))
+                break
+        else:
+            raise ModelError(f"{path} has no {instance}")
+    return sizes
+
+
 def units_deck(bias):
     """A deck of unit devices, each on a sense source of its own, as the core draws them."""
+    sizes = unit_sizes(Path(bias).parent)
     lines = ["* unit devices of kelf_core for their mismatch", f".include {bias}",
              "vsup vdd 0 {vdd}", "vena enable 0 {vdd}", "rena enable ena 1k",
              "xbias vdd 0 ena nbias pbias kelf_bias", "vdrive drive 0 dc 0 ac 1", "vone one 0 1"]
     for index in range(UNIT_COUNTS["sink"]):
         lines += [f"vsink{index} sink{index} 0 {{vdd/2}}",
                   f"xsink{index} sink{index} nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
-    for name, size in (("r1", "l=20.5"), ("rs", "l=13.76")):
+    for name in ("r1", "rs"):
         for index in range(UNIT_COUNTS[name]):
             lines += [f"v{name}{index} {name}{index} 0 0",
-                      f"x{name}{index} one {name}{index} 0 sky130_fd_pr__res_high_po_1p41 {size}"]
-    for name, size in (("cunit", 6.8), ("c1", 25.08), ("cfixed", 21.11)):
+                      f"x{name}{index} one {name}{index} 0 sky130_fd_pr__res_high_po_1p41 {sizes[name]}"]
+    for name in ("cunit", "c1", "cfixed"):
         for index in range(UNIT_COUNTS[name]):
             lines += [f"v{name}{index} {name}{index} 0 0",
-                      f"x{name}{index} drive {name}{index} sky130_fd_pr__cap_mim_m3_1 w={size} l={size}"]
+                      f"x{name}{index} drive {name}{index} sky130_fd_pr__cap_mim_m3_1 {sizes[name]}"]
     lines += [".control", "op"]
     for name in ("sink", "r1", "rs"):
         lines += [f"print i(v{name}{index})" for index in range(UNIT_COUNTS[name])]

@@ -1,15 +1,12 @@
 """Post step of the power-down bench: the supply current with ena low and the wake-up time after ena rises.
 A macro that never wakes within the record has no wake-up time and reads inf, with the reason."""
 
-import argparse
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasurementError, read_wrdata
+from .measure import MeasurementError, folder_parser, read_numbers, read_wrdata, run_folder
 from .startup import NeverSettled, entry, read_live
 
 BAND = 5e-3
@@ -73,25 +70,15 @@ def wake(time, out, supply, copy, live, rise):
 
 
 def read_edges(path):
-    path = Path(path)
-    if not path.exists():
-        raise MeasurementError(f"{path} is missing")
-    try:
-        fall, rise = (float(word) for word in path.read_text().split())
-    except ValueError:
-        raise MeasurementError(f"{path} is garbled") from None
+    fall, rise = read_numbers(path, 2)
     if not 0 <= fall < rise:
         raise MeasurementError(f"{path}: ena falls at {fall:g} s and rises at {rise:g} s")
     return fall, rise
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="supply current with ena low and wake-up time of the power-down bench")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    args = parser.parse_args(argv)
-    if not args.folder:
-        sys.exit("error: no run folder (--folder or SIGNOFF_DIR)")
-    folder = Path(args.folder)
+    args = folder_parser("supply current with ena low and wake-up time of the power-down bench").parse_args(argv)
+    folder = run_folder(args)
     try:
         live = read_live(folder / "live.txt")
         fall, rise = read_edges(folder / "edges.txt")

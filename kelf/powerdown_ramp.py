@@ -1,13 +1,10 @@
 """Post step of the power-down ramp bench: the supply ramps from zero with ena held low, and nothing may start."""
 
-import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasurementError, average, read_wrdata
+from .measure import MeasurementError, average, folder_parser, read_numbers, read_wrdata, run_folder
 from .powerdown import checked
 
 # the mean is read from QUIET after the ramp to the end of the record
@@ -34,23 +31,12 @@ def after_ramp(time, supply_current, ramp):
 
 
 def read_ramp(path):
-    path = Path(path)
-    if not path.exists():
-        raise MeasurementError(f"{path} is missing")
-    try:
-        (ramp,) = (float(word) for word in path.read_text().split())
-    except ValueError:
-        raise MeasurementError(f"{path} is garbled") from None
-    return ramp
+    return read_numbers(path, 1)[0]
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="supply current, bias copy and out after a supply ramp with ena low")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    args = parser.parse_args(argv)
-    if not args.folder:
-        sys.exit("error: no run folder (--folder or SIGNOFF_DIR)")
-    folder = Path(args.folder)
+    args = folder_parser("supply current, bias copy and out after a supply ramp with ena low").parse_args(argv)
+    folder = run_folder(args)
     try:
         ramp = read_ramp(folder / "ramp.txt")
         time, (out, _, copy, current) = read_wrdata(folder / "powerdown_ramp.txt", 4)

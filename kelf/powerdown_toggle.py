@@ -1,16 +1,13 @@
 """Post step of the power-down toggle bench: the return of the tone at out after a short power-down, and the
 supply current while ena was low. A tone that never returns within the record reads inf, with the reason."""
 
-import argparse
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from . import measure
-from .measure import MeasurementError, average, read_wrdata
+from .measure import MeasurementError, average, folder_parser, read_numbers, read_wrdata, run_folder
 from .powerdown import checked
 from .startup import NeverSettled
 
@@ -83,25 +80,15 @@ def low_current(time, supply_current, fall, rise):
 
 
 def read_toggle(path):
-    path = Path(path)
-    if not path.exists():
-        raise MeasurementError(f"{path} is missing")
-    try:
-        tone, fall, rise = (float(word) for word in path.read_text().split())
-    except ValueError:
-        raise MeasurementError(f"{path} is garbled") from None
+    tone, fall, rise = read_numbers(path, 3)
     if not (tone > 0 and 0 <= fall < rise):
         raise MeasurementError(f"{path}: tone {tone:g} Hz, ena falling at {fall:g} s and rising at {rise:g} s")
     return tone, fall, rise
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="return of the tone and supply current of the power-down toggle bench")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    args = parser.parse_args(argv)
-    if not args.folder:
-        sys.exit("error: no run folder (--folder or SIGNOFF_DIR)")
-    folder = Path(args.folder)
+    args = folder_parser("return of the tone and supply current of the power-down toggle bench").parse_args(argv)
+    folder = run_folder(args)
     try:
         tone, fall, rise = read_toggle(folder / "toggle.txt")
         time, (vin, vout, current) = read_wrdata(folder / "powerdown_toggle.txt", 3)

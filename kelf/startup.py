@@ -1,15 +1,12 @@
 """Post step of the start-up bench: the settling time after each supply ramp. A macro that never comes up within
 the record has no such time and reads inf, with the reason, and a record that cannot be read is an error."""
 
-import argparse
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasurementError, read_wrdata
+from .measure import MeasurementError, folder_parser, read_numbers, read_wrdata, run_folder
 
 
 class NeverSettled(Exception):
@@ -74,23 +71,14 @@ def entry(time, value, centre, band):
 
 
 def read_live(path):
-    path = Path(path)
-    if not path.exists():
-        raise MeasurementError(f"{path} is missing")
-    try:
-        return float(path.read_text().split()[0])
-    except (ValueError, IndexError):
-        raise MeasurementError(f"{path} is garbled") from None
+    return read_numbers(path, 1)[0]
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="settling time from the runs of the start-up bench")
+    parser = folder_parser("settling time from the runs of the start-up bench")
     parser.add_argument("ramps", nargs="+", type=float, help="ramp times in us, one run each (ramp_T.txt)")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
-    if not args.folder:
-        sys.exit("error: no run folder (--folder or SIGNOFF_DIR)")
-    folder = Path(args.folder)
+    folder = run_folder(args)
     try:
         live = read_live(folder / "live.txt")
         results = {}

@@ -29,7 +29,7 @@ class Outline:
     y: float = 0.0
 
 
-# kelf_core as drawn; kelf_bias and kelf_ref as budgeted before they were drawn
+# kelf_core as drawn when the plan was made; kelf_bias and kelf_ref as budgeted before they were drawn
 CORE = Outline("kelf_core", 255.61, 202.01)
 BIAS = Outline("kelf_bias", 150.0, 115.0)
 REF = Outline("kelf_ref", 150.0, 80.0)

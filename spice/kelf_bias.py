@@ -5,7 +5,7 @@ from pathlib import Path
 
 UNITS = 32
 RATIO = 4
-RB_LENGTH = 25.83
+RB_LENGTH = 26.64
 RX_SEGMENTS = 46
 RX_LENGTH = 45.6
 RX_FILTER_SIDE = 30

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 FIXED_UNITS = 3
-FIXED_SIDE = 21.11
+FIXED_SIDE = 20.2
 UNIT_SIDE = 6.80
 SWITCH_WIDTH = 1.0
 BITS = 5

@@ -211,3 +211,16 @@ def test_worst_landing_picks_the_largest_magnitude_in_either_order(order):
 def test_worst_landing_fails_on_missing_or_garbled_landings(landings):
     with pytest.raises(measure.MeasurementError):
         measure.worst_landing(landings)
+
+
+def test_read_numbers_takes_exactly_its_count(tmp_path):
+    path = tmp_path / "edges.txt"
+    path.write_text("2E-06 2.7E-05\n")
+    assert measure.read_numbers(path, 2) == [2e-6, 2.7e-5]
+    with pytest.raises(measure.MeasurementError, match="2 numbers where 3 belong"):
+        measure.read_numbers(path, 3)
+    path.write_text("2E-06 rise\n")
+    with pytest.raises(measure.MeasurementError, match="garbled"):
+        measure.read_numbers(path, 2)
+    with pytest.raises(measure.MeasurementError, match="missing"):
+        measure.read_numbers(tmp_path / "none.txt", 1)
