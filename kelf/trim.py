@@ -31,10 +31,10 @@ TRIM_VDD = 1.8
 # Output phase at the 40 mVpp tone when the small-signal gain peak sits on it, for each
 # process at 27 C and 1.8 V, from `python3 -m kelf.trim target --core
 # build/extracted/kelf_core.spice` over seven codes around the one that sits on the tone
-# (--codes 14-20 at tt, 25-31 at ss, 0-6 at ff), with the bias and reference as schematics
-# (the schematic core gave -3.20 at tt). It holds the pair's compression at this amplitude
-# as well as the lags, so it differs from the AC phase. The procedure uses the tt figure.
-TRANSIENT_TARGETS = {"tt_27C_1v80": -2.983, "ss_0C_1v62": -3.041, "ff_85C_1v98": -3.132}
+# (--codes 14-20 at tt, 25-31 at ss, 0-6 at ff), on the three extracted blocks. It holds
+# the pair's compression at this amplitude as well as the lags, so it differs from the AC
+# phase. The procedure uses the tt figure.
+TRANSIENT_TARGETS = {"tt_27C_1v80": -2.801, "ss_0C_1v62": -2.944, "ff_85C_1v98": -2.916}
 TARGET_PHASE = round(TRANSIENT_TARGETS["tt_27C_1v80"], 2)
 
 # eight tones over one 2.3% code step on each side of the nominal tone

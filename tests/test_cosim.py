@@ -48,7 +48,7 @@ def reading(folder, phase, **options):
     }
 
 
-@pytest.mark.parametrize("phase, word", [(5.0, 80), (-7.3, -43), (-3.0, 0), (-3.4, -4)])
+@pytest.mark.parametrize("phase, word", [(5.0, 78), (-7.3, -45), (-2.8, 0), (-3.4, -6)])
 def test_tester_reads_known_phases(tmp_path, phase, word):
     found = reading(tmp_path, phase)
     assert found["valid"]
@@ -64,8 +64,8 @@ def test_tester_raises_valid_after_the_window(tmp_path):
 
 
 def test_tester_is_blind_to_the_tone_level(tmp_path):
-    assert reading(tmp_path / "low", 5.0, gain=0.3)["word"] == 80
-    assert reading(tmp_path / "high", 5.0, gain=2.0)["word"] == 80
+    assert reading(tmp_path / "low", 5.0, gain=0.3)["word"] == 78
+    assert reading(tmp_path / "high", 5.0, gain=2.0)["word"] == 78
 
 
 @pytest.mark.parametrize("phase, word", [(20.0, 127), (-20.0, -127), (120.0, 127), (-120.0, -127)])
@@ -111,9 +111,9 @@ def trace(path, steps, kept, done=True, vdd=cosim.TRIM_VDD):
 
 
 def test_trace_gives_each_reading_and_the_kept_code(tmp_path):
-    steps = [(16, -5.25), (24, 21.72), (20, 8.83), (18, 1.85), (17, -1.68)]
+    steps = [(16, -5.23), (24, 21.72), (20, 8.83), (18, 1.83), (17, -1.68)]
     readings, kept, _ = cosim.read_trace(trace(tmp_path / "trace.txt", steps, 17))
-    assert [(item.code, item.word) for item in readings] == [(16, -23), (24, 127), (20, 118), (18, 48), (17, 13)]
+    assert [(item.code, item.word) for item in readings] == [(16, -24), (24, 127), (20, 116), (18, 46), (17, 11)]
     assert [item.tag for item in readings] == [16, 24, 20, 18, 17]
     assert kept == 17
     assert cosim.reference(readings)[0] == 17
