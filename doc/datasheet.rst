@@ -14,8 +14,8 @@ production at 27 C, trims f0 to 2.5 MHz ±1.5%.
 
 Every figure below names its run and whether it comes from the model, the
 schematic or the extracted layout. Macro figures are from the whole macro with
-kelf_core extracted from its layout (capacitance only) and kelf_bias and
-kelf_ref as schematics.
+kelf_core, kelf_bias and kelf_ref each extracted from its layout (capacitance
+only) and kelf's own routes between them as estimated wire loads.
 
 Block diagram
 -------------
@@ -28,7 +28,7 @@ Block diagram
                 │ OTA ──► Z ──Rs──┤C1                                ├──┤C array
     out ───► V− ┘                                                    │
     trim[4:0] ──► current DAC ──► OTA tail, and C array switches      (0.2 pF load)
-    kelf_bias ──► DAC, DDA, kelf_ref (mid-rail reference) ──► vref
+    ena ──► kelf_bias ──► DAC, DDA, kelf_ref (mid-rail reference) ──► vref
 
 With ideal blocks
 
@@ -44,8 +44,8 @@ binary group of MIM units out of C, so that
 
    f_0(\mathrm{code}) = f_0(0)\,\sqrt{\frac{1 + k\,\mathrm{code}}{1 - m\,\mathrm{code}}}
 
-with k = 0.0278 and m = 0.0143 in the macro (codes bench at tt_27C_1v80,
-extracted core).
+with k = 0.0277 and m = 0.0149 in the macro (codes bench at tt_27C_1v80,
+extracted blocks).
 
 Pins
 ----
@@ -56,7 +56,8 @@ Pin     Direction Function
 vdd     supply    1.62 V to 1.98 V
 vss     supply    ground
 in      input     signal input, DC at VDD/2 within ±50 mV
-out     output    band-pass output, DC at VDD/2, load at most 0.2 pF and no DC path
+out     output    band-pass output, DC at VDD/2, load at most 0.2 pF and no DC path; held at vss while ena is low
+ena     input     enable, active high, full-swing logic level; low powers the macro down
 trim4   input     trim code, most significant bit, full-swing logic level
 trim3   input     trim code
 trim2   input     trim code
@@ -80,37 +81,40 @@ Trim                         once, at 27 C and 1.8 V
 Characteristics
 ---------------
 
-From ``signoff run signoff/kelf.toml`` in the CI run of Run times at commit
-a45e63c, at tt_27C_1v80, ss_0C_1v62 (res and cap high) and ff_85C_1v98 (res
-and cap low), with 10 fixed-seed mismatch samples at typical (40 for the
-offset) and 10 at ss_0C_1v62 and ff_85C_1v98 for the brackets under
-mismatch. The specification's limit is in the second column.
+From ``signoff run`` in the CI run of Run times at commit 4bc5f32, at
+tt_27C_1v80, ss_0C_1v62 (res and cap high) and ff_85C_1v98 (res and cap low),
+with 10 fixed-seed mismatch samples at typical (40 for the offset) and 10 at
+ss_0C_1v62 and ff_85C_1v98 for the brackets under mismatch, every block
+extracted. The specification's limit is in the second column, and the rows of
+the power-down mode are the project's own.
 
 ========================================== ==================== ============================= ==================
 Quantity                                   Limit                Measured                      Source
 ========================================== ==================== ============================= ==================
-f0 after trim, every corner                2.4625 to 2.5375 MHz 2.4778 to 2.4973 MHz          extracted core
-f0 after trim, 10 mismatch samples         2.4625 to 2.5375 MHz 2.4781 to 2.5217 MHz          extracted core
-Kept code                                                       2 (ff), 16 (tt), 28 (ss)      extracted core
-Q after trim                               1.2 to 2.0           1.566 to 1.715                extracted core
-f0 at code 0, 0 C and 85 C                 at most 2.425 MHz    at most 2.3893 MHz            extracted core
-f0 at code 31, 0 C and 85 C                at least 2.575 MHz   at least 2.6203 MHz           extracted core
-f0 at code 0, ff, 10 mismatch samples      at most 2.425 MHz    2.3720 to 2.4042 MHz          extracted core
-f0 at code 31, ss, 10 mismatch samples     at least 2.575 MHz   2.5968 to 2.6448 MHz          extracted core
-Largest code step                          at most 2.5%         2.199%                        extracted core
-Largest code step, 10 mismatch samples     at most 2.5%         2.201%                        extracted core
-Gain at 2.5 MHz after trim                 −1.5 to 1.5 dB       0.728 to 1.179 dB             extracted core
-f0 over 0 to 85 C and 1.62 to 1.98 V       ±5% (stretch ±3%)    −1.65% to −0.38%              extracted core
-THD, 40 mVpp at f0                         at most −40 dBc      −61.4 to −60.4 dBc            extracted core
-Supply current, tt, trimmed                at most 450 µA       358.2 µA                      extracted core
-Output noise at f0 (stretch, .noise)       at most 150 nV/√Hz   61.7 to 96.6 nV/√Hz           extracted core
-Output offset, 3σ of 40 samples            ±15 mV               −5.83 mV, +6.84 mV            extracted core
-Buffer phase margin                        at least 60 deg      68.4 to 79.7 deg              extracted core
-Reference phase margin                     at least 60 deg      75.1 to 79.2 deg              extracted core
-Start-up after 1 µs and 100 µs ramps       at most 20 µs        4.93 to 7.60 µs               extracted core
-Model f0 against transistors               ±2%                  +0.074% to +0.134%            model
-Supply ripple at 2.5 MHz, against VDD/2                         6.31 to 6.62 dB               extracted core
-Supply ripple at 2.5 MHz, on out alone                          28.1 to 31.1 dB               extracted core
+f0 after trim, every corner                2.4625 to 2.5375 MHz 2.4863 to 2.5063 MHz          extracted
+f0 after trim, 10 mismatch samples         2.4625 to 2.5375 MHz 2.4746 to 2.5209 MHz          extracted
+Kept code                                                       2 (ff), 16 (tt), 28 (ss)      extracted
+Q after trim                               1.2 to 2.0           1.486 to 1.659                extracted
+f0 at code 0, 0 C and 85 C                 at most 2.425 MHz    at most 2.3821 MHz            extracted
+f0 at code 31, 0 C and 85 C                at least 2.575 MHz   at least 2.6589 MHz           extracted
+f0 at code 0, ff, 10 mismatch samples      at most 2.425 MHz    2.3405 to 2.3972 MHz          extracted
+f0 at code 31, ss, 10 mismatch samples     at least 2.575 MHz   2.6030 to 2.6819 MHz          extracted
+Largest code step                          at most 2.5%         2.247%                        extracted
+Largest code step, 10 mismatch samples     at most 2.5%         2.235%                        extracted
+Gain at 2.5 MHz after trim                 −1.5 to 1.5 dB       0.741 to 1.212 dB             extracted
+f0 over 0 to 85 C and 1.62 to 1.98 V       ±5% (stretch ±3%)    −1.33% to +0.18%              extracted
+THD, 40 mVpp at f0                         at most −40 dBc      −61.4 to −60.8 dBc            extracted
+Supply current, tt, trimmed                at most 450 µA       344.3 µA                      extracted
+Supply current, ena low                    at most 1 µA         0.048 to 0.266 µA             extracted
+Wake-up from ena rising                    at most 20 µs        2.56 to 3.09 µs               extracted
+Output noise at f0 (stretch, .noise)       at most 150 nV/√Hz   59.2 to 95.2 nV/√Hz           extracted
+Output offset, 3σ of 40 samples            ±15 mV               −6.57 mV, +6.66 mV            extracted
+Buffer phase margin                        at least 60 deg      67.6 to 79.0 deg              extracted
+Reference phase margin                     at least 60 deg      73.9 to 78.0 deg              extracted
+Start-up after 1 µs and 100 µs ramps       at most 20 µs        5.23 to 8.08 µs               extracted
+Model f0 against transistors               ±2%                  +0.175% to +0.439%            model
+Supply ripple at 2.5 MHz, against VDD/2                         6.27 to 6.65 dB               extracted
+Supply ripple at 2.5 MHz, on out alone                          27.1 to 30.4 dB               extracted
 ========================================== ==================== ============================= ==================
 
 The two supply ripple lines come from ``make ripple`` at the three corners
@@ -131,21 +135,49 @@ Curves
 .. image:: datasheet_gain.png
 
 Gain against frequency at codes 0, 16 and 31 (codes bench at tt_27C_1v80,
-extracted core). The peaks sit at 1.81, 2.48 and 3.31 MHz, and the dotted line
-marks 2.5 MHz.
+extracted blocks). The peaks sit at 1.81, 2.49 and 3.36 MHz, and the dotted
+line marks 2.5 MHz.
 
 .. image:: datasheet_f0_codes.png
 
-f0 against code at the three corners (codes bench, extracted core). The band
-marks 2.5 MHz ±1.5%.
+f0 against code at the three corners (codes bench, extracted blocks). The
+band marks 2.5 MHz ±1.5%.
 
 .. image:: datasheet_trim_trace.png
 
 A production trim at tt_27C_1v80 with kelf_trim in the loop (``make
-trim-logic``, extracted core). The search measures codes 16, 24, 20, 18 and
+trim-logic``, extracted blocks). The search measures codes 16, 24, 20, 18 and
 17 and keeps 16. The dotted line is the target phase.
 
 The plots are written by ``make plots``.
+
+Power-down
+----------
+
+ena is active high and full-swing on the macro's own supply. With ena low the
+bias clamps nbias to vss and pbias to vdd and opens its start-up bleed and its
+supply compensation resistor, the reference opens its divider, the buffer's
+second-stage gate is clamped to vdd and its sink diode to vss, and out is held
+at vss. The trim pins keep their code, so no trim is needed after wake-up.
+When ena rises the bias's kick fires from the zero-current state, exactly as on
+a supply ramp, and the reference's filter resistor stays bypassed for about
+5 µs so that its capacitor, left at vdd by the open divider, settles through
+the divider alone.
+
+============================================ ==================== ==========================================
+Quantity                                     Limit                Measured
+============================================ ==================== ==========================================
+Supply current, ena low                      at most 1 µA         0.053 µA (tt), 0.048 µA (ss), 0.266 µA (ff)
+Wake-up, ena rising to out within 5 mV of    at most 20 µs        2.59 µs (tt), 3.09 µs (ss), 2.56 µs (ff)
+VDD/2 and the bias within 10%
+============================================ ==================== ==========================================
+
+The current is read from a transient 20 µs to 25 µs after ena falls, and the
+wake-up after ena has been low for 25 µs with the supply steady (powerdown
+bench in the CI run above, extracted blocks). Outside sign-off ``make
+powerdown-records`` runs the same bench at the five crossings, a supply ramp
+of 1 µs with ena held low, and a 2 µs power-down in the middle of a trim tone
+(see Results of the extracted macro).
 
 Trim procedure
 --------------
@@ -155,15 +187,15 @@ each code change it waits 2 µs and measures the phase of out against the tone
 over 8 whole cycles, φ = arg(out/in) + 180°. φ is positive when f0 lies above
 the tone, and one degree is about 0.55% of f0. The search sets the bits from
 the most significant one and keeps a bit when φ is at most the target phase
-φt = −2.98°. It then keeps whichever of the last code c and c + 1 gives the
-smaller |φ − φt|, c on a tie. φt is the phase of a die whose small-signal gain
-peak sits on the tone, taken from a transient on the extracted core because
+φt = −2.80°. It then keeps whichever of the last code c and c + 1 gives the
+smaller \|φ − φt\|, c on a tie. φt is the phase of a die whose small-signal gain
+peak sits on the tone, taken from a transient on the extracted blocks because
 the OTA pair compresses at this amplitude (see Model). The kept code is stored
 off the macro and loaded into stored_code of kelf_trim at every power-up.
 
 Trimmed to eight tones spread over one code step on each side of 2.5 MHz, the
-worst f0/tone − 1 is +0.81% at tt, +0.97% at ss and +0.95% at ff (``make
-capture``, extracted core).
+worst f0/tone − 1 is −0.90% at tt, −0.89% at ss and −0.82% at ff (``make
+capture``, extracted blocks).
 
 Trim logic
 ----------
@@ -219,10 +251,15 @@ corner and mismatch sample of sign-off.
 Layout
 ------
 
-.. image:: kelf_core_layout.png
+.. image:: floorplan.png
 
-kelf_core is 239.2 µm by 199.4 µm (47709 µm²). The DAC units and the C units
-are common-centroid arrays with dummies, the OTA and DDA pairs are
-interdigitated with end dummies, and R1 is four matched segments side by side
-(see Layout). kelf_bias and kelf_ref are not drawn in this
-release and are simulated as schematics.
+The macro's floor plan is 437.6 µm by 227.0 µm (0.0993 mm² with its supply
+ring and pins), with the bias and the reference in a column left of the core.
+kelf_core is 255.6 µm by 201.1 µm (51403 µm²), kelf_bias 147.9 µm by
+109.7 µm (16216 µm²) and kelf_ref 122.2 µm by 76.5 µm (9352 µm²), as drawn
+(signoff's area figures in the CI run). The DAC units and the C units are
+common-centroid arrays with dummies, the OTA and DDA pairs are interdigitated
+with end dummies, R1 is four matched segments side by side, the bias's two
+sides share one centroid, and the reference's divider halves are interleaved
+with dummies (see Layout). The blocks are not yet assembled into one layout
+with their ring and pins.

@@ -59,8 +59,8 @@ First reading
      - blocks q_trim
      - Q is centred at typical by the ratio of C to C1 (C1 = 5.5 pF). Switching
        the trim units out of C rather than C1 (R4 below) keeps R1·C nearly
-       constant after trim. The trim bench gives Q from 1.566 to 1.715 over
-       the corners (extracted core, CI run of Run times).
+       constant after trim. The trim bench gives Q from 1.486 to 1.659 over
+       the corners (extracted blocks, CI run of Run times).
      - trim bench (q at every corner)
    * - DR5
      - A two-stage Miller buffer cannot give the 0.9 GHz that a 0.4° excess
@@ -264,8 +264,8 @@ Review of the assembled macro
        0.8%, and with half a 2.3% step a die would land near +2%.
      - risks f0_trim
      - Fixed: the target stays a figure of a transistor transient, measured on
-       the extracted core (−3.123 degrees at tt). The model's records add the
-       compression offset measured at each corner (+1.42 to +1.49 degrees).
+       the extracted blocks (−2.801 degrees at tt). The model's records add
+       the compression offset measured at each corner (+1.15 to +1.22 degrees).
      - trim bench on the extracted core, ``make capture``, model records (see
        Model)
    * - E10
@@ -285,8 +285,9 @@ Review of the assembled macro
 Review of the macro with its core drawn
 ---------------------------------------
 
-F9, F12, P1, P2 and P4 belong to the power-down mode and the drawn macro,
-which are not built yet. They stand in signoff/pending under their own keys.
+F9, P1 and P2 belong to the power-down mode, and F12 and P4 to the drawn
+macro. The assembled macro with its ring, pins and LEF is not built yet and
+stands in signoff/pending as macro_layout.
 
 .. list-table::
    :header-rows: 1
@@ -308,9 +309,11 @@ which are not built yet. They stand in signoff/pending under their own keys.
        mirror. An lvt pair alone gave the headroom but only about 195 of
        gain. The tail now keeps 0.195 V above Vdsat at ss_0C_1v62 in the
        macro, the gain is 389 to 450 over the corners, and the filter
-       capacitor went to 64 by 64 µm, so start-up is at most 8.54 µs at every
-       corner and crossing (see the notes on reference buffer gain and
-       reference start-up).
+       capacitor went to 64 by 64 µm (six units of 26 µm once drawn), so
+       start-up is at most 9.08 µs at every corner and crossing (startup
+       bench in the CI run of Run times and ``make crossings``, extracted
+       blocks; see the notes on reference buffer gain and reference
+       start-up).
      - startup and reference_loop at every corner, ``make crossings``,
        benches/blocks/ref.sp
    * - F2
@@ -319,16 +322,17 @@ which are not built yet. They stand in signoff/pending under their own keys.
        through 0 dB near f0, which the loop reader did not report.
      - risks buffer_stability
      - Fixed: 18 output sinks in place of 14 (about 43 µA more) and a
-       narrower second stage and mirror. buffer_loop gives at least 66.1° at
-       every corner and crossing (ss_0C_1v62 with the passives low). The
-       sinks take the supply current to 358.2 µA at tt_27C_1v80, over the
-       plan's 350 µA (signoff/pending). The loop reader reports every
-       crossing in both directions. The rising one is the resonator's pole pair seen
+       narrower second stage and mirror. buffer_loop gives at least 65.4° at
+       every corner and crossing (ss_0C_1v62 with the passives low, extracted
+       blocks). The sinks took the supply current to 358.2 µA at tt_27C_1v80
+       (commit a45e63c), over the plan's 350 µA; with the longer Rb of the
+       drawn blocks it is 344.3 µA (CI run of Run times). The loop reader
+       reports every crossing in both directions. The rising one is the resonator's pole pair seen
        from the buffer's port, about 90° − atan(Q) from 180°, so it is
        printed apart from pm_deg and gates nothing (see the note on the
        rising crossing of the buffer's loop). Against the plan's 65° read at
-       every crossing it gives 31.4° to 35.3° (buffer_loop in the CI run of
-       Run times and ``make crossings``, extracted core), which stays open
+       every crossing it gives 32.7° to 36.6° (buffer_loop in the CI run of
+       Run times and ``make crossings``, extracted blocks), which stays open
        in signoff/pending.
      - buffer_loop at every corner, ``make crossings``, loop-reader tests
        with a loop gain that rises back through 0 dB
@@ -351,8 +355,9 @@ which are not built yet. They stand in signoff/pending under their own keys.
      - risks f0_drift and supply rejection
      - Measured: without Rx the trimmed supply term is +2.34%, against
        −0.111% with it, so Rx stays, with a MIM filter at its middle. The
-       ripple bench gives 28.1 to 31.1 dB at out and 6.31 to 6.62 dB against
-       VDD/2 at 2.5 MHz, because the reference's filter holds vref still
+       ripple bench gives 27.1 to 30.4 dB at out and 6.27 to 6.65 dB against
+       VDD/2 at 2.5 MHz on the three extracted blocks, because the
+       reference's filter holds vref still
        while VDD/2 moves. The filter on Rx changes these by less than 0.1 dB.
        The 20 dB budget against VDD/2 stays open in signoff/pending (see the
        notes on the supply term and on supply ripple).
@@ -372,10 +377,14 @@ which are not built yet. They stand in signoff/pending under their own keys.
        every one of 10 samples at ss_0C_1v62 and ff_85C_1v98 to the
        specification's brackets. The DDA's tails, which carried about 62% of
        the spread, now have four times the area on a diode of their own, and
-       code 16 is centred between the two rows. Their means and spreads are in
-       Results of the extracted macro. Mean less 3σ of code 31 still lies
-       below the limit, and the passive crossings miss the 1% budget, because
-       the trim's span is short (see signoff/pending).
+       code 16 is centred between the two rows. Once the bias was drawn a
+       new sample read 2.5503 MHz, with the bias's mismatch alone giving
+       about 0.6% of one sigma, so the C array's fixed part was cut to widen
+       the span by 1.7% (see the note on the brackets under mismatch with the
+       drawn blocks). Every sample and mean ± 3σ of both rows now hold their
+       limits (Results of the extracted macro). Code 0 at the passive
+       crossing with the passives low still misses the 1% budget (see
+       signoff/pending).
      - the two rows in signoff/kelf.toml
    * - F7
      - Each floating plate carried its bit's plate line, about 2% of the
@@ -436,38 +445,56 @@ which are not built yet. They stand in signoff/pending under their own keys.
    * - F9
      - A power-down must leave no branch drawing current and wake on ena.
      - new mode
-     - Not built.
-     - not built (powerdown bench, enable slip)
+     - Fixed: ena low clamps nbias and pbias, opens the bleed, Rx and the
+       reference's divider, holds the kick's gate low and out at vss, and
+       ena rising lets the kick fire from the zero state. The supply current
+       with ena low is 0.048 µA to 0.266 µA and the wake-up 2.56 µs to
+       3.09 µs at the three corners (powerdown bench, extracted blocks), and
+       the planted slip that types the kick's hold on ena never wakes.
+     - powerdown bench (idd_pd_ua, wake_us), enable_slip fault, ``make
+       powerdown-records``
    * - F12
      - Only the core is drawn, and there is no macro layout, pin placement or
        LEF.
      - blocks use as a hard macro
-     - Not built.
-     - not built (signoff/kelf_bias.toml, kelf_ref.toml, kelf_macro.toml)
+     - Partly fixed: kelf_bias and kelf_ref are drawn with configurations of
+       their own, and every row of signoff/kelf.toml runs on the three
+       extractions. The assembled macro, its pins and LEF are not built.
+     - signoff/kelf_bias.toml, kelf_ref.toml; not built (kelf_macro.toml)
    * - P1
      - With nbias low the DDA's second-stage gate floats and would drive
        about 45 µA through R1 into the switch that holds out at vss.
      - blocks the power-down current row
-     - Not built.
-     - not built (powerdown bench)
+     - Fixed: the DDA's second-stage gate is clamped to vdd and its sink
+       diode to vss while ena is low, and the current is read 20 µs to 25 µs
+       after ena falls (0.266 µA at ff_85C_1v98, the most).
+     - powerdown bench (idd_pd_ua) at every corner
    * - P2
      - The reference's filter capacitor starts from a rail after power-down
        and needs about 10 µs at ss_0C_1v62 to come within 5 mV.
      - risks wake-up
-     - Not built.
-     - not built (powerdown bench)
+     - Fixed: a transmission gate bypasses the filter resistor until a unit
+       current has discharged a precharged node, about 5 µs after the bias
+       runs, and the bench holds ena low for 25 µs. Wake-up is 3.09 µs at
+       ss_0C_1v62 and at most 8.67 µs at the crossings (see the note on
+       power-down and wake-up).
+     - powerdown bench (wake_us) at every corner, ``make powerdown-records``
+       at the crossings
    * - P3
      - The law is balanced at both ends, so span gained raises the largest
        step.
      - risks code_step
-     - The span that F7 recovered went to the code 31 end, where the step
-       of code 0 to 1 is now the largest. The span that the degenerated
-       mirror cost outweighs it, so every step stays within 2.3% at the
-       corners (codes bench) and under the silicon reading of the model.
+     - The span that F7 recovered went to the code 31 end. The span later
+       widened for the brackets under mismatch raised the largest step to
+       2.247% at ss_0C_1v62 (codes bench, extracted blocks) and 2.254% at its
+       85 C in the model's record, so every step stays within 2.3% at the
+       corners and under the silicon reading of the model.
      - codes at every corner, code_step_mismatch, ``make model-temperature``
    * - P4
      - The drawn macro needs about 0.10 to 0.11 mm², over the 0.09 mm² first
        budgeted.
      - minor
-     - Not built. The budget is 0.11 mm² from a floor plan.
-     - not built (kelf_macro.toml's area)
+     - The floor plan, drawn before the bias and the reference, gives
+       0.0993 mm² with its ring and pins, and both blocks fit their outlines
+       (0.0162 mm² and 0.0094 mm²). The assembled macro is not built.
+     - ``make floorplan``; not built (kelf_macro.toml's area)

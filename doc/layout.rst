@@ -34,7 +34,7 @@ trim4 to trim0 on the bottom edge below the DAC.
 ========== ================== ================== ===========
 Block      Outline (um)       Drawn (um)         Area (um²)
 ========== ================== ================== ===========
-kelf_core  255.61 x 202.01    255.61 x 202.01    51636
+kelf_core  255.61 x 202.01    255.61 x 201.10    51403
 kelf_bias  150 x 115          147.88 x 109.66    16216
 kelf_ref   150 x 80           122.18 x 76.54     9352
 macro      437.61 x 227.00                       99337
@@ -198,3 +198,49 @@ out carries 0.13 pF more than its first estimate. Part of it is the metal4
 contact strip over each MIM's own bottom plate, which Magic counts although
 capm shields it in silicon (see the note on MIM top plates), so the
 extraction is pessimistic on out.
+
+Checks
+------
+
+``signoff run`` on signoff/kelf_core.toml, kelf_bias.toml and kelf_ref.toml
+passes for each block: no DRC violation in the kit's manufacturing KLayout
+deck or in Magic, an LVS match, capacitance-only extraction and the block's
+own row on its extraction (CI run of Run times).
+
+=========== ================================= =============================================
+Block       Row                               Figures (tt_27C_1v80, ss_0C_1v62, ff_85C_1v98)
+=========== ================================= =============================================
+kelf_core   largest code step, at most 2.5%   2.185%, 2.246%, 2.141%
+kelf_bias   start-up of a unit copy to 10%    1.85 µs, 2.22 µs, 1.55 µs
+            of its live current, at most 5 µs
+kelf_ref    vref against VDD/2, ±2 mV         −0.11 mV, −0.50 mV, +0.63 mV
+=========== ================================= =============================================
+
+The bias's start-up is the worse of a 1 µs supply ramp with ena rising with it
+and ena rising on a steady supply after 18 µs low (benches/blocks/bias_wakeup.sp
+on an ideal 10 pF and 2 pF gate load). The reference's row drives it from an
+ideal unit current into a diode (benches/blocks/ref_vref.sp). The core's
+planted layout slip, one DAC unit's drain drawn onto the tail, is caught by
+its match, and each circuit fault of signoff/kelf.toml redraws every block
+before it runs.
+
+The kit's full KLayout deck (sky130A.lydrc) is not part of sign-off. Run once
+outside CI on the three GDS files with its front-end checks switched on (a
+copy of the deck with FEOL set and one thread), it reports markers that the
+manufacturing deck, which signoff runs, does not:
+
+========= ========== ========= ========= ============================================================
+Rule      kelf_core  kelf_bias kelf_ref  What it reads
+========= ========== ========= ========= ============================================================
+capm.10   2263       469       2473      a MIM straddling nwell, poly, diffusion, tap, li or metal1
+licon.7   86         62        28        tap enclosure of a contact by two opposite edges
+m3.3ab    65         0         8         spacing of 0.4 um to metal3 wider than 3 um
+m4.5ab    1          1         11        spacing of 0.4 um to metal4 wider than 3 um
+licon.12  5          0         0         diffusion wider than 5.7 um without a contact
+capm.2b   0          0         88        spacing of MIM bottom plates
+capm.8    0          0         3         MIM spacing to a via
+========= ========== ========= ========= ============================================================
+
+capm.6, the deck's largest MIM side, reports nothing since the reference's
+MIMs were split. None of these markers has been cleared or shown to be false,
+and the item stands open in signoff/pending.

@@ -22,7 +22,7 @@ network reduces to
    H(s) = \frac{-s/(R_1 C)}{s^2 + s/(R_1 C) + G_m/(R_1 C_1 C)}
 
 which tests/test_model.py checks within 0.1%, together with the move of f0
-and Q when a single parameter is doubled. f0 is the peak of |H|.
+and Q when a single parameter is doubled. f0 is the peak of \|H\|.
 
 The output noise at f0 sums the OTA's current noise into z, the DDA's
 voltage noise at w and kelf_ref's noise, each from a .noise run of its block,
@@ -46,54 +46,59 @@ Fit
 
 ``make model-fit CORNER=ss_0C_1v62`` runs the block benches
 benches/blocks/model_ota.sp, model_dda.sp, model_carray.sp and model_ref.sp
-on the schematic blocks at that corner, biased by kelf_bias, fits the
-parameters and writes build/model/CORNER/fit.json. The command bench
-``model`` of signoff/kelf.toml runs the same fit at each corner of sign-off,
-then simulates the whole macro on the transistors (extracted core, bias and
-reference as schematics) at codes 0, 16 and 31. It prints f0_error_pct, the
+on the blocks at that corner, biased by kelf_bias, fits the parameters and
+writes build/model/CORNER/fit.json. The command bench ``model`` of
+signoff/kelf.toml runs the same fit at each corner of sign-off on the
+extracted blocks, then simulates the whole macro on the transistors at codes
+0, 16 and 31. It prints f0_error_pct, the
 worst f0_model/f0_transistors − 1, and every fitted parameter.
 
 Agreement, from the model bench of ``signoff run signoff/kelf.toml`` in the
-CI run of Run times at commit a45e63c (model against the extracted core):
+CI run of Run times at commit 4bc5f32 (model against the extracted blocks):
 
 ============ ======== ======== ======== ============ =======================
 Corner       Code 0   Code 16  Code 31  f0_error_pct Q at code 16, model
                                                      against transistors
 ============ ======== ======== ======== ============ =======================
-tt_27C_1v80  +0.120%  +0.134%  +0.115%  0.1345       1.688 against 1.710
-ss_0C_1v62   +0.074%  +0.083%  +0.078%  0.0826       1.605 against 1.620
-ff_85C_1v98  +0.085%  +0.088%  +0.083%  0.0883       1.807 against 1.842
+tt_27C_1v80  +0.279%  +0.400%  +0.379%  0.4000       1.620 against 1.639
+ss_0C_1v62   +0.175%  +0.271%  +0.308%  0.3080       1.541 against 1.556
+ff_85C_1v98  +0.348%  +0.439%  +0.325%  0.4392       1.733 against 1.758
 ============ ======== ======== ======== ============ =======================
 
-The model reads f0 0.07% to 0.13% high, nearly the same at every code, and
-its Q 1% to 2% low. Before the review's repairs the error grew towards code
-31 (−0.25% at ff_85C_1v98, commit 5b234e0); it no longer does. Neither the
-old slope nor the error that remains has been traced to a part.
+The model reads f0 0.18% to 0.44% high and its Q 1% to 1.5% low. At commit
+a45e63c, with the bias and the reference as schematics, it read 0.07% to
+0.13% high. Drawing the reference lowered the transistors' f0 by about 0.2%
+(see Layout), and the model's form of the reference's output, s·Cref +
+Gref/(1 + s·τref), now fits the extracted buffer within 1.35% to 3.01% up to
+5 MHz rather than closely, which is the likely share of the difference; no run
+has separated it. Before the review's repairs the error grew towards code 31
+(−0.25% at ff_85C_1v98, commit 5b234e0); it no longer does.
 
 Fitted parameters from the same runs:
 
 ====================== ============ ============ ============
 Parameter              tt_27C_1v80  ss_0C_1v62   ff_85C_1v98
 ====================== ============ ============ ============
-Gm0 at code 0          87.0 µS      74.0 µS      106.0 µS
-Gm0 at code 16         128.4 µS     109.1 µS     156.7 µS
-Gm0 at code 31         165.6 µS     140.7 µS     202.3 µS
-τ at code 16           2.52 ns      2.97 ns      2.06 ns
-Rz at code 16          421 kΩ       485 kΩ       343 kΩ
-Cz at code 16          66.5 fF      71.9 fF      61.1 fF
+Gm0 at code 0          83.8 µS      71.3 µS      102.1 µS
+Gm0 at code 16         123.8 µS     105.3 µS     151.0 µS
+Gm0 at code 31         159.7 µS     135.7 µS     195.1 µS
+τ at code 16           2.58 ns      3.04 ns      2.11 ns
+Rz at code 16          433 kΩ       499 kΩ       352 kΩ
+Cz at code 16          66.5 fF      71.9 fF      61.2 fF
 β+                     0.99940      0.99949      0.99928
-β−                     0.99905      0.99903      0.99891
+β−                     0.99905      0.99903      0.99892
 R1                     20.00 kΩ     22.30 kΩ     17.75 kΩ
 Rs                     860 Ω        959 Ω        763 Ω
 C1                     5.10 pF      5.73 pF      4.51 pF
-C array, fixed part    2.71 pF      3.05 pF      2.39 pF
+C array, fixed part    2.48 pF      2.80 pF      2.19 pF
 C array, unit          96.6 fF      110.7 fF     83.6 fF
-Output noise, code 16  76.1 nV/√Hz  73.1 nV/√Hz  85.0 nV/√Hz
-Output offset, code 16 +0.36 mV     −2.96 mV     +4.41 mV
+Output noise, code 16  74.4 nV/√Hz  71.4 nV/√Hz  83.2 nV/√Hz
+Output offset, code 16 −0.46 mV     −3.72 mV     +3.57 mV
 ====================== ============ ============ ============
 
-The extracted wiring adds 207 fF on out, 51 fF on z, 102 fF on w and 95 fF on
-vref (vref with the 30 fF wire load of kelf, which stays schematic).
+The extracted wiring of the core adds 209 fF on out, 52 fF on z and 86 fF on
+w, and vref carries the reference's own extracted wiring with the 30 fF wire
+load of kelf, which stays estimated until the macro is drawn.
 
 Target phase and compression
 ----------------------------
@@ -110,15 +115,16 @@ model's phase.
 ============ ========== ======================= ====================== ===================
 Corner       Codes      Transient target        Model phase at peak    Compression offset
 ============ ========== ======================= ====================== ===================
-tt_27C_1v80  14 to 20   −2.983 deg              −1.611 deg (code 16)   +1.372 deg
-ss_0C_1v62   25 to 31   −3.041 deg              −1.743 deg (code 28)   +1.298 deg
-ff_85C_1v98  0 to 6     −3.132 deg              −1.805 deg (code 2)    +1.327 deg
+tt_27C_1v80  14 to 20   −2.801 deg              −1.578 deg (code 16)   +1.223 deg
+ss_0C_1v62   25 to 31   −2.944 deg              −1.742 deg (code 28)   +1.202 deg
+ff_85C_1v98  0 to 6     −2.916 deg              −1.764 deg (code 2)    +1.152 deg
 ============ ========== ======================= ====================== ===================
 
-All three at 27 C and 1.8 V. The procedure uses −2.98 degrees at every corner.
-The targets of ss and ff differ from it by −0.06 and −0.15 degrees, which
-moves their trims by about 0.03% and 0.08% of f0 against the 1.1% of half a
-step.
+All three at 27 C and 1.8 V, on the three extracted blocks (the transient
+targets from ``python3 -m kelf.trim target``, the model's phase from ``make
+model-yield``). The procedure uses −2.80 degrees at every corner. The targets
+of ss and ff differ from it by −0.14 and −0.12 degrees, which moves their
+trims by about 0.08% and 0.07% of f0 against the 1.1% of half a step.
 
 Records
 -------
@@ -132,24 +138,24 @@ the extracted core):
 =========== ====== =========== =========== ===========
 Corner      Temp   Code 0      Code 16     Code 31
 =========== ====== =========== =========== ===========
-tt_27C_1v80 0 C    1.8041 MHz  2.4681 MHz  3.2955 MHz
-tt_27C_1v80 27 C   1.8132 MHz  2.4830 MHz  3.3170 MHz
-tt_27C_1v80 85 C   1.8081 MHz  2.4796 MHz  3.3143 MHz
-ss_0C_1v62  0 C    1.4143 MHz  1.9485 MHz  2.6223 MHz
-ss_0C_1v62  45 C   1.4230 MHz  1.9633 MHz  2.6444 MHz
-ss_0C_1v62  85 C   1.4177 MHz  1.9578 MHz  2.6377 MHz
-ff_85C_1v98 0 C    2.3846 MHz  3.2339 MHz  4.2814 MHz
-ff_85C_1v98 45 C   2.3995 MHz  3.2592 MHz  4.3187 MHz
-ff_85C_1v98 65 C   2.3976 MHz  3.2582 MHz  4.3180 MHz
-ff_85C_1v98 85 C   2.3913 MHz  3.2509 MHz  4.3092 MHz
+tt_27C_1v80 0 C    1.8030 MHz  2.4805 MHz  3.3472 MHz
+tt_27C_1v80 27 C   1.8126 MHz  2.4962 MHz  3.3702 MHz
+tt_27C_1v80 85 C   1.8087 MHz  2.4941 MHz  3.3691 MHz
+ss_0C_1v62  0 C    1.4140 MHz  1.9596 MHz  2.6671 MHz
+ss_0C_1v62  45 C   1.4234 MHz  1.9755 MHz  2.6907 MHz
+ss_0C_1v62  85 C   1.4187 MHz  1.9706 MHz  2.6848 MHz
+ff_85C_1v98 0 C    2.3818 MHz  3.2473 MHz  4.3421 MHz
+ff_85C_1v98 45 C   2.3980 MHz  3.2743 MHz  4.3822 MHz
+ff_85C_1v98 65 C   2.3965 MHz  3.2738 MHz  4.3822 MHz
+ff_85C_1v98 85 C   2.3904 MHz  3.2667 MHz  4.3737 MHz
 =========== ====== =========== =========== ===========
 
-No code moves by more than 0.68% against 27 C, and the largest step is
-2.221%. Untrimmed f0 peaks inside the range, near 45 C, and not at either end.
-Code 0 at ff_85C_1v98 is highest there (2.3995 MHz), just below the 2.40 MHz
-budget and 1.05% below the specification's 2.425 MHz, while the codes bench
+No code moves by more than 0.72% against 27 C, and the largest step is
+2.254%. Untrimmed f0 peaks inside the range, near 45 C, and not at either end.
+Code 0 at ff_85C_1v98 is highest there (2.3980 MHz), just below the 2.40 MHz
+budget and 1.11% below the specification's 2.425 MHz, while the codes bench
 checks 0 C and 85 C only. Code 31 is lowest at ss_0C_1v62 and 0 C
-(2.6223 MHz). The same record reads every corner and temperature again with
+(2.6671 MHz). The same record reads every corner and temperature again with
 the MIM overlap that Magic counts taken out (the silicon reading, see Results
 of the extracted macro).
 
@@ -162,9 +168,9 @@ passives, and moves each parameter from the tt fit towards the ss or ff fit.
 R1 and Rs follow the resistor draw, C1 and the MIM units the capacitor draw,
 and Gm follows 1/R of the bias times its transistor share. Mismatch is drawn
 per unit device with the spread of 16 samples of the kit's tt_mm section
-(1.60% for a DAC sink, 0.37% for an R1 segment, 0.51% for an Rs segment,
-0.07% for a C unit and 1.35% for the bias current). All 1000 dice trim within
-±1.5%: trimmed f0 runs from −0.98% to +1.08% (σ 0.55%), at codes 6 to 25.
+(1.63% for a DAC sink, 0.43% for an R1 segment, 0.49% for an Rs segment,
+0.06% for a C unit and 1.36% for the bias current). All 1000 dice trim within
+±1.5%: trimmed f0 runs from −0.98% to +1.03% (σ 0.56%), at codes 6 to 24.
 The DDA's tails and the OTA's mirror, which carry most of the spread of
 untrimmed f0 over the transistor samples (see the note on brackets under
 mismatch), are not among the drawn units, so the model's dice spread less

@@ -1,9 +1,9 @@
 Results of the extracted macro
 ==============================
 
-Every figure here comes from the whole macro with kelf_core extracted from its
-layout (``make extract``) and kelf_bias and kelf_ref as schematics, unless it
-says it comes from the model. The rows of sign-off, at tt_27C_1v80, ss_0C_1v62
+Every figure here comes from the whole macro with kelf_core, kelf_bias and
+kelf_ref each extracted from its layout (``make extract``) at commit 4bc5f32,
+unless it says it comes from the model or from an earlier commit. The rows of sign-off, at tt_27C_1v80, ss_0C_1v62
 and ff_85C_1v98 and over the mismatch samples, are in the README. This
 document holds the runs made outside CI and the spread of the two bracket rows
 under mismatch.
@@ -22,11 +22,11 @@ code whose f0 lies nearest 2.5 MHz.
 ============================== ========== ========== ============ ========= ===========================
 Crossing                       Code 0     Code 31    Largest step Q at 2.5  Margin of the nearer bracket
 ============================== ========== ========== ============ ========= ===========================
-ss_85C_1v62                    1.4166 MHz 2.6335 MHz 2.214%       1.596     1.29% (2.27%), code 31
-ff_0C_1v98                     2.3820 MHz 4.2800 MHz 2.099%       1.684     0.75% (1.77%), code 0
-ff_85C_1v62                    2.3878 MHz 4.3020 MHz 2.125%       1.759     0.51% (1.53%), code 0
-ss_0C_1v62_passives_low        2.4230 MHz 4.3591 MHz 2.121%       1.667     −0.96% (0.08%), code 0
-ff_85C_1v98_passives_high      1.3966 MHz 2.5929 MHz 2.200%       1.592     −0.27% (0.70%), code 31
+ss_85C_1v62                    1.4161 MHz 2.6740 MHz 2.252%       1.528     2.85% (3.85%), code 31
+ff_0C_1v98                     2.3732 MHz 4.3300 MHz 2.117%       1.639     1.11% (2.13%), code 0
+ff_85C_1v62                    2.3820 MHz 4.3591 MHz 2.138%       1.703     0.75% (1.77%), code 0
+ss_0C_1v62_passives_low        2.4156 MHz 4.4116 MHz 2.136%       1.626     −0.65% (0.39%), code 0
+ff_85C_1v98_passives_high      1.3955 MHz 2.6315 MHz 2.260%       1.508     1.21% (2.19%), code 31
 ============================== ========== ========== ============ ========= ===========================
 
 Start-up is the settle_us of the startup bench (the worse of the 1 µs and
@@ -38,22 +38,74 @@ note on the rising crossing of the buffer's loop).
 ============================== ========== ================ ================= ===================
 Crossing                       Start-up   Buffer margin    Rising crossing   Reference margin
 ============================== ========== ================ ================= ===================
-ss_85C_1v62                    7.97 µs    78.5°            34.1°             78.3°
-ff_0C_1v98                     4.70 µs    68.4°            32.7°             75.9°
-ff_85C_1v62                    4.75 µs    67.8°            31.4°             74.8°
-ss_0C_1v62_passives_low        4.38 µs    66.1°            32.6°             76.6°
-ff_85C_1v98_passives_high      8.54 µs    80.4°            34.0°             77.9°
+ss_85C_1v62                    8.47 µs    77.9°            35.3°             77.2°
+ff_0C_1v98                     4.99 µs    67.5°            34.0°             74.6°
+ff_85C_1v62                    5.04 µs    67.0°            32.7°             73.6°
+ss_0C_1v62_passives_low        4.64 µs    65.4°            33.9°             75.2°
+ff_85C_1v98_passives_high      9.08 µs    79.8°            35.3°             76.8°
 ============================== ========== ================ ================= ===================
 
 Every crossing meets the specification's bracket, step, start-up and margin
 limits, and the plan's budgets of 10 µs for start-up and 65° at the falling
-crossings of both loops. The plan reads its 65° at every 0 dB crossing; the
-rising crossing of the buffer's loop, 31.4° to 34.1° here, stays open in
-signoff/pending. The two passive crossings miss the 1% budget beyond the brackets.
-Code 0 at ss_0C_1v62 with the passives low lies 0.08% inside 2.425 MHz, and
-code 31 at ff_85C_1v98 with the passives high 0.70% above 2.575 MHz. The span
-of the trim (1.83 at tt_27C_1v80) is short of the 1.877 that these crossings
-need with the budget (see the note on widening the trim span).
+crossings of both loops, the buffer's thinly at ss_0C_1v62 with the passives
+low (65.4°). The plan reads its 65° at every 0 dB crossing; the rising
+crossing of the buffer's loop, 32.7° to 35.3° here, stays open in
+signoff/pending. Code 0 at ss_0C_1v62 with the passives low lies 0.39% inside
+2.425 MHz and misses the 1% budget, which stays open in signoff/pending;
+code 31 at ff_85C_1v98 with the passives high now meets it, since the span was
+widened to 1.857 at tt_27C_1v80 (see the note on the brackets under mismatch
+with the drawn blocks).
+
+Power-down
+----------
+
+``make powerdown-records`` runs three power-down benches at the three corners
+and the five crossings, each in its own folder under build/powerdown_records/.
+The powerdown bench is the one of sign-off: ena falls at 2 µs and rises 25 µs
+later on a steady supply, the off current is its mean from 20 µs after ena
+falls, and the wake-up runs from ena rising until out stays within 5 mV of
+VDD/2 and a unit copy of the bias within 10% of its live current. The ramp
+bench raises the supply from 0 V in 1 µs with ena held low through 1 kΩ for
+61 µs, and reads the supply current from 20 µs after the ramp to the end and
+its peak after the ramp. The toggle bench holds a 40 mVpp tone at 2.5 MHz on
+in at code 16, drops ena for 2 µs, and reads when each one-cycle window of out
+comes back within 1% of the tone's amplitude and 0.5° of its phase before the
+toggle.
+
+========================== ========= ======== ========== ========= ========= ==========
+Corner or crossing         Off       Wake-up  Off after  Peak      Tone back Mean while
+                           current            a ramp     after a             low
+                                                         ramp
+========================== ========= ======== ========== ========= ========= ==========
+tt_27C_1v80                0.053 µA  2.59 µs  0.004 µA   15.0 µA   7.03 µs   16.6 µA
+ss_0C_1v62                 0.048 µA  3.09 µs  0.002 µA   14.4 µA   9.42 µs   15.9 µA
+ff_85C_1v98                0.266 µA  2.56 µs  0.225 µA   16.1 µA   4.93 µs   20.1 µA
+ss_85C_1v62                0.061 µA  3.28 µs  0.010 µA   13.7 µA   7.51 µs   18.2 µA
+ff_0C_1v98                 0.054 µA  2.07 µs  0.006 µA   16.2 µA   6.05 µs   16.7 µA
+ff_85C_1v62                0.185 µA  2.01 µs  0.135 µA   13.3 µA   4.60 µs   19.6 µA
+ss_0C_1v62_passives_low    0.049 µA  1.79 µs  0.002 µA   14.5 µA   5.76 µs   17.8 µA
+ff_85C_1v98_passives_high  0.262 µA  8.67 µs  0.221 µA   15.9 µA   8.60 µs   18.4 µA
+========================== ========= ======== ========== ========= ========= ==========
+
+Nothing starts on a ramp with ena low: the bias copy stays below 0.006 nA and
+out below 0.27 mV at every corner and crossing. The peak after the ramp is the
+reference's filter capacitor charging to vdd through the upper half of the
+open divider: with the filter node saved at tt_27C_1v80, C·dV/dt gave 8.75 pF
+and the current fell below 0.1 µA within 4 µs. The mean while ena is low for
+2 µs is mostly the discharge of the macro's nodes when ena falls. The tone
+comes back within 4.6 µs to 9.4 µs. In the waveforms read at tt_27C_1v80 and
+ss_0C_1v62 the tone was back within its bands some microseconds earlier, and
+the filter bypass letting go then moved vref and out by 0.2 mV to 0.3 mV,
+which set the figure. Those waveforms come from the same benches at the
+commit that drew the blocks, before Rb and the C array's fixed part changed.
+
+out settles between −4.20 mV (ss_0C_1v62 with the passives low) and +4.47 mV
+(ff_85C_1v98 with the passives high) of VDD/2, and at ±3.66 mV at
+ss_0C_1v62 and ff_85C_1v98, mostly the OTA's own offset. Where it comes within
+a millivolt of the 5 mV band, the bypass letting go sets the wake-up, as at
+ff_85C_1v98 with the passives high (8.67 µs). A die whose mismatch offset adds
+more than that would read as never woken although it runs (see the note on
+power-down and wake-up).
 
 Brackets under mismatch
 -----------------------
@@ -65,16 +117,17 @@ the CI run recorded in Run times:
 ====================== ============ ============ ============ ========== ==================
 Row                    Worst sample Mean         Sigma        Mean ± 3σ  Limit
 ====================== ============ ============ ============ ========== ==================
-code 31 at ss_0C_1v62  2.5968 MHz   2.6183 MHz   0.0181 MHz   2.5640 MHz at least 2.575 MHz
-code 0 at ff_85C_1v98  2.4042 MHz   2.3877 MHz   0.0121 MHz   2.4240 MHz at most 2.425 MHz
+code 31 at ss_0C_1v62  2.6030 MHz   2.6432 MHz   0.0201 MHz   2.5828 MHz at least 2.575 MHz
+code 0 at ff_85C_1v98  2.3972 MHz   2.3717 MHz   0.0154 MHz   2.4179 MHz at most 2.425 MHz
 ====================== ============ ============ ============ ========== ==================
 
-Every sample holds its limit. Sigma is 0.69% of the mean for code 31 and
-0.51% for code 0. Mean less 3σ of code 31 lies below 2.575 MHz: its mean is
-2.39σ above the limit, so if the spread is normal about 0.8% of slow dice at
-0 C miss the upper bracket. Code 0's mean is 3.08σ below its limit, about 0.1%
-of fast dice at 85 C. The DDA's tails carry most of that spread (see the note on
-brackets under mismatch).
+Every sample holds its limit, and so does mean ± 3σ. Sigma is 0.76% of the
+mean for code 31 and 0.65% for code 0. Code 31's mean is 3.38σ above its limit
+and code 0's 3.46σ below, so if the spread is normal about 0.04% of slow dice
+at 0 C and 0.03% of fast dice at 85 C miss a bracket. The drawn bias alone
+gives about 0.6% of one sigma (see the note on the brackets under mismatch
+with the drawn blocks), and the C array's fixed part was cut to widen the span
+for it.
 
 Silicon reading
 ---------------
@@ -84,8 +137,8 @@ shields it, so the extracted wiring holds capacitance that silicon does not
 have (see the note on MIM top plates in extraction). ``make layout`` also
 extracts each MIM size of the core alone (layout/mim_overlap.tcl), where all
 that Magic reports between the plates is this term: 1.70 fF for a 6.8 µm unit,
-10.23 fF for a 21.11 µm fixed unit and 13.85 fF for a 25.08 µm unit of C1,
-about 83 fF on out and 55 fF on C1's plate in all. This is more than the area
+9.48 fF for a 20.2 µm fixed unit and 13.85 fF for a 25.08 µm unit of C1,
+about 81 fF on out and 55 fF on C1's plate in all. This is more than the area
 term alone (about 43 fF and 41 fF) because the strip's side overlap is counted
 too. ``make model-temperature`` fits the model at 0, 15, 27, 45, 65 and 85 C
 of each corner and reads f0 against code twice, on the extracted wiring and
@@ -95,21 +148,23 @@ with the counted overlap taken out.
 Corner        Temperature Code 0, extracted     Code 31, extracted    Largest step Largest step
               and reading against silicon       against silicon       extracted    silicon
 ============= =========== ===================== ===================== ============ ============
-tt_27C_1v80   0 C         1.8041 / 1.8247 MHz   3.2955 / 3.3265 MHz   2.158%       2.153%
-tt_27C_1v80   85 C        1.8081 / 1.8288 MHz   3.3143 / 3.3455 MHz   2.179%       2.174%
-ss_0C_1v62    0 C         1.4143 / 1.4288 MHz   2.6223 / 2.6446 MHz   2.202%       2.198%
-ss_0C_1v62    85 C        1.4177 / 1.4323 MHz   2.6377 / 2.6601 MHz   2.221%       2.217%
-ff_85C_1v98   0 C         2.3846 / 2.4149 MHz   4.2814 / 4.3264 MHz   2.100%       2.094%
-ff_85C_1v98   85 C        2.3913 / 2.4217 MHz   4.3092 / 4.3545 MHz   2.122%       2.116%
+tt_27C_1v80   0 C         1.8030 / 1.8236 MHz   3.3472 / 3.3786 MHz   2.184%       2.179%
+tt_27C_1v80   85 C        1.8087 / 1.8294 MHz   3.3691 / 3.4007 MHz   2.205%       2.200%
+ss_0C_1v62    0 C         1.4140 / 1.4285 MHz   2.6671 / 2.6897 MHz   2.249%       2.239%
+ss_0C_1v62    85 C        1.4187 / 1.4334 MHz   2.6848 / 2.7075 MHz   2.254%       2.244%
+ff_85C_1v98   0 C         2.3818 / 2.4122 MHz   4.3421 / 4.3877 MHz   2.123%       2.117%
+ff_85C_1v98   85 C        2.3904 / 2.4209 MHz   4.3737 / 4.4196 MHz   2.146%       2.140%
 ============= =========== ===================== ===================== ============ ============
 
 The silicon reading raises f0 by 0.85% to 1.27%, most at code 0 and at
 ff_85C_1v98. At the specification's temperatures every bracket holds its
 limit and every step stays within 2.3% under both readings. The model's
-largest code 0 at ff_85C_1v98 falls at 45 C, 2.3995 MHz extracted and
-2.4300 MHz in the silicon reading, 0.2% above 2.425 MHz. Under the silicon
-reading the worst mismatch sample of code 0 at ff_85C_1v98 would also lie
-above the limit, and code 31 at ss_0C_1v62 gains 0.85%. This is open in
+largest code 0 at ff_85C_1v98 falls at 45 C, 2.3980 MHz extracted and
+2.4286 MHz in the silicon reading, 0.15% above 2.425 MHz. The model reads code
+0 at ff_85C_1v98 0.35% above the transistors (model row of the CI run), which
+may hold for its silicon reading too; no run has separated the two. Under the
+silicon reading the worst mismatch sample of code 0 at ff_85C_1v98 would also
+lie above the limit, and code 31 at ss_0C_1v62 gains 0.85%. This is open in
 signoff/pending.
 
 Capture
@@ -117,9 +172,9 @@ Capture
 
 ``make capture CORNER=CORNER`` trims to eight tones spread over one code step
 on each side of 2.5 MHz (2.4438 to 2.5575 MHz) and reads where each lands.
-The worst f0/tone − 1 is +0.81% at tt_27C_1v80 (tone 2.4597 MHz, code 16),
-+0.97% at ss_0C_1v62 (tone 2.5575 MHz, code 30) and +0.95% at ff_85C_1v98
-(tone 2.5245 MHz, code 3), each within the 1.5% of the trim.
+The worst f0/tone − 1 is −0.90% at tt_27C_1v80 (tone 2.5575 MHz, code 17),
+−0.89% at ss_0C_1v62 (tone 2.4758 MHz, code 27) and −0.82% at ff_85C_1v98
+(tone 2.4597 MHz, code 1), each within the 1.5% of the trim.
 
 Offset with the input moved
 ---------------------------
@@ -130,9 +185,9 @@ tt_27C_1v80:
 ============== =============
 Input          Output offset
 ============== =============
-VDD/2 − 50 mV  +1.33 mV
-VDD/2          +0.42 mV
-VDD/2 + 50 mV  −0.49 mV
+VDD/2 − 50 mV  +0.49 mV
+VDD/2          −0.43 mV
+VDD/2 + 50 mV  −1.34 mV
 ============== =============
 
 The output offset moves by about 1.8% of the input's move, against a limit of
@@ -141,28 +196,30 @@ The output offset moves by about 1.8% of the input's move, against a limit of
 Supply term
 -----------
 
-``make supply-trace`` (tt_27C_1v80, code 16) gives −0.111% of f0 between
-1.62 V and 1.98 V with every rail moved, made of −1.345% from kelf_bias,
-+0.577% from kelf_ref and +0.743% from kelf_core, and a slope of
-+0.0051 %/K from 0 C to 85 C. ``make supply-split`` (schematic core) puts
-+0.728% of the core's share on the OTA, +0.035% on the DDA, +0.002% on the C
-array and +0.002% on the DAC. Without Rx the supply term would be +2.34% (see
+``make supply-trace`` (tt_27C_1v80, code 16) gives −0.184% of f0 between
+1.62 V and 1.98 V with every rail moved, made of −1.425% from kelf_bias,
++0.580% from kelf_ref and +0.741% from kelf_core, and a slope of
++0.0059 %/K from 0 C to 85 C. Each block's rail drives its own ena through
+1 kΩ. ``make supply-split`` (every block as a schematic) puts
++0.728% of the core's share on the OTA, +0.033% on the DDA, +0.003% on the C
+array and +0.002% on the DAC. Without Rx the supply term was +2.34% when it was last measured (see
 the note on the supply term of f0).
 
 Supply ripple
 -------------
 
 ``make ripple CORNER=CORNER`` puts 10 mV of ripple on vdd through 1 Ω with
-1 nF across vdd, holds the input on a quiet VDD/2 and sets code 16. The
+1 nF across vdd, holds the input on a quiet VDD/2, drives ena from the rippled
+vdd through 1 kΩ and sets code 16. The
 rejection is the ripple over what reaches out, read against VDD/2 and on out
 alone.
 
 =========== ====================== ====================== ================== ==================
 Corner      Against VDD/2, 100 kHz Against VDD/2, 2.5 MHz Out alone, 100 kHz Out alone, 2.5 MHz
 =========== ====================== ====================== ================== ==================
-tt_27C_1v80 9.79 dB                6.62 dB                7.82 dB            28.12 dB
-ss_0C_1v62  8.76 dB                6.31 dB                8.61 dB            31.09 dB
-ff_85C_1v98 11.12 dB               6.53 dB                7.16 dB            30.95 dB
+tt_27C_1v80 9.52 dB                6.63 dB                8.04 dB            27.10 dB
+ss_0C_1v62  8.54 dB                6.27 dB                8.91 dB            30.38 dB
+ff_85C_1v98 10.82 dB               6.65 dB                7.31 dB            29.09 dB
 =========== ====================== ====================== ================== ==================
 
 Against VDD/2 the 20 dB budget is missed, because the reference's filter holds

@@ -12,18 +12,18 @@ C. The centre frequency then follows
 
 with the values below. The block figures come from the schematics at
 tt_27C_1v80 with ideal bias. The macro figures come from the codes bench on
-the extracted core, with kelf_bias and kelf_ref as schematics.
+the three extracted blocks.
 
 ========================== ======== ===============================================
 Term                       Value    Basis
 ========================== ======== ===============================================
 k                          0.0295   least-squares fit of Gm(code)/Gm(0), OTA bench
-m                          0.0158   least-squares fit of C(code)/C(0), C-array bench
-k in the macro             0.0278   fit of (f0(code)/f0(0))² to the law, codes bench
-m in the macro             0.0143   fit of (f0(code)/f0(0))² to the law, codes bench
+m                          0.0164   least-squares fit of C(code)/C(0), C-array bench
+k in the macro             0.0277   fit of (f0(code)/f0(0))² to the law, codes bench
+m in the macro             0.0149   fit of (f0(code)/f0(0))² to the law, codes bench
 ========================== ======== ===============================================
 
-The fit in the macro holds the 32 measured centre frequencies within 0.15% at
+The fit in the macro holds the 32 measured centre frequencies within 0.13% at
 tt_27C_1v80 and 27 C. Both terms are lower there than on the block benches.
 The OTA's input, the extracted wiring on out (see Layout) and the
 output load sit on the output node as fixed capacitance, and the losses make f0
@@ -37,7 +37,7 @@ Part                         Size                                               
 ============================ ================================================== ==========================
 DAC base                     30 unit sinks, W=2 L=8                             6.49 uA at code 0
 DAC bits                     1, 2, 4, 8 and 16 unit sinks                       0.216 uA a unit
-C array, fixed part          three 21.11 um MIM squares                         5.71 pF array at code 0
+C array, fixed part          three 20.2 um MIM squares                          5.48 pF array at code 0
 C array, switched units      31 MIM squares of 6.80 um, top plate on out        95.7 fF a code
 C1                           four 25.08 um MIM squares                          5.11 pF
 Rs                           four res_high_po_1p41, l=13.76, in parallel        860 Ω, lead 3.95° at 2.5 MHz
@@ -84,12 +84,12 @@ adds as a fixed value.
 ==== ======== ============= ============
 Code C (pF)   C(code)/C(0)  1 − m·code
 ==== ======== ============= ============
-0    6.057    1.000         1.000
-1    5.961    0.984         0.984
-8    5.291    0.874         0.874
-16   4.526    0.747         0.747
-24   3.760    0.621         0.621
-31   3.090    0.510         0.510
+0    5.829    1.000         1.000
+1    5.734    0.984         0.984
+8    5.064    0.869         0.869
+16   4.299    0.737         0.737
+24   3.533    0.606         0.606
+31   2.863    0.491         0.491
 ==== ======== ============= ============
 
 The steps of C are equal within 0.01% on the block bench. In the extracted
@@ -102,16 +102,15 @@ Centre frequency against code
 
 The codes bench runs the whole macro at all 32 codes and reads f0 and Q at the
 gain peak of each AC run. Each corner runs at its own temperature and supply;
-figures from the extracted core with kelf_bias and kelf_ref as schematics
-(codes rows of ``signoff run signoff/kelf.toml`` in the CI run of Run times,
-commit a45e63c).
+figures from the three extracted blocks (codes rows of ``signoff run
+signoff/kelf.toml`` in the CI run of Run times, commit 4bc5f32).
 
 =============================== ========== =========== ============ ======
 Corner                          Code 0     Code 31     Largest step Span
 =============================== ========== =========== ============ ======
-tt_27C_1v80                     1.8110 MHz 3.3132 MHz  2.162%       1.830
-ss_0C_1v62                      1.4132 MHz 2.6203 MHz  2.199%       1.854
-ff_85C_1v98                     2.3893 MHz 4.3056 MHz  2.117%       1.802
+tt_27C_1v80                     1.8076 MHz 3.3574 MHz  2.185%       1.857
+ss_0C_1v62                      1.4115 MHz 2.6589 MHz  2.247%       1.884
+ff_85C_1v98                     2.3821 MHz 4.3596 MHz  2.129%       1.830
 =============================== ========== =========== ============ ======
 
 The step is largest at the two ends of the code range and smallest near
@@ -120,27 +119,29 @@ the code rises. The passive corners move the steps because the MIM moves while
 the load and the OTA's input on the output node do not. DAC unit mismatch
 moves single steps most at the binary carries (codes 7 to 8 and 15 to 16). The
 largest step over the 10 mismatch samples of ``signoff run signoff/kelf.toml``
-is 2.2007% (tt_27C_1v80, sample 6); the samples at 0 C and 85 C are in the note
-on widening the trim span. These set the span, since every step must stay at
-most 2.3% at every corner and over the mismatch samples.
+is 2.2348% (tt_27C_1v80, sample 9), and 2.2838% over the 10 samples at
+ss_0C_1v62 (``signoff sim signoff/kelf.toml codes --corner ss_0C_1v62 --samples
+10``). These set the span, since every step must stay at most 2.3% at every
+corner and over the mismatch samples.
 
-Code 16 gives 2.4797 MHz at tt_27C_1v80 on the extracted core (model bench
-of the same run), 0.81% below 2.5 MHz, so that the two worst brackets below
-keep nearly equal margins (see Layout for the re-centring).
+Code 16 gives 2.4863 MHz at tt_27C_1v80 on the three extractions (codes
+bench of the same run), 0.55% below 2.5 MHz, so that the worst samples of the
+two bracket rows under mismatch keep nearly equal margins (see the note on the
+brackets under mismatch with the drawn blocks).
 
 After the production trim, ``signoff run signoff/kelf.toml`` (trim bench,
-extracted core, same run) kept:
+extracted blocks, same run) kept:
 
 ============== ===== ========== ======
 Corner         Code  f0         Q
 ============== ===== ========== ======
-tt_27C_1v80    16    2.4797 MHz 1.710
-ss_0C_1v62     28    2.4778 MHz 1.566
-ff_85C_1v98    2     2.4973 MHz 1.715
+tt_27C_1v80    16    2.4863 MHz 1.639
+ss_0C_1v62     28    2.5063 MHz 1.486
+ff_85C_1v98    2     2.4903 MHz 1.659
 ============== ===== ========== ======
 
 Over its 10 mismatch samples at tt_27C_1v80 the trim kept codes 16 and 17,
-with f0 from 2.4781 to 2.5217 MHz and Q from 1.6962 to 1.7267.
+with f0 from 2.4746 to 2.5209 MHz and Q from 1.5952 to 1.6492.
 
 Brackets over temperature
 -------------------------
@@ -150,26 +151,26 @@ design budgets, 1% inside the specification's 2.425 and 2.575 MHz) at 0 C and
 85 C of every corner, with the corner's own supply. The rows
 code0_bracket_temps and code31_bracket_temps hold the limits at both
 temperatures. The margin is the distance from the budget, and that from the
-limit in parentheses. Extracted core, the rows code0_bracket_temps and
+limit in parentheses. Extracted blocks, the rows code0_bracket_temps and
 code31_bracket_temps in the same run:
 
 =========== ====== ====== =========== =========== ===========================
 Corner      Temp   Supply Code 0      Code 31     Margin of the nearer bracket
 =========== ====== ====== =========== =========== ===========================
-tt          0 C    1.80 V 1.8019 MHz  3.2925 MHz  24.92% (25.70%), code 0
-tt          85 C   1.80 V 1.8064 MHz  3.3091 MHz  24.73% (25.51%), code 0
-ss          0 C    1.62 V 1.4132 MHz  2.6203 MHz  0.78% (1.76%), code 31
-ss          85 C   1.62 V 1.4165 MHz  2.6335 MHz  1.29% (2.27%), code 31
-ff          0 C    1.98 V 2.3820 MHz  4.2801 MHz  0.75% (1.77%), code 0
-ff          85 C   1.98 V 2.3893 MHz  4.3056 MHz  0.45% (1.47%), code 0
+tt          0 C    1.80 V 1.7980 MHz  3.3354 MHz  25.08% (25.86%), code 0
+tt          85 C   1.80 V 1.8040 MHz  3.3552 MHz  24.83% (25.61%), code 0
+ss          0 C    1.62 V 1.4115 MHz  2.6589 MHz  2.27% (3.26%), code 31
+ss          85 C   1.62 V 1.4161 MHz  2.6740 MHz  2.85% (3.85%), code 31
+ff          0 C    1.98 V 2.3732 MHz  4.3300 MHz  1.11% (2.13%), code 0
+ff          85 C   1.98 V 2.3821 MHz  4.3596 MHz  0.74% (1.77%), code 0
 =========== ====== ====== =========== =========== ===========================
 
-Every bracket meets its budget and keeps at least 1.47% to the
-specification's limit. The thinnest are code 0 at ff_85C_1v98, 0.45% beyond
-the budget at 85 C, and code 31 at ss_0C_1v62, 0.78% beyond it at 0 C; their
+Every bracket meets its budget and keeps at least 1.77% to the
+specification's limit. The thinnest are code 0 at ff_85C_1v98, 0.74% beyond
+the budget at 85 C, and code 31 at ss_0C_1v62, 2.27% beyond it at 0 C; their
 spread under mismatch is in Results of the extracted macro. Untrimmed f0 at tt_27C_1v80 and 1.8 V barely moves with
-temperature: from 0 C to 85 C code 0 rises by +0.003 %/K and code 31 by
-+0.006 %/K (taken against the 27 C value). The
+temperature: from 0 C to 85 C code 0 rises by +0.004 %/K and code 31 by
++0.007 %/K (taken against the 27 C value). The
 high_po resistors of the resonator rise by about +0.05 %/K in the kit's model,
 and Gm·Rb rises by +0.114 %/K (see the note on the bias temperature slope), so
 the two nearly cancel in f0.
@@ -179,7 +180,7 @@ Crossings
 
 ``make crossings`` runs the codes, startup, buffer_loop and reference_loop
 benches at each crossing of the specification's ranges. Their figures on the
-extracted core are in Results of the extracted macro. Every crossing meets the
+extracted blocks are in Results of the extracted macro. Every crossing meets the
 bracket and step limits.
 
 Target phase
@@ -191,11 +192,12 @@ peak sits exactly on the tone shows at that amplitude. At 40 mVpp the OTA pair
 compresses, which lowers the phase by about 1.3 degrees against a 4 mVpp tone,
 so the target is taken from transients and not from the AC phase.
 ``python3 -m kelf.trim target --core build/extracted/kelf_core.spice`` at
-tt_27C_1v80 (extracted core, bias and reference as schematics) measures codes
-14 to 20, fits the phase against ln(f0/2.5 MHz) and gives −2.983 degrees
-(slope 194 degrees, largest residual 0.04 degrees). The procedure uses
-−2.98 degrees. Before the buffers, the OTA's mirror and R1 changed, the same
-run gave −3.123 degrees, and the schematic core −3.20 degrees.
+tt_27C_1v80 (the three extracted blocks) measures codes 14 to 20, fits the
+phase against ln(f0/2.5 MHz) and gives −2.801 degrees (slope 186 degrees,
+largest residual 0.06 degrees). The procedure uses −2.80 degrees. With the
+bias and the reference as schematics and the C array's larger fixed part, the
+same run gave −2.983 degrees, before the buffers, the OTA's mirror and R1
+changed −3.123 degrees, and the schematic core −3.20 degrees.
 
 Source
 ------

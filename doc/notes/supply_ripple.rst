@@ -48,6 +48,7 @@ read against a reference that the macro's user shares with it. The row stays
 open in signoff/pending until the plan settles which.
 
 The table above was run while the OTA's mirror and the ripple bench were
-being built. The figures of the final design, from the same bench at the
-three corners on its extracted core, are in Results of the extracted macro:
-6.31 to 6.62 dB against VDD/2 and 28.1 to 31.1 dB on out alone at 2.5 MHz.
+being built. The figures of the design with its three blocks drawn, from the
+same bench at the three corners on their extractions, are in Results of the
+extracted macro: 6.27 to 6.65 dB against VDD/2 and 27.1 to 30.4 dB on out
+alone at 2.5 MHz.

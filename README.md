@@ -12,7 +12,7 @@ binary group of MIM units out of C, so that
 
     f0(code) = f0(0)·sqrt((1 + k·code)/(1 − m·code))
 
-with k = 0.0278 and m = 0.0143 in the macro with its core extracted (see Trim law).
+with k = 0.0277 and m = 0.0149 in the macro with its blocks extracted (see Trim law).
 
 ```
  in ──────────────────► V ┐
@@ -26,57 +26,61 @@ with k = 0.0278 and m = 0.0143 in the macro with its core extracted (see Trim la
 
 ## Results
 
-The figures below come from `signoff run signoff/kelf.toml` in the CI run of
-Run times at commit a45e63c, with kelf_core extracted from its layout (`make
-extract`, capacitance only) and kelf_bias and kelf_ref as schematics with
-junction areas and estimated wire loads, at tt_27C_1v80, ss_0C_1v62 and
-ff_85C_1v98 and fixed-seed mismatch samples at typical, and at ss_0C_1v62 and
-ff_85C_1v98 for the two bracket rows under mismatch. Signoff labels every
-figure of this configuration "met on the schematic" because kelf_bias and
-kelf_ref have no layout. The trim bench runs the trim logic kelf_trim in the
-loop with the transistors through ngspice's d_cosim, and its kept code is
-compared with the Python procedure's. The core's own row comes from `signoff
-run signoff/kelf_core.toml` on the same extraction. The model row compares
-the Python model (see Model) with the transistors, and the logic and flow
-rows judge the RTL and its stock OpenROAD flow.
+The figures below come from `signoff run` in the CI run of Run times at
+commit 4bc5f32, with kelf_core, kelf_bias and kelf_ref each extracted from its
+layout (`make extract`, capacitance only) and kelf's own routes between them
+as estimated wire loads, at tt_27C_1v80, ss_0C_1v62 and ff_85C_1v98 and
+fixed-seed mismatch samples at typical, and at ss_0C_1v62 and ff_85C_1v98 for
+the two bracket rows under mismatch. The trim bench runs the trim logic
+kelf_trim in the loop with the transistors through ngspice's d_cosim, and its
+kept code is compared with the Python procedure's. The rows of the core, the
+bias and the reference alone come from signoff/kelf_core.toml,
+kelf_bias.toml and kelf_ref.toml on the same extractions. The model row
+compares the Python model (see Model) with the transistors, and the logic and
+flow rows judge the RTL and its stock OpenROAD flow.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| f0 after trim, every process corner | 2.4625 to 2.5375 MHz | 2.4778 MHz | ss_0C_1v62, code 28 (range 2.4778 to 2.4973) | met, extracted core |
-| f0 after trim, 10 mismatch samples | 2.4625 to 2.5375 MHz | 2.4781 MHz | tt_27C_1v80 sample 9, codes 16 and 17 (range 2.4781 to 2.5217) | met, extracted core |
-| Q after trim | 1.2 to 2.0 | 1.7145 | ff_85C_1v98 (range 1.5664 to 1.7145) | met, extracted core |
-| Q after trim, 10 mismatch samples | 1.2 to 2.0 | 1.7267 | tt_27C_1v80 sample 7 (range 1.6962 to 1.7267) | met, extracted core |
-| f0 at code 0, at 0 C and 85 C | at most 2.425 MHz | 2.3893 MHz | ff_85C_1v98, 85 C | met, extracted core |
-| f0 at code 31, at 0 C and 85 C | at least 2.575 MHz | 2.6203 MHz | ss_0C_1v62, 0 C | met, extracted core |
-| f0 at code 31, 10 mismatch samples at ss_0C_1v62 (code31_bracket_ss_mismatch) | at least 2.575 MHz | 2.5968 MHz | sample 4 (range 2.5968 to 2.6448) | met, extracted core |
-| f0 at code 0, 10 mismatch samples at ff_85C_1v98 (code0_bracket_ff_mismatch) | at most 2.425 MHz | 2.4042 MHz | sample 5 (range 2.3720 to 2.4042) | met, extracted core |
-| largest code step | at most 2.5% | 2.1987% | ss_0C_1v62 | met, extracted core |
-| largest code step, 10 mismatch samples | at most 2.5% | 2.2007% | tt_27C_1v80, sample 6 | met, extracted core |
-| core code step (kelf_core.toml) | at most 2.5% | 2.1987% | ss_0C_1v62 | met, extracted core |
-| gain at 2.5 MHz, typical (function_tt) | -1.5 to 1.5 dB | 0.9923 dB | tt_27C_1v80 | met, extracted core |
-| gain at 2.5 MHz, every corner | -1.5 to 1.5 dB | 1.1791 dB | ff_85C_1v98 (range 0.7278 to 1.1791 dB) | met, extracted core |
-| f0 over 0 to 85 C and 1.62 to 1.98 V | -5% to 5% | -1.651% | ss_0C_1v62 trimmed, 0 C, 1.98 V (range -1.651 to -0.383) | met, extracted core |
-| f0 over supply and temperature (stretch) | -3% to 3% | -1.651% | as above | met, extracted core |
-| THD, 40 mVpp at f0 | at most -40 dBc | -60.41 dBc | tt_27C_1v80 (range -61.37 to -60.41) | met, extracted core |
-| supply current, typical, trimmed | at most 450 uA | 358.2 uA | tt_27C_1v80 | met, extracted core (over the plan's 350 uA, see signoff/pending) |
-| output noise at f0 (stretch, .noise) | at most 150 nV/rtHz | 96.6 nV/rtHz | ff_85C_1v98 (range 61.7 to 96.6) | met, extracted core |
-| output offset, 3 sigma of 40 samples | -15 to 15 mV | +6.84 mV | tt_27C_1v80 (-5.83 on the other side) | met, extracted core |
-| buffer phase margin, in the macro | at least 60 deg | 68.4 deg | ff_85C_1v98 (up to 79.7) | met, extracted core |
-| reference phase margin, in the macro | at least 60 deg | 75.1 deg | ff_85C_1v98 (up to 79.2) | met, extracted core |
-| start-up after 1 us and 100 us ramps | at most 20 us | 7.60 us | ss_0C_1v62 (from 4.93) | met, extracted core |
-| model f0 against transistors, codes 0, 16 and 31 | -2% to 2% | +0.134% | tt_27C_1v80, code 16 (+0.074 to +0.134) | met, model against extracted core |
+| f0 after trim, every process corner | 2.4625 to 2.5375 MHz | 2.4863 MHz | tt_27C_1v80, code 16 (range 2.4863 to 2.5063) | met, extracted |
+| f0 after trim, 10 mismatch samples | 2.4625 to 2.5375 MHz | 2.4746 MHz | tt_27C_1v80 sample 10, codes 16 and 17 (range 2.4746 to 2.5209) | met, extracted |
+| Q after trim | 1.2 to 2.0 | 1.4863 | ss_0C_1v62 (range 1.4863 to 1.6588) | met, extracted |
+| Q after trim, 10 mismatch samples | 1.2 to 2.0 | 1.5952 | tt_27C_1v80 sample 4 (range 1.5952 to 1.6492) | met, extracted |
+| f0 at code 0, at 0 C and 85 C | at most 2.425 MHz | 2.3821 MHz | ff_85C_1v98, 85 C | met, extracted |
+| f0 at code 31, at 0 C and 85 C | at least 2.575 MHz | 2.6589 MHz | ss_0C_1v62, 0 C | met, extracted |
+| f0 at code 31, 10 mismatch samples at ss_0C_1v62 (code31_bracket_ss_mismatch) | at least 2.575 MHz | 2.6030 MHz | sample 4 (range 2.6030 to 2.6819) | met, extracted |
+| f0 at code 0, 10 mismatch samples at ff_85C_1v98 (code0_bracket_ff_mismatch) | at most 2.425 MHz | 2.3972 MHz | sample 6 (range 2.3405 to 2.3972) | met, extracted |
+| largest code step | at most 2.5% | 2.2465% | ss_0C_1v62 | met, extracted |
+| largest code step, 10 mismatch samples | at most 2.5% | 2.2348% | tt_27C_1v80, sample 9 | met, extracted |
+| core code step (kelf_core.toml) | at most 2.5% | 2.2464% | ss_0C_1v62 | met, extracted |
+| gain at 2.5 MHz, typical (function_tt) | -1.5 to 1.5 dB | 1.0077 dB | tt_27C_1v80 | met, extracted |
+| gain at 2.5 MHz, every corner | -1.5 to 1.5 dB | 1.2123 dB | ff_85C_1v98 (range 0.7409 to 1.2123 dB) | met, extracted |
+| f0 over 0 to 85 C and 1.62 to 1.98 V | -5% to 5% | -1.326% | tt_27C_1v80 trimmed, 0 C, 1.98 V (range -1.326 to +0.179) | met, extracted |
+| f0 over supply and temperature (stretch) | -3% to 3% | -1.326% | as above | met, extracted |
+| THD, 40 mVpp at f0 | at most -40 dBc | -60.77 dBc | ss_0C_1v62 (range -61.36 to -60.77) | met, extracted |
+| supply current, typical, trimmed | at most 450 uA | 344.3 uA | tt_27C_1v80 | met, extracted |
+| output noise at f0 (stretch, .noise) | at most 150 nV/rtHz | 95.2 nV/rtHz | ff_85C_1v98 (range 59.2 to 95.2) | met, extracted |
+| output offset, 3 sigma of 40 samples | -15 to 15 mV | +6.66 mV | tt_27C_1v80 (-6.57 on the other side) | met, extracted |
+| buffer phase margin, in the macro | at least 60 deg | 67.6 deg | ff_85C_1v98 (up to 79.0) | met, extracted |
+| reference phase margin, in the macro | at least 60 deg | 73.9 deg | ff_85C_1v98 (up to 78.0) | met, extracted |
+| start-up after 1 us and 100 us ramps | at most 20 us | 8.08 us | ss_0C_1v62 (from 5.23) | met, extracted |
+| supply current with ena low (idd_pd_ua) | at most 1 uA | 0.266 uA | ff_85C_1v98 (0.053 at tt_27C_1v80, 0.048 at ss_0C_1v62) | met, extracted |
+| wake-up from ena rising (wake_us) | at most 20 us | 3.09 us | ss_0C_1v62 (from 2.56) | met, extracted |
+| bias start-up to 10% of its unit current (kelf_bias.toml) | at most 5 us | 2.22 us | ss_0C_1v62 (from 1.55) | met, extracted |
+| vref against VDD/2 (kelf_ref.toml) | -2 to 2 mV | +0.63 mV | ff_85C_1v98 (-0.50 at ss_0C_1v62, -0.11 at tt_27C_1v80) | met, extracted |
+| model f0 against transistors, codes 0, 16 and 31 | -2% to 2% | +0.439% | ff_85C_1v98, code 16 (+0.175 to +0.439) | met, model against extracted blocks |
 | trim logic bench, 271 dice (logic_bench) | 0 failures | 0 | RTL in Icarus | met |
 | trim logic outputs unknown after reset (logic_reset) | 0 | 0 | RTL in Icarus | met |
 | flow violations (routing DRC and antenna) | 0 | 0 | stock OpenROAD flow, sky130_fd_sc_hd | met |
 | flow setup slack, slow and fast, 5% derate | at least 0 ns | 6.277 ns | slow Liberty (ss_100C_1v60), 50 MHz clock | met |
 | flow hold slack, slow and fast, 5% derate | at least 0 ns | 0.135 ns | fast Liberty (ff_n40C_1v95) | met |
 
-The verdict of that run is SIGNOFF PASS for both configurations, with its
-four planted faults caught. The plan's own budgets that are still missed stay
-listed in signoff/pending. The KELF datasheet gathers these figures with the
-pins and the trim logic's interface. The crossings, the capture sweep, the
-offset with the input moved by 50 mV and the supply term are in Results of the
-extracted macro, and the drawn blocks in Layout.
+The verdict of that run is SIGNOFF PASS for all four configurations, with
+the five planted faults caught. The plan's own budgets that are still missed
+stay listed in signoff/pending, with the assembled macro, which is not built.
+The KELF datasheet gathers these figures with the pins, the power-down mode
+and the trim logic's interface. The crossings, the power-down records, the
+capture sweep, the offset with the input moved by 50 mV and the supply term
+are in Results of the extracted macro, and the drawn blocks in Layout.
 
 ## Blocks
 
@@ -116,7 +120,11 @@ the other macro benches at one corner (CORNER=) outside signoff, on the
 extracted core unless `CORE=` is given. `make trim-logic` runs the production
 trim with kelf_trim in the loop through d_cosim. `make crossings` runs the
 codes, startup and both loop benches at the five crossings of the
-specification's ranges, `make supply-trace` and `make supply-split` split the
+specification's ranges. `make powerdown` runs the power-down bench at one
+corner, and `make powerdown-records` runs it, a supply ramp with ena low and a
+power-down during a trim tone at the corners and crossings. `make floorplan`
+draws the macro's floor plan and checks each drawn block against its outline.
+`make supply-trace` and `make supply-split` split the
 supply term of f0, `make ripple` reads supply ripple at out, and `python3 -m
 kelf.trim target --codes FIRST-LAST` measures the target phase of the search. `make model-fit` fits the model at
 one corner, and `make model-temperature` and `make model-yield` make its
