@@ -3,7 +3,7 @@ Run times
 
 These are measured figures, not gates. They come from one run of .ci/run in a
 fresh clone with an empty HOME on an 8-core machine with nothing else running,
-at commit 4bc5f32, with kelf_core, kelf_bias and kelf_ref drawn and extracted,
+at commit 28ac919, with kelf_core, kelf_bias and kelf_ref drawn and extracted,
 the trim logic in the loop of the trim bench, the model bench, the stock flow
 of kelf_trim, the power-down bench and the two bracket rows over mismatch at
 the slow and fast corners. The run's folder was /tmp/ci; its wall time is the
@@ -12,15 +12,15 @@ difference of two ``date +%s`` stamps taken before and after .ci/run.
 ========================================== ===========
 Step                                       Wall time
 ========================================== ===========
-whole .ci/run (packages, layout, pytest,   21 min 48 s
+whole .ci/run (packages, layout, pytest,   18 min 52 s
 signoff on four configurations)
-pytest (275 tests)                         41 s
-signoff run signoff/kelf.toml, spec group  1034 s
-signoff run signoff/kelf.toml, faults      170 s
-signoff run signoff/kelf_core.toml         pex 3 s, lvs 3 s, drc 7 s, spec 28 s,
-                                           faults 6 s
-signoff run signoff/kelf_bias.toml         pex 3 s, lvs 3 s, drc 8 s, spec 12 s
-signoff run signoff/kelf_ref.toml          pex 1 s, lvs 1 s, drc 3 s, spec 1 s
+pytest (275 tests)                         31 s
+signoff run signoff/kelf.toml, spec group  812 s
+signoff run signoff/kelf.toml, faults      226 s
+signoff run signoff/kelf_core.toml         pex 3 s, lvs 3 s, drc 6 s, spec 30 s,
+                                           faults 7 s
+signoff run signoff/kelf_bias.toml         pex 3 s, lvs 3 s, drc 7 s, spec 11 s
+signoff run signoff/kelf_ref.toml          pex 1 s, lvs 1 s, drc 5 s, spec 2 s
 ========================================== ===========
 
 The spec group ran 29 rows: the trim bench (kelf_trim in the loop through
@@ -31,8 +31,10 @@ four supply and temperature combinations of each corner, the codes bench at
 at typical, 10 mismatch samples of the codes bench at ss_0C_1v62 and at
 ff_85C_1v98, and the logic benches and the flow once each. The faults group
 reran the rows of four planted faults. Every configuration ended in SIGNOFF
-PASS. The CPU time of this run was not measured. The spec group took 2.6 times
-as long as at commit a45e63c. Every macro bench now simulates the extracted
+PASS. The CPU time of this run was not measured. The run before it, at commit
+4bc5f32 with the same netlists and the former target phase, took 21 min 48 s
+(spec group 1034 s, faults 170 s); the difference was not traced. The spec
+group took 2.1 times as long as at commit a45e63c. Every macro bench now simulates the extracted
 bias (224 long units with 1.6 pF of wiring) and reference, and the power-down
 bench adds a 67 µs transient at each corner; how the time divides between
 them was not measured. The plan's budget for CI on 8 cores is at most 25

@@ -81,7 +81,7 @@ Trim                         once, at 27 C and 1.8 V
 Characteristics
 ---------------
 
-From ``signoff run`` in the CI run of Run times at commit 4bc5f32, at
+From ``signoff run`` in the CI run of Run times at commit 28ac919, at
 tt_27C_1v80, ss_0C_1v62 (res and cap high) and ff_85C_1v98 (res and cap low),
 with 10 fixed-seed mismatch samples at typical (40 for the offset) and 10 at
 ss_0C_1v62 and ff_85C_1v98 for the brackets under mismatch, every block
@@ -92,7 +92,7 @@ the power-down mode are the project's own.
 Quantity                                   Limit                Measured                      Source
 ========================================== ==================== ============================= ==================
 f0 after trim, every corner                2.4625 to 2.5375 MHz 2.4863 to 2.5063 MHz          extracted
-f0 after trim, 10 mismatch samples         2.4625 to 2.5375 MHz 2.4746 to 2.5209 MHz          extracted
+f0 after trim, 10 mismatch samples         2.4625 to 2.5375 MHz 2.4775 to 2.5224 MHz          extracted
 Kept code                                                       2 (ff), 16 (tt), 28 (ss)      extracted
 Q after trim                               1.2 to 2.0           1.486 to 1.659                extracted
 f0 at code 0, 0 C and 85 C                 at most 2.425 MHz    at most 2.3821 MHz            extracted

@@ -177,7 +177,7 @@ filtered 10 fF     161.6 fF   137 fF to vss, 6.1 fF to cascode
 vref     40 fF     56.4 fF    46 fF to vss, 5.5 fF to the buffer's mirror
 cascode  10 fF     39.8 fF    26 fF to vss, 6.1 fF to filtered
 hold     5 fF      70.2 fF    55 fF to vss, 5.4 fF to the buffer's tail
-out      80 fF     208.8 fF   116 fF to vss, 9.0 fF to vref, 5.1 fF to z
+out      80 fF     205.8 fF   113 fF to vss, 9.0 fF to vref, 5.1 fF to z
 z        60 fF     51.7 fF    17.5 fF to vss, 5.5 fF to in
 w        40 fF     85.5 fF    43 fF to vss, 9.0 fF to the DDA's nd node
 ======== ========= ========== ===================================================

@@ -54,7 +54,7 @@ extracted blocks, then simulates the whole macro on the transistors at codes
 worst f0_model/f0_transistors − 1, and every fitted parameter.
 
 Agreement, from the model bench of ``signoff run signoff/kelf.toml`` in the
-CI run of Run times at commit 4bc5f32 (model against the extracted blocks):
+CI run of Run times at commit 28ac919 (model against the extracted blocks):
 
 ============ ======== ======== ======== ============ =======================
 Corner       Code 0   Code 16  Code 31  f0_error_pct Q at code 16, model
@@ -96,7 +96,7 @@ Output noise, code 16  74.4 nV/√Hz  71.4 nV/√Hz  83.2 nV/√Hz
 Output offset, code 16 −0.46 mV     −3.72 mV     +3.57 mV
 ====================== ============ ============ ============
 
-The extracted wiring of the core adds 209 fF on out, 52 fF on z and 86 fF on
+The extracted wiring of the core adds 206 fF on out, 52 fF on z and 86 fF on
 w, and vref carries the reference's own extracted wiring with the 30 fF wire
 load of kelf, which stays estimated until the macro is drawn.
 

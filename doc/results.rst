@@ -2,7 +2,7 @@ Results of the extracted macro
 ==============================
 
 Every figure here comes from the whole macro with kelf_core, kelf_bias and
-kelf_ref each extracted from its layout (``make extract``) at commit 4bc5f32,
+kelf_ref each extracted from its layout (``make extract``) at commit 28ac919,
 unless it says it comes from the model or from an earlier commit. The rows of sign-off, at tt_27C_1v80, ss_0C_1v62
 and ff_85C_1v98 and over the mismatch samples, are in the README. This
 document holds the runs made outside CI and the spread of the two bracket rows

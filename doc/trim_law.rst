@@ -103,7 +103,7 @@ Centre frequency against code
 The codes bench runs the whole macro at all 32 codes and reads f0 and Q at the
 gain peak of each AC run. Each corner runs at its own temperature and supply;
 figures from the three extracted blocks (codes rows of ``signoff run
-signoff/kelf.toml`` in the CI run of Run times, commit 4bc5f32).
+signoff/kelf.toml`` in the CI run of Run times, commit 28ac919).
 
 =============================== ========== =========== ============ ======
 Corner                          Code 0     Code 31     Largest step Span
@@ -141,7 +141,7 @@ ff_85C_1v98    2     2.4903 MHz 1.659
 ============== ===== ========== ======
 
 Over its 10 mismatch samples at tt_27C_1v80 the trim kept codes 16 and 17,
-with f0 from 2.4746 to 2.5209 MHz and Q from 1.5952 to 1.6492.
+with f0 from 2.4775 to 2.5224 MHz and Q from 1.5952 to 1.6492.
 
 Brackets over temperature
 -------------------------

@@ -27,7 +27,7 @@ with k = 0.0277 and m = 0.0149 in the macro with its blocks extracted (see Trim 
 ## Results
 
 The figures below come from `signoff run` in the CI run of Run times at
-commit 4bc5f32, with kelf_core, kelf_bias and kelf_ref each extracted from its
+commit 28ac919, with kelf_core, kelf_bias and kelf_ref each extracted from its
 layout (`make extract`, capacitance only) and kelf's own routes between them
 as estimated wire loads, at tt_27C_1v80, ss_0C_1v62 and ff_85C_1v98 and
 fixed-seed mismatch samples at typical, and at ss_0C_1v62 and ff_85C_1v98 for
@@ -42,7 +42,7 @@ flow rows judge the RTL and its stock OpenROAD flow.
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | f0 after trim, every process corner | 2.4625 to 2.5375 MHz | 2.4863 MHz | tt_27C_1v80, code 16 (range 2.4863 to 2.5063) | met, extracted |
-| f0 after trim, 10 mismatch samples | 2.4625 to 2.5375 MHz | 2.4746 MHz | tt_27C_1v80 sample 10, codes 16 and 17 (range 2.4746 to 2.5209) | met, extracted |
+| f0 after trim, 10 mismatch samples | 2.4625 to 2.5375 MHz | 2.4775 MHz | tt_27C_1v80 sample 3, codes 16 and 17 (range 2.4775 to 2.5224) | met, extracted |
 | Q after trim | 1.2 to 2.0 | 1.4863 | ss_0C_1v62 (range 1.4863 to 1.6588) | met, extracted |
 | Q after trim, 10 mismatch samples | 1.2 to 2.0 | 1.5952 | tt_27C_1v80 sample 4 (range 1.5952 to 1.6492) | met, extracted |
 | f0 at code 0, at 0 C and 85 C | at most 2.425 MHz | 2.3821 MHz | ff_85C_1v98, 85 C | met, extracted |
@@ -112,7 +112,7 @@ that `make gmid` builds from kit sweeps.
     make trim CORNER=tt_27C_1v80    production trim: each step (code, phase), the kept code and its f0
     make layout                     draw kelf_core, kelf_bias and kelf_ref into build/layout
                                     (make extract: their extracted netlists)
-    make check                      regenerate the typed-out netlists, draw the core, run the tests,
+    make check                      regenerate the typed-out netlists, draw the blocks, run the tests,
                                     then signoff run on each configuration in signoff/
 
 `make operate`, `make codes`, `make offset SHIFT=0.05` and `make capture` run
