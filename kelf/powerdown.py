@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from .measure import MeasurementError, folder_parser, read_numbers, read_wrdata, run_folder
+from .measure import MeasurementError, average, folder_parser, read_numbers, read_wrdata, run_folder
 from .startup import NeverSettled, entry, read_live
 
 BAND = 5e-3
@@ -38,8 +38,7 @@ def off_current(time, supply_current, fall, rise):
                                f"{DISCHARGE * 1e6:.0f} us after it falls")
     if time[0] > start or time[-1] < rise:
         raise MeasurementError("the record does not cover the power-down window")
-    sampled = np.interp(np.linspace(start, end, 2001), time, supply_current)
-    return float(np.mean(sampled[:-1] + sampled[1:]) / 2)
+    return average(time, supply_current, start, end)
 
 
 def wake(time, out, supply, copy, live, rise):

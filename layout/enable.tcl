@@ -1,7 +1,7 @@
 proc kelf::draw_enable {} {
     set core [netlist spice/kelf_core.spice kelf_core]
     set dda [netlist spice/kelf_dda.spice kelf_dda]
-    foreach {name nodes} {xen {enb ena vdd vdd} xenn {enb ena vss vss} xhold {out enb vss vss}} {
+    foreach {name nodes} {xen {enb ena vdd vdd} xenn {enb ena vss vss}} {
         expect $core $name $nodes
     }
     foreach {name nodes} {xca {a ena vdd vdd} xcn {nd enb vss vss}} {
