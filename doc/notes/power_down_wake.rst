@@ -32,6 +32,13 @@ cell of its own beside out's riser above the channel, enb reaches it on a
 track between vss and vdd, and code 16 moved by less than 0.01% against the
 core without an enable.
 
+The core's inverter first had L=0.15 like the bias's. Drawn with the rows of
+layout/common.tcl, whose gate pads are lengthened for their contacts, the
+pads of a dummy and a gate 0.15 µm apart touched, and LVS found ena and enb
+joined. The core's inverter is now L=0.5, at which the rows keep their gates
+apart. A second short joined the DDA's nodes a and nd where their routes to
+the enable cell crossed on metal2; nd now runs on metal2 and a on metal3.
+
 The wake-up row reads out within 5 mV of VDD/2. Over the corners and
 crossings out settles between −4.3 mV and +4.3 mV of VDD/2 (``make
 powerdown-records``), so a die whose mismatch offset is a few millivolts more
