@@ -3,6 +3,9 @@
 
 .csparam supply={vdd}
 
+* out's load, at most 0.2 pF and no DC path; a row's at = {cload = ...} takes a lighter one
+.param cload=0.2p
+
 vdd vdd 0 {vdd}
 vtone source 0 dc {vdd/2} ac 1
 rsource source in 1k
@@ -20,7 +23,7 @@ rtrim4 drive4 trim4 1k
 vena enable 0 dc {vdd}
 rena enable ena 1k
 xkelf vdd 0 in out ena trim4 trim3 trim2 trim1 trim0 kelf
-cload out 0 0.2p
+cload out 0 {cload}
 
 .control
 save v(in) v(out)
