@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 FIXED_UNITS = 3
-FIXED_SIDE = 20.2
+FIXED_SIDE = 20.0
 UNIT_SIDE = 6.80
 SWITCH_WIDTH = 1.0
 BITS = 5
@@ -25,7 +25,7 @@ def netlist():
         "* fixed part",
     ]
     for index in range(1, FIXED_UNITS + 1):
-        note = "  $ over 20 um for small edge term" if index == 1 else ""
+        note = "  $ 20 um or more for a small edge term" if index == 1 else ""
         lines.append(f"xfixed{index} out vss {capacitor} w={FIXED_SIDE:g} l={FIXED_SIDE:g}{note}")
     for bit in range(BITS):
         count = 2 ** bit

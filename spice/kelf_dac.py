@@ -1,4 +1,4 @@
-"""Type out spice/kelf_dac.spice: 30 base units and binary groups of 1 to 16 units."""
+"""Type out spice/kelf_dac.spice: 29 base units and binary groups of 1 to 16 units."""
 
 import sys
 from pathlib import Path
@@ -7,7 +7,7 @@ UNIT = "sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 SWITCH = "sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
 INVERTER_N = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
 INVERTER_P = "sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26"
-BASE = 30
+BASE = 29
 BITS = 5
 
 
