@@ -19,8 +19,8 @@ MODEL_DICE = ROOT / "tests" / "cases" / "logic_model_dice.txt"
 
 CODES = 1 << BITS
 TONE = 2.5e6
-K = 0.028
-M = 0.0148
+K = 0.0285
+M = 0.0150
 
 # output phase per unit of ln(f0/tone) near the tone, so that 1 deg is about 0.55% of f0
 PHASE_SLOPE = 181.3

@@ -34,7 +34,7 @@ TRIM_VDD = 1.8
 # (--codes 14-20 at tt, 25-31 at ss, 0-6 at ff), on the three extracted blocks. It holds
 # the pair's compression at this amplitude as well as the lags, so it differs from the AC
 # phase. The procedure uses the tt figure.
-TRANSIENT_TARGETS = {"tt_27C_1v80": -2.801, "ss_0C_1v62": -2.944, "ff_85C_1v98": -2.916}
+TRANSIENT_TARGETS = {"tt_27C_1v80": -2.775, "ss_0C_1v62": -2.928, "ff_85C_1v98": -2.858}
 TARGET_PHASE = round(TRANSIENT_TARGETS["tt_27C_1v80"], 2)
 
 # eight tones over one 2.3% code step on each side of the nominal tone
