@@ -303,13 +303,14 @@ class Model:
     The OTA pushes Gm(s)·(vref − out) into z with Gm(s) = Gm0(code)/(1 + s·τ), and z carries Rz,
     the port capacitances and Rs in series with C1. The DDA is a source
     E = β+(s)·z − β−(s)·in + βref(s)·vref behind Zo = Ro + s·Lo at w, with β(s) = β/(1 + s·τ).
-    R1 runs from w to out, which carries C(code), the OTA's v− input and the 0.2 pF load. vref is
-    the output of kelf_ref, s·Cref + Gref/(1 + s·τref), which the gates of the OTA and the DDA
-    pull on. The input is driven through the 1 kΩ source resistance.
+    R1 runs from w to out, which carries C(code), the OTA's v− input and the load (0.2 pF unless
+    given). vref is the output of kelf_ref, s·Cref + Gref/(1 + s·τref), which the gates of the OTA
+    and the DDA pull on. The input is driven through the 1 kΩ source resistance.
     """
 
-    def __init__(self, fit):
+    def __init__(self, fit, load=LOAD):
         self.fit = check(fit)
+        self.load = load
 
     def value(self, name, code=None):
         value = self.fit[name]
@@ -346,7 +347,7 @@ class Model:
         branch("w", "out", 1 / self.value("r1"))
         branch("z", "c1_plate", 1 / self.value("rs"))
         branch("c1_plate", GROUND, s * self.value("c1"))
-        branch("out", GROUND, s * LOAD)
+        branch("out", GROUND, s * self.load)
 
         # C array: each bit's units to its plate, and its switches from the plate to vss
         branch("out", GROUND, s * self.value("c_fixed"))
@@ -773,9 +774,9 @@ def record_words(count, seed, targets, folder, core, out, log=print):
     log(f"words: {out}")
 
 
-def record_temperature(names, temps, folder, core, log=print):
-    """f0 against code at each corner and temperature, read on the extracted wiring and again with the
-    counted MIM overlap taken out (the silicon reading)."""
+def record_temperature(names, temps, folder, core, log=print, load=LOAD):
+    """f0 against code at each corner and temperature with this load on out, read on the extracted
+    wiring and again with the counted MIM overlap taken out (the silicon reading)."""
     from . import corners, fit as fitting
 
     folder = Path(folder)
@@ -785,8 +786,8 @@ def record_temperature(names, temps, folder, core, log=print):
         for temp in temps:
             point = fitting.at_conditions(name, temp=temp)
             fit = fitting.fit_corner(corners.header(point), folder / point.name, point.vdd, temp, core, log)
-            for reading, model in (("extracted", Model(fit)),
-                                   ("silicon", Model({**fit, "wiring": silicon(fit["wiring"], overlap)}))):
+            for reading, model in (("extracted", Model(fit, load)),
+                                   ("silicon", Model({**fit, "wiring": silicon(fit["wiring"], overlap)}, load))):
                 centres = np.array([model.f0(code) for code in range(CODES)])
                 readings[reading][name, temp] = centres
                 log(f"{name} at {temp:g} C, {reading}: code 0 {centres[0] / 1e6:.4f} MHz, code 16 "
@@ -835,6 +836,7 @@ def main(argv=None):
     job.add_argument("--corners", default=",".join(RECORD_CORNERS))
     job.add_argument("--temps", default=",".join(str(temp) for temp in RECORD_TEMPS))
     job.add_argument("--core", default=str(fit.EXTRACTED))
+    job.add_argument("--load", type=float, default=LOAD, help="capacitance on out in farads (default 0.2 pF, the largest allowed)")
     job.add_argument("--out", default=str(fit.ROOT / "build" / "model" / "temperature"))
     job = jobs.add_parser("yield", help="record: trim of model dice drawn across process and mismatch")
     job.add_argument("--dice", type=int, default=1000)
@@ -860,7 +862,7 @@ def main(argv=None):
             for name in names:
                 corners.corner(name)
             temps = [float(temp) for temp in args.temps.split(",")]
-            record_temperature(names, temps, args.out, args.core, log)
+            record_temperature(names, temps, args.out, args.core, log, args.load)
         elif args.job == "yield":
             targets = dict(TRANSIENT_TARGETS)
             for entry in args.target:
