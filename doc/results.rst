@@ -2,8 +2,8 @@ Results of the extracted macro
 ==============================
 
 Every figure here comes from the whole macro with kelf_core, kelf_bias and
-kelf_ref each extracted from its layout (``make extract``) at commit 28ac919,
-unless it says it comes from the model or from an earlier commit. The rows of sign-off, at tt_27C_1v80, ss_0C_1v62
+kelf_ref each extracted from its layout (``make extract``) on the netlists of
+commit cfb9d33, with 0.2 pF on out, unless it says otherwise. The rows of sign-off, at tt_27C_1v80, ss_0C_1v62
 and ff_85C_1v98 and over the mismatch samples, are in the README. This
 document holds the runs made outside CI and the spread of the two bracket rows
 under mismatch.
@@ -22,11 +22,11 @@ code whose f0 lies nearest 2.5 MHz.
 ============================== ========== ========== ============ ========= ===========================
 Crossing                       Code 0     Code 31    Largest step Q at 2.5  Margin of the nearer bracket
 ============================== ========== ========== ============ ========= ===========================
-ss_85C_1v62                    1.4161 MHz 2.6740 MHz 2.252%       1.528     2.85% (3.85%), code 31
-ff_0C_1v98                     2.3732 MHz 4.3300 MHz 2.117%       1.639     1.11% (2.13%), code 0
-ff_85C_1v62                    2.3820 MHz 4.3591 MHz 2.138%       1.703     0.75% (1.77%), code 0
-ss_0C_1v62_passives_low        2.4156 MHz 4.4116 MHz 2.136%       1.626     −0.65% (0.39%), code 0
-ff_85C_1v98_passives_high      1.3955 MHz 2.6315 MHz 2.260%       1.508     1.21% (2.19%), code 31
+ss_85C_1v62                    1.4007 MHz 2.6758 MHz 2.292%       1.505     2.92% (3.91%), code 31
+ff_0C_1v98                     2.3489 MHz 4.3321 MHz 2.166%       1.608     2.13% (3.14%), code 0
+ff_85C_1v62                    2.3569 MHz 4.3611 MHz 2.193%       1.681     1.80% (2.81%), code 0
+ss_0C_1v62_passives_low        2.3903 MHz 4.4139 MHz 2.192%       1.594     0.40% (1.43%), code 0
+ff_85C_1v98_passives_high      1.3805 MHz 2.6332 MHz 2.298%       1.485     1.28% (2.26%), code 31
 ============================== ========== ========== ============ ========= ===========================
 
 Start-up is the settle_us of the startup bench (the worse of the 1 µs and
@@ -38,23 +38,29 @@ note on the rising crossing of the buffer's loop).
 ============================== ========== ================ ================= ===================
 Crossing                       Start-up   Buffer margin    Rising crossing   Reference margin
 ============================== ========== ================ ================= ===================
-ss_85C_1v62                    8.47 µs    77.9°            35.3°             77.2°
-ff_0C_1v98                     4.99 µs    67.5°            34.0°             74.6°
-ff_85C_1v62                    5.04 µs    67.0°            32.7°             73.6°
-ss_0C_1v62_passives_low        4.64 µs    65.4°            33.9°             75.2°
-ff_85C_1v98_passives_high      9.08 µs    79.8°            35.3°             76.8°
+ss_85C_1v62                    8.47 µs    77.9°            35.8°             77.2°
+ff_0C_1v98                     4.99 µs    67.5°            34.5°             74.6°
+ff_85C_1v62                    5.04 µs    67.0°            33.1°             73.5°
+ss_0C_1v62_passives_low        4.64 µs    65.4°            34.5°             75.2°
+ff_85C_1v98_passives_high      9.08 µs    79.8°            35.8°             76.8°
 ============================== ========== ================ ================= ===================
 
-Every crossing meets the specification's bracket, step, start-up and margin
-limits, and the plan's budgets of 10 µs for start-up and 65° at the falling
-crossings of both loops, the buffer's thinly at ss_0C_1v62 with the passives
-low (65.4°). The plan reads its 65° at every 0 dB crossing; the rising
-crossing of the buffer's loop, 32.7° to 35.3° here, stays open in
-signoff/pending. Code 0 at ss_0C_1v62 with the passives low lies 0.39% inside
-2.425 MHz and misses the 1% budget, which stays open in signoff/pending;
-code 31 at ff_85C_1v98 with the passives high now meets it, since the span was
-widened to 1.857 at tt_27C_1v80 (see the note on the brackets under mismatch
-with the drawn blocks).
+With 0.2 pF on out every crossing meets the specification's bracket, step,
+start-up and margin limits and the plan's 1% bracket budget, and the plan's
+budgets of 10 µs for start-up and 65° at the falling crossings of both loops,
+the buffer's thinly at ss_0C_1v62 with the passives low (65.4°). The plan
+reads its 65° at every 0 dB crossing; the rising crossing of the buffer's
+loop, 33.1° to 35.8° here, stays open in signoff/pending.
+
+Code 0 fails the specification's 2.425 MHz with slow transistors, low
+passives and out lightly loaded. The codes bench at ss_0C_1v62_passives_low
+with 1 fF on out reads 2.4338 MHz at 0 C and 1.62 V, 2.4475 MHz at 27 C and
+1.8 V and 2.4435 MHz at 85 C and 1.98 V, and with 0.2 pF at the same
+conditions 2.3903, 2.4038 and 2.3998 MHz (``python3 -m kelf.bench
+benches/codes.sp --corner ss_0C_1v62_passives_low --temp T --vdd V --param
+cload=1f --core build/extracted/kelf_core.spice``, then ``python3 -m
+kelf.codes`` on its folder). The case stands in signoff/pending. The other
+crossings were run with 0.2 pF only.
 
 Power-down
 ----------

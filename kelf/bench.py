@@ -55,17 +55,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="run a block bench at one corner")
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt_27C_1v80")
+    parser.add_argument("--temp", type=float, help="temperature in place of the corner's own")
+    parser.add_argument("--vdd", type=float, help="supply in place of the corner's own")
     parser.add_argument("--seed", type=int, help="mismatch sample (kit's _mm section)")
     parser.add_argument("--out", help="run folder (default build/blocks/DECK/CORNER)")
     parser.add_argument("--core", help="netlist of kelf_core to use in place of the schematic, such as its extraction, with kelf_bias.spice and kelf_ref.spice beside it")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE", help="override a .param of the deck")
     args = parser.parse_args(argv)
     try:
-        point = corners.corner(args.corner)
+        point = corners.at_conditions(args.corner, args.temp, args.vdd)
     except corners.UnknownCorner as error:
         sys.exit(str(error))
     name = Path(args.deck).stem
-    folder = args.out or f"build/blocks/{name}/{args.corner}" + (f"_s{args.seed}" if args.seed else "")
+    folder = args.out or f"build/blocks/{name}/{point.name}" + (f"_s{args.seed}" if args.seed else "")
     try:
         log = ngspice.run(prepare(args.deck, point, args.seed, args.param, args.core), folder, name)
     except (ngspice.SimulationError, ValueError, FileNotFoundError) as error:

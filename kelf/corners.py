@@ -1,5 +1,6 @@
 """Corners of KELF and the kit model cards that load them."""
 
+import dataclasses
 import os
 import re
 from dataclasses import dataclass
@@ -42,6 +43,20 @@ def corner(name):
     if name not in CORNERS:
         raise UnknownCorner(f"unknown corner {name!r}; the corners are: {', '.join(CORNERS)}")
     return CORNERS[name]
+
+
+def at_conditions(name, temp=None, vdd=None):
+    """The named corner with its temperature or supply moved, and a name that says so."""
+    point = corner(name)
+    changes = {}
+    if temp is not None:
+        changes["temp"] = temp
+    if vdd is not None:
+        changes["vdd"] = vdd
+    if changes:
+        label = f"{point.process}_{changes.get('temp', point.temp):g}C_{changes.get('vdd', point.vdd):g}V"
+        point = dataclasses.replace(point, name=f"{name}_at_{label}", **changes)
+    return point
 
 
 def library():

@@ -1,6 +1,5 @@
 """The model's block benches, the fit of its parameters from them, and its bench against the transistors."""
 
-import dataclasses
 import math
 import os
 from pathlib import Path
@@ -323,21 +322,8 @@ def run_bench(conditions, header, core, log=print):
         log(f"{name} = {value:.6g}")
 
 
-def at_conditions(name, temp=None, vdd=None):
-    point = corners.corner(name)
-    changes = {}
-    if temp is not None:
-        changes["temp"] = temp
-    if vdd is not None:
-        changes["vdd"] = vdd
-    if changes:
-        label = f"{point.process}_{changes.get('temp', point.temp):g}C_{changes.get('vdd', point.vdd):g}V"
-        point = dataclasses.replace(point, name=f"{name}_at_{label}", **changes)
-    return point
-
-
 def fit_job(args, log=print):
-    point = at_conditions(args.corner, args.temp, args.vdd)
+    point = corners.at_conditions(args.corner, args.temp, args.vdd)
     folder = Path(args.out or ROOT / "build" / "model" / point.name)
     fit = fit_corner(corners.header(point), folder, point.vdd, point.temp, args.core, log)
     log(f"fit of {point.name} ({point.process}, {point.vdd:g} V, {point.temp:g} C): {folder / 'fit.json'}")

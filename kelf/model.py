@@ -684,7 +684,7 @@ def trim_fits(folder, core, log=print):
 
     fits = {}
     for name in RECORD_CORNERS:
-        point = fitting.at_conditions(name, temp=TRIM_TEMP, vdd=TRIM_VDD)
+        point = corners.at_conditions(name, temp=TRIM_TEMP, vdd=TRIM_VDD)
         fits[name] = fitting.fit_corner(corners.header(point), Path(folder) / point.name, point.vdd, point.temp,
                                         core, log)
     return fits
@@ -784,7 +784,7 @@ def record_temperature(names, temps, folder, core, log=print, load=LOAD):
     readings = {"extracted": {}, "silicon": {}}
     for name in names:
         for temp in temps:
-            point = fitting.at_conditions(name, temp=temp)
+            point = corners.at_conditions(name, temp=temp)
             fit = fitting.fit_corner(corners.header(point), folder / point.name, point.vdd, temp, core, log)
             for reading, model in (("extracted", Model(fit, load)),
                                    ("silicon", Model({**fit, "wiring": silicon(fit["wiring"], overlap)}, load))):

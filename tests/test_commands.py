@@ -52,6 +52,23 @@ def test_bench_param_needs_a_closing_end(tmp_path, monkeypatch):
         bench.prepare(deck, corners.corner("tt_27C_1v80"), params=["shift=0.05"])
 
 
+def test_a_moved_corner_keeps_its_process_and_passives(monkeypatch):
+    from kelf import corners
+    monkeypatch.setattr(corners, "model_cards", lambda point, mismatch=False: f"* {point.process} {point.res}")
+    point = corners.at_conditions("ss_0C_1v62_passives_low", temp=85, vdd=1.98)
+    assert (point.process, point.res, point.cap, point.temp, point.vdd) == ("ss", "low", "low", 85, 1.98)
+    assert point.name == "ss_0C_1v62_passives_low_at_ss_85C_1.98V"
+    text = corners.header(point)
+    assert ".temp 85\n" in text and ".param vdd=1.98\n" in text and "* ss low" in text
+    assert corners.at_conditions("ss_0C_1v62") == corners.corner("ss_0C_1v62")
+
+
+def test_bench_stops_on_an_unknown_corner_before_moving_it():
+    done = run("kelf.bench", "benches/codes.sp", "--corner", "tt_99C_9v99", "--temp", "27")
+    assert done.returncode != 0
+    assert "unknown corner" in done.stderr
+
+
 def test_an_extracted_core_brings_the_blocks_beside_it(tmp_path):
     from kelf import bench
     for leaf in bench.LEAVES:
