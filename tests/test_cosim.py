@@ -111,7 +111,8 @@ def trace(path, steps, kept, done=True, vdd=cosim.TRIM_VDD):
 
 
 def test_trace_gives_each_reading_and_the_kept_code(tmp_path):
-    steps = [(16, -5.23), (24, 21.72), (20, 8.83), (18, 1.83), (17, -1.68)]
+    # phases against the target, so that the words do not move with its measured value
+    steps = [(code, TARGET + offset) for code, offset in [(16, -2.43), (24, 24.52), (20, 11.63), (18, 4.63), (17, 1.12)]]
     readings, kept, _ = cosim.read_trace(trace(tmp_path / "trace.txt", steps, 17))
     assert [(item.code, item.word) for item in readings] == [(16, -24), (24, 127), (20, 116), (18, 46), (17, 11)]
     assert [item.tag for item in readings] == [16, 24, 20, 18, 17]
