@@ -44,8 +44,8 @@ binary group of MIM units out of C, so that
 
    f_0(\mathrm{code}) = f_0(0)\,\sqrt{\frac{1 + k\,\mathrm{code}}{1 - m\,\mathrm{code}}}
 
-with k = 0.0277 and m = 0.0149 in the macro (codes bench at tt_27C_1v80,
-extracted blocks).
+with k = 0.0285 and m = 0.0150 in the macro (codes bench at tt_27C_1v80 with
+0.2 pF on out, extracted blocks).
 
 Pins
 ----
@@ -81,41 +81,44 @@ Trim                         once, at 27 C and 1.8 V
 Characteristics
 ---------------
 
-From ``signoff run`` in the CI run of Run times at commit 28ac919, at
+From ``signoff run`` in the CI run of Run times at commit f0e4d97, at
 tt_27C_1v80, ss_0C_1v62 (res and cap high) and ff_85C_1v98 (res and cap low),
 with 10 fixed-seed mismatch samples at typical (40 for the offset) and 10 at
 ss_0C_1v62 and ff_85C_1v98 for the brackets under mismatch, every block
-extracted. The specification's limit is in the second column, and the rows of
-the power-down mode are the project's own.
+extracted. out carries 0.2 pF, the heaviest load allowed, unless a row names
+1 fF, the lightest. The specification's limit is in the second column, and
+the rows of the power-down mode are the project's own.
 
-========================================== ==================== ============================= ==================
-Quantity                                   Limit                Measured                      Source
-========================================== ==================== ============================= ==================
-f0 after trim, every corner                2.4625 to 2.5375 MHz 2.4863 to 2.5063 MHz          extracted
-f0 after trim, 10 mismatch samples         2.4625 to 2.5375 MHz 2.4775 to 2.5224 MHz          extracted
-Kept code                                                       2 (ff), 16 (tt), 28 (ss)      extracted
-Q after trim                               1.2 to 2.0           1.486 to 1.659                extracted
-f0 at code 0, 0 C and 85 C                 at most 2.425 MHz    at most 2.3821 MHz            extracted
-f0 at code 31, 0 C and 85 C                at least 2.575 MHz   at least 2.6589 MHz           extracted
-f0 at code 0, ff, 10 mismatch samples      at most 2.425 MHz    2.3405 to 2.3972 MHz          extracted
-f0 at code 31, ss, 10 mismatch samples     at least 2.575 MHz   2.6030 to 2.6819 MHz          extracted
-Largest code step                          at most 2.5%         2.247%                        extracted
-Largest code step, 10 mismatch samples     at most 2.5%         2.235%                        extracted
-Gain at 2.5 MHz after trim                 −1.5 to 1.5 dB       0.741 to 1.212 dB             extracted
-f0 over 0 to 85 C and 1.62 to 1.98 V       ±5% (stretch ±3%)    −1.33% to +0.18%              extracted
-THD, 40 mVpp at f0                         at most −40 dBc      −61.4 to −60.8 dBc            extracted
-Supply current, tt, trimmed                at most 450 µA       344.3 µA                      extracted
-Supply current, ena low                    at most 1 µA         0.048 to 0.266 µA             extracted
-Wake-up from ena rising                    at most 20 µs        2.56 to 3.09 µs               extracted
-Output noise at f0 (stretch, .noise)       at most 150 nV/√Hz   59.2 to 95.2 nV/√Hz           extracted
-Output offset, 3σ of 40 samples            ±15 mV               −6.57 mV, +6.66 mV            extracted
-Buffer phase margin                        at least 60 deg      67.6 to 79.0 deg              extracted
-Reference phase margin                     at least 60 deg      73.9 to 78.0 deg              extracted
-Start-up after 1 µs and 100 µs ramps       at most 20 µs        5.23 to 8.08 µs               extracted
-Model f0 against transistors               ±2%                  +0.175% to +0.439%            model
-Supply ripple at 2.5 MHz, against VDD/2                         6.27 to 6.65 dB               extracted
-Supply ripple at 2.5 MHz, on out alone                          27.1 to 30.4 dB               extracted
-========================================== ==================== ============================= ==================
+================================================ ==================== ============================= ==================
+Quantity                                         Limit                Measured                      Source
+================================================ ==================== ============================= ==================
+f0 after trim, every corner                      2.4625 to 2.5375 MHz 2.4759 to 2.5193 MHz          extracted
+f0 after trim, 10 mismatch samples               2.4625 to 2.5375 MHz 2.4782 to 2.5239 MHz          extracted
+Kept code                                                             3 (ff), 16 (tt), 28 (ss)      extracted
+Q after trim                                     1.2 to 2.0           1.464 to 1.638                extracted
+f0 at code 0, 0 C and 85 C, 0.2 pF               at most 2.425 MHz    at most 2.3573 MHz            extracted
+f0 at code 0, ff, 27 C to 85 C, 1 fF             at most 2.425 MHz    at most 2.4093 MHz            extracted
+f0 at code 31, 0 C and 85 C, 0.2 pF              at least 2.575 MHz   at least 2.6608 MHz           extracted
+f0 at code 0, ff, 10 mismatch samples, 0.2 pF    at most 2.425 MHz    2.3220 to 2.3653 MHz          extracted
+f0 at code 31, ss, 10 mismatch samples, 0.2 pF   at least 2.575 MHz   2.6037 to 2.6745 MHz          extracted
+Largest code step, 0.2 pF                        at most 2.5%         2.284%                        extracted
+Largest code step, 1 fF                          at most 2.5%         2.382%                        extracted
+Largest code step, 10 mismatch samples, 0.2 pF   at most 2.5%         2.282%                        extracted
+Gain at 2.5 MHz after trim                       −1.5 to 1.5 dB       0.739 to 1.211 dB             extracted
+f0 over 0 to 85 C and 1.62 to 1.98 V             ±5% (stretch ±3%)    −0.62% to +0.85%              extracted
+THD, 40 mVpp at f0                               at most −40 dBc      −61.4 to −60.8 dBc            extracted
+Supply current, tt, trimmed                      at most 450 µA       344.1 µA                      extracted
+Supply current, ena low, code 16                 at most 1 µA         0.048 to 0.266 µA             extracted
+Wake-up from ena rising, code 16                 at most 20 µs        2.59 to 3.09 µs               extracted
+Output noise at f0 (stretch, .noise)             at most 150 nV/√Hz   58.8 to 93.8 nV/√Hz           extracted
+Output offset, 3σ of 40 samples                  ±15 mV               −6.48 mV, +6.68 mV            extracted
+Buffer phase margin                              at least 60 deg      67.6 to 78.9 deg              extracted
+Reference phase margin                           at least 60 deg      73.9 to 78.0 deg              extracted
+Start-up after 1 µs and 100 µs ramps             at most 20 µs        5.23 to 8.08 µs               extracted
+Model f0 against transistors                     ±2%                  +0.172% to +0.441%            model
+Supply ripple at 2.5 MHz, against VDD/2                               6.27 to 6.65 dB               extracted
+Supply ripple at 2.5 MHz, on out alone                                27.2 to 30.5 dB               extracted
+================================================ ==================== ============================= ==================
 
 The two supply ripple lines come from ``make ripple`` at the three corners
 (10 mV on vdd through 1 Ω with 1 nF to vss, code 16), outside sign-off; the
@@ -124,30 +127,36 @@ missed (see Results of the extracted macro). The brackets under mismatch
 keep every sample within the limit; their mean and 3σ are in the same
 document.
 
-The crossings of the specification's ranges (ss at 85 C and 1.62 V, ff at 0 C
-and 1.98 V, ff at 85 C and 1.62 V, and the passive corners against the
-transistor corners) meet the bracket and step limits (``make crossings``, see
-Results of the extracted macro).
+With 0.2 pF on out the crossings of the specification's ranges (ss at 85 C
+and 1.62 V, ff at 0 C and 1.98 V, ff at 85 C and 1.62 V, ss_0C_1v62 with the
+passives low and ff_85C_1v98 with the passives high) meet the bracket and step
+limits (``make crossings``), and so does code 0 with slow transistors and low
+passives at 27 C and 1.8 V and at 85 C and 1.98 V (2.4038 MHz at most). With
+out lightly loaded code 0 fails 2.425 MHz with slow transistors and low
+passives at 0 C, 27 C and 85 C (2.4475 MHz at 27 C and 1.8 V with 1 fF, codes
+bench outside CI). That case stands in signoff/pending, and Results of the
+extracted macro gives the runs.
 
 Curves
 ------
 
 .. image:: datasheet_gain.png
 
-Gain against frequency at codes 0, 16 and 31 (codes bench at tt_27C_1v80,
-extracted blocks). The peaks sit at 1.81, 2.49 and 3.36 MHz, and the dotted
-line marks 2.5 MHz.
+Gain against frequency at codes 0, 16 and 31 (codes bench at tt_27C_1v80 with
+0.2 pF on out, extracted blocks). The peaks sit at 1.79, 2.48 and 3.36 MHz,
+and the dotted line marks 2.5 MHz.
 
 .. image:: datasheet_f0_codes.png
 
-f0 against code at the three corners (codes bench, extracted blocks). The
-band marks 2.5 MHz ±1.5%.
+f0 against code at the three corners (codes bench with 0.2 pF on out,
+extracted blocks). The band marks 2.5 MHz ±1.5%.
 
 .. image:: datasheet_trim_trace.png
 
 A production trim at tt_27C_1v80 with kelf_trim in the loop (``make
 trim-logic``, extracted blocks). The search measures codes 16, 24, 20, 18 and
-17 and keeps 16. The dotted line is the target phase.
+17 and keeps 16, whose word (−1.8° against the target) ties with code 17's
+(+1.8°), and a tie keeps the lower code. The dotted line is the target phase.
 
 The plots are written by ``make plots``.
 
@@ -167,14 +176,18 @@ the divider alone.
 ============================================ ==================== ==========================================
 Quantity                                     Limit                Measured
 ============================================ ==================== ==========================================
-Supply current, ena low                      at most 1 µA         0.053 µA (tt), 0.048 µA (ss), 0.266 µA (ff)
-Wake-up, ena rising to out within 5 mV of    at most 20 µs        2.59 µs (tt), 3.09 µs (ss), 2.56 µs (ff)
-VDD/2 and the bias within 10%
+Supply current, ena low, code 16             at most 1 µA         0.053 µA (tt), 0.048 µA (ss), 0.266 µA (ff)
+Wake-up, ena rising to out within 5 mV of    at most 20 µs        2.60 µs (tt), 3.09 µs (ss), 2.59 µs (ff)
+VDD/2 and the bias within 10%, code 16
 ============================================ ==================== ==========================================
 
 The current is read from a transient 20 µs to 25 µs after ena falls, and the
 wake-up after ena has been low for 25 µs with the supply steady (powerdown
-bench in the CI run above, extracted blocks). Outside sign-off ``make
+bench in the CI run above, extracted blocks). At a trimmed code out can
+settle more than 5 mV from VDD/2, where this wake-up is never reached
+although the macro runs: at ff_85C_1v98 out ends 5.35 mV above VDD/2 at
+code 3, the code that the trim keeps there, and 5.49 mV above it at code 2
+(the same bench with its trim pins at code 3 or 2, outside sign-off). Outside sign-off ``make
 powerdown-records`` runs the same bench at the five crossings, a supply ramp
 of 1 µs with ena held low, and a 2 µs power-down in the middle of a trim tone
 (see Results of the extracted macro).
@@ -187,14 +200,14 @@ each code change it waits 2 µs and measures the phase of out against the tone
 over 8 whole cycles, φ = arg(out/in) + 180°. φ is positive when f0 lies above
 the tone, and one degree is about 0.55% of f0. The search sets the bits from
 the most significant one and keeps a bit when φ is at most the target phase
-φt = −2.80°. It then keeps whichever of the last code c and c + 1 gives the
+φt = −2.77°. It then keeps whichever of the last code c and c + 1 gives the
 smaller \|φ − φt\|, c on a tie. φt is the phase of a die whose small-signal gain
 peak sits on the tone, taken from a transient on the extracted blocks because
 the OTA pair compresses at this amplitude (see Model). The kept code is stored
 off the macro and loaded into stored_code of kelf_trim at every power-up.
 
 Trimmed to eight tones spread over one code step on each side of 2.5 MHz, the
-worst f0/tone − 1 is −0.90% at tt, −0.89% at ss and −0.82% at ff (``make
+worst f0/tone − 1 is +0.66% at tt, −0.96% at ss and +1.10% at ff (``make
 capture``, extracted blocks).
 
 Trim logic
@@ -255,7 +268,7 @@ Layout
 
 The macro's floor plan is 437.6 µm by 227.0 µm (0.0993 mm² with its supply
 ring and pins), with the bias and the reference in a column left of the core.
-kelf_core is 255.6 µm by 201.1 µm (51403 µm²), kelf_bias 147.9 µm by
+kelf_core is 255.6 µm by 200.9 µm (51352 µm²), kelf_bias 147.9 µm by
 109.7 µm (16216 µm²) and kelf_ref 122.2 µm by 76.5 µm (9352 µm²), as drawn
 (signoff's area figures in the CI run). The DAC units and the C units are
 common-centroid arrays with dummies, the OTA and DDA pairs are interdigitated

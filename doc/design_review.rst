@@ -7,7 +7,7 @@ reading of the plan followed, with five more cases (R1 to R5 below). The
 assembled schematics were then simulated at their corners and at the crossings
 of the specification's ranges, and the plan read again, which gave E1 to E10.
 The landed macro with its core drawn was measured and read once more, which
-gave F1 to F14, and the plan's additions for it gave P1 to P4. Each
+gave F1 to F15, and the plan's additions for it gave P1 to P4. Each
 finding gives its failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. A covering test that does not exist yet is
 marked as not built, and its item stands in signoff/pending.
@@ -118,7 +118,7 @@ Second reading
      - blocks release
      - Fixed: kelf_core is drawn, and the trim, operate, codes, offset, loop
        and start-up benches run on its extraction with the bias and reference
-       as schematics. The extraction puts 206 fF on out against an estimate
+       as schematics. The extraction puts 205 fF on out against an estimate
        of 80 fF, and code 16 was re-centred on it (see Layout).
      - every macro row of signoff/kelf.toml, and signoff/kelf_core.toml
    * - R2
@@ -181,7 +181,8 @@ Review of the assembled macro
      - The untrimmed corner spread was cut by the supply compensation of the
        bias (E4) and the raised temperature slope (E3), and the trim re-sized
        on the extracted core (30 base units, 6.80 um C units, fixed part of
-       21.11 um), later re-sized again with the C array's own plates (F7).
+       21.11 um), later re-sized again with the C array's own plates (F7)
+       and for out lightly loaded (F15).
        In the CI run of Run times (commit a45e63c, extracted core, bias and
        reference as schematics) code 0 stays at or below
        2.40 MHz and code 31 at or above 2.60 MHz at tt, ss and ff at 0 C and
@@ -191,7 +192,8 @@ Review of the assembled macro
        extraction. Mismatch on top of the ss and ff corners spreads the
        brackets beyond the corners' own; the rows of F6 hold every sample
        within the specification, and what is left open is in
-       signoff/pending (budget_bracket_crossings, budget_bracket_silicon).
+       signoff/pending (budget_bracket_light_load, budget_bracket_silicon,
+       crossing_code0_light_load).
      - codes bench with ``at`` temperatures 0 C and 85 C (rows
        code0_bracket_temps and code31_bracket_temps), ``make crossings``,
        ``make capture`` at the three corners (see Results of the extracted
@@ -264,8 +266,8 @@ Review of the assembled macro
        0.8%, and with half a 2.3% step a die would land near +2%.
      - risks f0_trim
      - Fixed: the target stays a figure of a transistor transient, measured on
-       the extracted blocks (−2.801 degrees at tt). The model's records add
-       the compression offset measured at each corner (+1.15 to +1.22 degrees).
+       the extracted blocks (−2.775 degrees at tt). The model's records add
+       the compression offset measured at each corner (+1.08 to +1.20 degrees).
      - trim bench on the extracted core, ``make capture``, model records (see
        Model)
    * - E10
@@ -326,12 +328,12 @@ stands in signoff/pending as macro_layout.
        every corner and crossing (ss_0C_1v62 with the passives low, extracted
        blocks). The sinks took the supply current to 358.2 µA at tt_27C_1v80
        (commit a45e63c), over the plan's 350 µA; with the longer Rb of the
-       drawn blocks it is 344.3 µA (CI run of Run times). The loop reader
+       drawn blocks it is 344.1 µA (CI run of Run times). The loop reader
        reports every crossing in both directions. The rising one is the resonator's pole pair seen
        from the buffer's port, about 90° − atan(Q) from 180°, so it is
        printed apart from pm_deg and gates nothing (see the note on the
        rising crossing of the buffer's loop). Against the plan's 65° read at
-       every crossing it gives 32.7° to 36.6° (buffer_loop in the CI run of
+       every crossing it gives 33.1° to 37.1° (buffer_loop in the CI run of
        Run times and ``make crossings``, extracted blocks), which stays open
        in signoff/pending.
      - buffer_loop at every corner, ``make crossings``, loop-reader tests
@@ -355,7 +357,7 @@ stands in signoff/pending as macro_layout.
      - risks f0_drift and supply rejection
      - Measured: without Rx the trimmed supply term is +2.34%, against
        −0.111% with it, so Rx stays, with a MIM filter at its middle. The
-       ripple bench gives 27.1 to 30.4 dB at out and 6.27 to 6.65 dB against
+       ripple bench gives 27.2 to 30.5 dB at out and 6.27 to 6.65 dB against
        VDD/2 at 2.5 MHz on the three extracted blocks, because the
        reference's filter holds vref still
        while VDD/2 moves. The filter on Rx changes these by less than 0.1 dB.
@@ -382,9 +384,9 @@ stands in signoff/pending as macro_layout.
        about 0.6% of one sigma, so the C array's fixed part was cut to widen
        the span by 1.7% (see the note on the brackets under mismatch with the
        drawn blocks). Every sample and mean ± 3σ of both rows now hold their
-       limits (Results of the extracted macro). Code 0 at the passive
-       crossing with the passives low still misses the 1% budget (see
-       signoff/pending).
+       limits (Results of the extracted macro). With 0.2 pF on out code 0 at
+       the passive crossing with the passives low meets the 1% budget, and
+       with 1 fF it misses the limit (see signoff/pending).
      - the two rows in signoff/kelf.toml
    * - F7
      - Each floating plate carried its bit's plate line, about 2% of the
@@ -418,18 +420,18 @@ stands in signoff/pending as macro_layout.
      - Bounded: layout/mim_overlap.tcl extracts each MIM size alone, and the
        model's temperature record reads f0 against code both on the
        extracted wiring and with that overlap taken out. The silicon reading
-       raises f0 by 0.85% to 1.27%. At the specification's temperatures both
-       brackets and every step hold under both readings, but code 0 at
-       ff_85C_1v98 reaches 2.430 MHz at 45 C in the silicon reading, and its
-       worst mismatch sample would pass 2.425 MHz (see Results of the
-       extracted macro and signoff/pending).
+       raises f0 by 0.85% to 1.28%. With 0.2 pF on out both brackets hold
+       under both readings at every temperature of the record (code 0 at
+       ff_85C_1v98 2.4033 MHz at 45 C in the silicon reading), but with 1 fF
+       code 0 reaches 2.4479 MHz there (see Results of the extracted macro
+       and signoff/pending).
      - ``make model-temperature``, model tests
    * - F13
      - Comments that disagreed with the design: the DAC's base count, the
        start-up bleed, the DAC's unit count in the layout note, and a planted
        Rb fault that rewrote Rb's comment.
      - minor
-     - Fixed: the comments give 30 base units and a bleed of 0.15 µA at
+     - Fixed: the comments give the DAC's base count and a bleed of 0.15 µA at
        ss_0C_1v62 to 0.42 µA at ff_85C_1v98 (op of the bias alone), the
        layout note gives 61 units, and the planted Rb fault changes only
        Rb's value.
@@ -442,14 +444,21 @@ stands in signoff/pending as macro_layout.
      - Fixed: the datasheet names the fast view, and the bench checks reset
        three clocks after it.
      - flow bench, logic bench
+   * - F15
+     - With 1 fF on out, code 0 at ff read 2.4343 MHz (45 C).
+     - misses code0_bracket
+     - Fixed: 29 DAC base units and a 20.0 µm fixed part lower code 0 by 1%,
+       code 31 held (2.4093 MHz).
+     - code0_bracket_light_load, code_step_light_load
    * - F9
      - A power-down must leave no branch drawing current and wake on ena.
      - new mode
      - Fixed: ena low clamps nbias and pbias, opens the bleed, Rx and the
        reference's divider, holds the kick's gate low and out at vss, and
        ena rising lets the kick fire from the zero state. The supply current
-       with ena low is 0.048 µA to 0.266 µA and the wake-up 2.56 µs to
-       3.09 µs at the three corners (powerdown bench, extracted blocks), and
+       with ena low is 0.048 µA to 0.266 µA and the wake-up 2.59 µs to
+       3.09 µs at the three corners at code 16 (powerdown bench, extracted
+       blocks), and
        the planted slip that types the kick's hold on ena never wakes.
      - powerdown bench (idd_pd_ua, wake_us), enable_slip fault, ``make
        powerdown-records``
@@ -476,7 +485,7 @@ stands in signoff/pending as macro_layout.
      - Fixed: a transmission gate bypasses the filter resistor until a unit
        current has discharged a precharged node, about 5 µs after the bias
        runs, and the bench holds ena low for 25 µs. Wake-up is 3.09 µs at
-       ss_0C_1v62 and at most 8.67 µs at the crossings (see the note on
+       ss_0C_1v62 and at most 8.73 µs at the crossings (see the note on
        power-down and wake-up).
      - powerdown bench (wake_us) at every corner, ``make powerdown-records``
        at the crossings
@@ -485,11 +494,13 @@ stands in signoff/pending as macro_layout.
        step.
      - risks code_step
      - The span that F7 recovered went to the code 31 end. The span later
-       widened for the brackets under mismatch raised the largest step to
-       2.247% at ss_0C_1v62 (codes bench, extracted blocks) and 2.254% at its
-       85 C in the model's record, so every step stays within 2.3% at the
-       corners and under the silicon reading of the model.
-     - codes at every corner, code_step_mismatch, ``make model-temperature``
+       widened for the brackets under mismatch and for out lightly loaded
+       (F15) raised the largest step at ss_0C_1v62 to 2.284% with 0.2 pF and
+       2.382% with 1 fF on out (codes bench, extracted blocks), within the
+       specification's 2.5%. The 2.3% budget is missed with 1 fF and over the
+       mismatch samples at ss_0C_1v62, and stays open in signoff/pending.
+     - codes at every corner, code_step_mismatch, code_step_light_load,
+       ``make model-temperature``
    * - P4
      - The drawn macro needs about 0.10 to 0.11 mm², over the 0.09 mm² first
        budgeted.

@@ -34,7 +34,7 @@ trim4 to trim0 on the bottom edge below the DAC.
 ========== ================== ================== ===========
 Block      Outline (um)       Drawn (um)         Area (um²)
 ========== ================== ================== ===========
-kelf_core  255.61 x 202.01    255.61 x 201.10    51403
+kelf_core  255.61 x 202.01    255.61 x 200.90    51352
 kelf_bias  150 x 115          147.88 x 109.66    16216
 kelf_ref   150 x 80           122.18 x 76.54     9352
 macro      437.61 x 227.00                       99337
@@ -177,7 +177,7 @@ filtered 10 fF     161.6 fF   137 fF to vss, 6.1 fF to cascode
 vref     40 fF     56.4 fF    46 fF to vss, 5.5 fF to the buffer's mirror
 cascode  10 fF     39.8 fF    26 fF to vss, 6.1 fF to filtered
 hold     5 fF      70.2 fF    55 fF to vss, 5.4 fF to the buffer's tail
-out      80 fF     205.8 fF   113 fF to vss, 9.0 fF to vref, 5.1 fF to z
+out      80 fF     205.1 fF   112 fF to vss, 9.0 fF to vref, 5.1 fF to z
 z        60 fF     51.7 fF    17.5 fF to vss, 5.5 fF to in
 w        40 fF     85.5 fF    43 fF to vss, 9.0 fF to the DDA's nd node
 ======== ========= ========== ===================================================
@@ -205,12 +205,12 @@ Checks
 ``signoff run`` on signoff/kelf_core.toml, kelf_bias.toml and kelf_ref.toml
 passes for each block: no DRC violation in the kit's manufacturing KLayout
 deck or in Magic, an LVS match, capacitance-only extraction and the block's
-own row on its extraction (CI run of Run times).
+own row on its extraction (CI run of Run times, 0.2 pF on out).
 
 =========== ================================= =============================================
 Block       Row                               Figures (tt_27C_1v80, ss_0C_1v62, ff_85C_1v98)
 =========== ================================= =============================================
-kelf_core   largest code step, at most 2.5%   2.185%, 2.246%, 2.141%
+kelf_core   largest code step, at most 2.5%   2.244%, 2.284%, 2.196%
 kelf_bias   start-up of a unit copy to 10%    1.85 µs, 2.22 µs, 1.55 µs
             of its live current, at most 5 µs
 kelf_ref    vref against VDD/2, ±2 mV         −0.11 mV, −0.50 mV, +0.63 mV
@@ -224,10 +224,11 @@ planted layout slip, one DAC unit's drain drawn onto the tail, is caught by
 its match, and each circuit fault of signoff/kelf.toml redraws every block
 before it runs.
 
-The kit's full KLayout deck (sky130A.lydrc) is not part of sign-off. Run once
+The kit's full KLayout deck (sky130A.lydrc) is not part of sign-off. Run
 outside CI on the three GDS files with its front-end checks switched on (a
-copy of the deck with FEOL set and one thread), it reports markers that the
-manufacturing deck, which signoff runs, does not:
+copy of the deck with FEOL set and one thread, kelf_core's row run again on
+its layout with 29 DAC base units and the 20.0 um fixed C part), it reports
+markers that the manufacturing deck, which signoff runs, does not:
 
 ========= ========== ========= ========= ============================================================
 Rule      kelf_core  kelf_bias kelf_ref  What it reads

@@ -54,20 +54,20 @@ extracted blocks, then simulates the whole macro on the transistors at codes
 worst f0_model/f0_transistors − 1, and every fitted parameter.
 
 Agreement, from the model bench of ``signoff run signoff/kelf.toml`` in the
-CI run of Run times at commit 28ac919 (model against the extracted blocks):
+CI run of Run times at commit f0e4d97 (model against the extracted blocks):
 
 ============ ======== ======== ======== ============ =======================
 Corner       Code 0   Code 16  Code 31  f0_error_pct Q at code 16, model
                                                      against transistors
 ============ ======== ======== ======== ============ =======================
-tt_27C_1v80  +0.279%  +0.400%  +0.379%  0.4000       1.620 against 1.639
-ss_0C_1v62   +0.175%  +0.271%  +0.308%  0.3080       1.541 against 1.556
-ff_85C_1v98  +0.348%  +0.439%  +0.325%  0.4392       1.733 against 1.758
+tt_27C_1v80  +0.273%  +0.402%  +0.383%  0.4018       1.594 against 1.613
+ss_0C_1v62   +0.172%  +0.273%  +0.313%  0.3125       1.517 against 1.532
+ff_85C_1v98  +0.340%  +0.441%  +0.327%  0.4413       1.706 against 1.730
 ============ ======== ======== ======== ============ =======================
 
-The model reads f0 0.18% to 0.44% high and its Q 1% to 1.5% low. At commit
-a45e63c, with the bias and the reference as schematics, it read 0.07% to
-0.13% high. Drawing the reference lowered the transistors' f0 by about 0.2%
+The model reads f0 0.17% to 0.44% high and its Q at code 16 1.0% to 1.4% low.
+At commit a45e63c, with the bias and the reference as schematics, it read
+0.07% to 0.13% high. Drawing the reference lowered the transistors' f0 by about 0.2%
 (see Layout), and the model's form of the reference's output, s·Cref +
 Gref/(1 + s·τref), now fits the extracted buffer within 1.35% to 3.01% up to
 5 MHz rather than closely, which is the likely share of the difference; no run
@@ -79,24 +79,24 @@ Fitted parameters from the same runs:
 ====================== ============ ============ ============
 Parameter              tt_27C_1v80  ss_0C_1v62   ff_85C_1v98
 ====================== ============ ============ ============
-Gm0 at code 0          83.8 µS      71.3 µS      102.1 µS
-Gm0 at code 16         123.8 µS     105.3 µS     151.0 µS
-Gm0 at code 31         159.7 µS     135.7 µS     195.1 µS
-τ at code 16           2.58 ns      3.04 ns      2.11 ns
-Rz at code 16          433 kΩ       499 kΩ       352 kΩ
+Gm0 at code 0          81.3 µS      69.2 µS      99.0 µS
+Gm0 at code 16         121.3 µS     103.2 µS     148.0 µS
+Gm0 at code 31         157.4 µS     133.7 µS     192.2 µS
+τ at code 16           2.61 ns      3.07 ns      2.13 ns
+Rz at code 16          439 kΩ       507 kΩ       358 kΩ
 Cz at code 16          66.5 fF      71.9 fF      61.2 fF
 β+                     0.99940      0.99949      0.99928
 β−                     0.99905      0.99903      0.99892
 R1                     20.00 kΩ     22.30 kΩ     17.75 kΩ
 Rs                     860 Ω        959 Ω        763 Ω
 C1                     5.10 pF      5.73 pF      4.51 pF
-C array, fixed part    2.48 pF      2.80 pF      2.19 pF
+C array, fixed part    2.44 pF      2.74 pF      2.15 pF
 C array, unit          96.6 fF      110.7 fF     83.6 fF
-Output noise, code 16  74.4 nV/√Hz  71.4 nV/√Hz  83.2 nV/√Hz
-Output offset, code 16 −0.46 mV     −3.72 mV     +3.57 mV
+Output noise, code 16  73.9 nV/√Hz  71.0 nV/√Hz  82.7 nV/√Hz
+Output offset, code 16 −0.39 mV     −3.66 mV     +3.68 mV
 ====================== ============ ============ ============
 
-The extracted wiring of the core adds 206 fF on out, 52 fF on z and 86 fF on
+The extracted wiring of the core adds 205 fF on out, 52 fF on z and 86 fF on
 w, and vref carries the reference's own extracted wiring with the 30 fF wire
 load of kelf, which stays estimated until the macro is drawn.
 
@@ -115,16 +115,16 @@ model's phase.
 ============ ========== ======================= ====================== ===================
 Corner       Codes      Transient target        Model phase at peak    Compression offset
 ============ ========== ======================= ====================== ===================
-tt_27C_1v80  14 to 20   −2.801 deg              −1.578 deg (code 16)   +1.223 deg
-ss_0C_1v62   25 to 31   −2.944 deg              −1.742 deg (code 28)   +1.202 deg
-ff_85C_1v98  0 to 6     −2.916 deg              −1.764 deg (code 2)    +1.152 deg
+tt_27C_1v80  14 to 20   −2.775 deg              −1.577 deg (code 16)   +1.198 deg
+ss_0C_1v62   25 to 31   −2.928 deg              −1.738 deg (code 28)   +1.190 deg
+ff_85C_1v98  0 to 6     −2.858 deg              −1.779 deg (code 2)    +1.079 deg
 ============ ========== ======================= ====================== ===================
 
 All three at 27 C and 1.8 V, on the three extracted blocks (the transient
 targets from ``python3 -m kelf.trim target``, the model's phase from ``make
-model-yield``). The procedure uses −2.80 degrees at every corner. The targets
-of ss and ff differ from it by −0.14 and −0.12 degrees, which moves their
-trims by about 0.08% and 0.07% of f0 against the 1.1% of half a step.
+model-yield``). The procedure uses −2.77 degrees at every corner. The targets
+of ss and ff differ from it by −0.16 and −0.09 degrees, which moves their
+trims by about 0.09% and 0.05% of f0 against the 1.1% of half a step.
 
 Records
 -------
@@ -132,32 +132,32 @@ Records
 These use the model and run outside CI.
 
 ``make model-temperature`` fits the model at 0, 15, 27, 45, 65 and 85 C of each
-corner at its own supply and gives f0 against code (model, with the wiring of
-the extracted core):
+corner at its own supply and gives f0 against code with 0.2 pF on out (model,
+with the wiring of the extracted core):
 
 =========== ====== =========== =========== ===========
 Corner      Temp   Code 0      Code 16     Code 31
 =========== ====== =========== =========== ===========
-tt_27C_1v80 0 C    1.8030 MHz  2.4805 MHz  3.3472 MHz
-tt_27C_1v80 27 C   1.8126 MHz  2.4962 MHz  3.3702 MHz
-tt_27C_1v80 85 C   1.8087 MHz  2.4941 MHz  3.3691 MHz
-ss_0C_1v62  0 C    1.4140 MHz  1.9596 MHz  2.6671 MHz
-ss_0C_1v62  45 C   1.4234 MHz  1.9755 MHz  2.6907 MHz
-ss_0C_1v62  85 C   1.4187 MHz  1.9706 MHz  2.6848 MHz
-ff_85C_1v98 0 C    2.3818 MHz  3.2473 MHz  4.3421 MHz
-ff_85C_1v98 45 C   2.3980 MHz  3.2743 MHz  4.3822 MHz
-ff_85C_1v98 65 C   2.3965 MHz  3.2738 MHz  4.3822 MHz
-ff_85C_1v98 85 C   2.3904 MHz  3.2667 MHz  4.3737 MHz
+tt_27C_1v80 0 C    1.7839 MHz  2.4703 MHz  3.3494 MHz
+tt_27C_1v80 27 C   1.7933 MHz  2.4858 MHz  3.3722 MHz
+tt_27C_1v80 85 C   1.7892 MHz  2.4836 MHz  3.3711 MHz
+ss_0C_1v62  0 C    1.3988 MHz  1.9515 MHz  2.6692 MHz
+ss_0C_1v62  45 C   1.4079 MHz  1.9671 MHz  2.6927 MHz
+ss_0C_1v62  85 C   1.4032 MHz  1.9621 MHz  2.6867 MHz
+ff_85C_1v98 0 C    2.3573 MHz  3.2342 MHz  4.3444 MHz
+ff_85C_1v98 45 C   2.3730 MHz  3.2608 MHz  4.3843 MHz
+ff_85C_1v98 65 C   2.3714 MHz  3.2602 MHz  4.3842 MHz
+ff_85C_1v98 85 C   2.3653 MHz  3.2531 MHz  4.3757 MHz
 =========== ====== =========== =========== ===========
 
-No code moves by more than 0.72% against 27 C, and the largest step is
-2.254%. Untrimmed f0 peaks inside the range, near 45 C, and not at either end.
-Code 0 at ff_85C_1v98 is highest there (2.3980 MHz), just below the 2.40 MHz
-budget and 1.11% below the specification's 2.425 MHz, while the codes bench
-checks 0 C and 85 C only. Code 31 is lowest at ss_0C_1v62 and 0 C
-(2.6671 MHz). The same record reads every corner and temperature again with
-the MIM overlap that Magic counts taken out (the silicon reading, see Results
-of the extracted macro).
+No code moves by more than 0.71% against 27 C, and the largest step is
+2.307% (ss_0C_1v62 at 85 C). Untrimmed f0 peaks inside the range, near 45 C,
+and not at either end. Code 0 at ff_85C_1v98 is highest there (2.3730 MHz),
+1.13% below the 2.40 MHz budget and 2.14% below the specification's
+2.425 MHz. Code 31 is lowest at ss_0C_1v62 and 0 C (2.6692 MHz). The same
+record reads every corner and temperature again with the MIM overlap that
+Magic counts taken out (the silicon reading), and ``--load 1e-15`` reads it
+with 1 fF on out (see Results of the extracted macro).
 
 ``make model-yield`` trims 1000 model dice (seed 1) with the production search
 on the model's phase less the compression offset, and counts the share whose
@@ -170,12 +170,12 @@ and Gm follows 1/R of the bias times its transistor share. Mismatch is drawn
 per unit device with the spread of 16 samples of the kit's tt_mm section
 (1.63% for a DAC sink, 0.43% for an R1 segment, 0.49% for an Rs segment,
 0.06% for a C unit and 1.36% for the bias current). All 1000 dice trim within
-±1.5%: trimmed f0 runs from −0.98% to +1.03% (σ 0.56%), at codes 6 to 24.
+±1.5%: trimmed f0 runs from −1.02% to +1.05% (σ 0.55%), at codes 7 to 25.
 The DDA's tails and the OTA's mirror, which carry most of the spread of
 untrimmed f0 over the transistor samples (see the note on brackets under
 mismatch), are not among the drawn units, so the model's dice spread less
 before the trim than the transistor samples do.
-The dice reach the corners' own codes (2 and 28) only at 3σ, so the corners
+The dice reach the corners' own codes (3 and 28) only at 3σ, so the corners
 themselves stay the rows of the trim bench.
 
 ``make logic-dice`` writes the phase words that the logic bench feeds to

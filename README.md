@@ -12,7 +12,7 @@ binary group of MIM units out of C, so that
 
     f0(code) = f0(0)·sqrt((1 + k·code)/(1 − m·code))
 
-with k = 0.0277 and m = 0.0149 in the macro with its blocks extracted (see Trim law).
+with k = 0.0285 and m = 0.0150 in the macro with its blocks extracted (see Trim law).
 
 ```
  in ──────────────────► V ┐
@@ -27,11 +27,12 @@ with k = 0.0277 and m = 0.0149 in the macro with its blocks extracted (see Trim 
 ## Results
 
 The figures below come from `signoff run` in the CI run of Run times at
-commit 28ac919, with kelf_core, kelf_bias and kelf_ref each extracted from its
+commit f0e4d97, with kelf_core, kelf_bias and kelf_ref each extracted from its
 layout (`make extract`, capacitance only) and kelf's own routes between them
 as estimated wire loads, at tt_27C_1v80, ss_0C_1v62 and ff_85C_1v98 and
 fixed-seed mismatch samples at typical, and at ss_0C_1v62 and ff_85C_1v98 for
-the two bracket rows under mismatch. The trim bench runs the trim logic
+the two bracket rows under mismatch. out carries 0.2 pF, the heaviest load
+allowed, except in the two rows with 1 fF, the lightest. The trim bench runs the trim logic
 kelf_trim in the loop with the transistors through ngspice's d_cosim, and its
 kept code is compared with the Python procedure's. The rows of the core, the
 bias and the reference alone come from signoff/kelf_core.toml,
@@ -41,33 +42,35 @@ flow rows judge the RTL and its stock OpenROAD flow.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| f0 after trim, every process corner | 2.4625 to 2.5375 MHz | 2.4863 MHz | tt_27C_1v80, code 16 (range 2.4863 to 2.5063) | met, extracted |
-| f0 after trim, 10 mismatch samples | 2.4625 to 2.5375 MHz | 2.4775 MHz | tt_27C_1v80 sample 3, codes 16 and 17 (range 2.4775 to 2.5224) | met, extracted |
-| Q after trim | 1.2 to 2.0 | 1.4863 | ss_0C_1v62 (range 1.4863 to 1.6588) | met, extracted |
-| Q after trim, 10 mismatch samples | 1.2 to 2.0 | 1.5952 | tt_27C_1v80 sample 4 (range 1.5952 to 1.6492) | met, extracted |
-| f0 at code 0, at 0 C and 85 C | at most 2.425 MHz | 2.3821 MHz | ff_85C_1v98, 85 C | met, extracted |
-| f0 at code 31, at 0 C and 85 C | at least 2.575 MHz | 2.6589 MHz | ss_0C_1v62, 0 C | met, extracted |
-| f0 at code 31, 10 mismatch samples at ss_0C_1v62 (code31_bracket_ss_mismatch) | at least 2.575 MHz | 2.6030 MHz | sample 4 (range 2.6030 to 2.6819) | met, extracted |
-| f0 at code 0, 10 mismatch samples at ff_85C_1v98 (code0_bracket_ff_mismatch) | at most 2.425 MHz | 2.3972 MHz | sample 6 (range 2.3405 to 2.3972) | met, extracted |
-| largest code step | at most 2.5% | 2.2465% | ss_0C_1v62 | met, extracted |
-| largest code step, 10 mismatch samples | at most 2.5% | 2.2348% | tt_27C_1v80, sample 9 | met, extracted |
-| core code step (kelf_core.toml) | at most 2.5% | 2.2464% | ss_0C_1v62 | met, extracted |
-| gain at 2.5 MHz, typical (function_tt) | -1.5 to 1.5 dB | 1.0077 dB | tt_27C_1v80 | met, extracted |
-| gain at 2.5 MHz, every corner | -1.5 to 1.5 dB | 1.2123 dB | ff_85C_1v98 (range 0.7409 to 1.2123 dB) | met, extracted |
-| f0 over 0 to 85 C and 1.62 to 1.98 V | -5% to 5% | -1.326% | tt_27C_1v80 trimmed, 0 C, 1.98 V (range -1.326 to +0.179) | met, extracted |
-| f0 over supply and temperature (stretch) | -3% to 3% | -1.326% | as above | met, extracted |
-| THD, 40 mVpp at f0 | at most -40 dBc | -60.77 dBc | ss_0C_1v62 (range -61.36 to -60.77) | met, extracted |
-| supply current, typical, trimmed | at most 450 uA | 344.3 uA | tt_27C_1v80 | met, extracted |
-| output noise at f0 (stretch, .noise) | at most 150 nV/rtHz | 95.2 nV/rtHz | ff_85C_1v98 (range 59.2 to 95.2) | met, extracted |
-| output offset, 3 sigma of 40 samples | -15 to 15 mV | +6.66 mV | tt_27C_1v80 (-6.57 on the other side) | met, extracted |
-| buffer phase margin, in the macro | at least 60 deg | 67.6 deg | ff_85C_1v98 (up to 79.0) | met, extracted |
+| f0 after trim, every process corner | 2.4625 to 2.5375 MHz | 2.4759 MHz | tt_27C_1v80, code 16 (range 2.4759 to 2.5193) | met, extracted |
+| f0 after trim, 10 mismatch samples | 2.4625 to 2.5375 MHz | 2.5239 MHz | tt_27C_1v80 sample 8, codes 16 and 17 (range 2.4782 to 2.5239) | met, extracted |
+| Q after trim | 1.2 to 2.0 | 1.4640 | ss_0C_1v62 (range 1.4640 to 1.6375) | met, extracted |
+| Q after trim, 10 mismatch samples | 1.2 to 2.0 | 1.5809 | tt_27C_1v80 sample 4 (range 1.5809 to 1.6213) | met, extracted |
+| f0 at code 0, at 0 C and 85 C, 0.2 pF on out | at most 2.425 MHz | 2.3573 MHz | ff_85C_1v98, 85 C | met, extracted |
+| f0 at code 0, 1 fF on out, ff at 27, 45 and 85 C and 1.8 and 1.98 V (code0_bracket_light_load) | at most 2.425 MHz | 2.4093 MHz | ff, 45 C, 1.8 V (from 2.4000) | met, extracted |
+| f0 at code 31, at 0 C and 85 C, 0.2 pF on out | at least 2.575 MHz | 2.6608 MHz | ss_0C_1v62, 0 C | met, extracted |
+| f0 at code 31, 10 mismatch samples at ss_0C_1v62, 0.2 pF on out (code31_bracket_ss_mismatch) | at least 2.575 MHz | 2.6037 MHz | sample 4 (range 2.6037 to 2.6745) | met, extracted |
+| f0 at code 0, 10 mismatch samples at ff_85C_1v98, 0.2 pF on out (code0_bracket_ff_mismatch) | at most 2.425 MHz | 2.3653 MHz | sample 6 (range 2.3220 to 2.3653) | met, extracted |
+| largest code step, 0.2 pF on out | at most 2.5% | 2.2841% | ss_0C_1v62 | met, extracted |
+| largest code step, 1 fF on out (code_step_light_load) | at most 2.5% | 2.3822% | ss_0C_1v62 (2.2758 at ff_85C_1v98) | met, extracted |
+| largest code step, 10 mismatch samples | at most 2.5% | 2.2820% | tt_27C_1v80, sample 4 | met, extracted |
+| core code step (kelf_core.toml) | at most 2.5% | 2.2841% | ss_0C_1v62 | met, extracted |
+| gain at 2.5 MHz, typical (function_tt) | -1.5 to 1.5 dB | 0.9970 dB | tt_27C_1v80 | met, extracted |
+| gain at 2.5 MHz, every corner | -1.5 to 1.5 dB | 1.2106 dB | ff_85C_1v98 (range 0.7393 to 1.2106 dB) | met, extracted |
+| f0 over 0 to 85 C and 1.62 to 1.98 V | -5% to 5% | +0.855% | tt_27C_1v80 trimmed to code 17, 85 C, 1.62 V (range -0.617 to +0.855) | met, extracted |
+| f0 over supply and temperature (stretch) | -3% to 3% | +0.855% | as above | met, extracted |
+| THD, 40 mVpp at f0 | at most -40 dBc | -60.80 dBc | tt_27C_1v80 (range -61.40 to -60.80) | met, extracted |
+| supply current, typical, trimmed | at most 450 uA | 344.1 uA | tt_27C_1v80 | met, extracted |
+| output noise at f0 (stretch, .noise) | at most 150 nV/rtHz | 93.8 nV/rtHz | ff_85C_1v98 (range 58.8 to 93.8) | met, extracted |
+| output offset, 3 sigma of 40 samples | -15 to 15 mV | +6.68 mV | tt_27C_1v80 (-6.48 on the other side) | met, extracted |
+| buffer phase margin, in the macro | at least 60 deg | 67.6 deg | ff_85C_1v98 (up to 78.9) | met, extracted |
 | reference phase margin, in the macro | at least 60 deg | 73.9 deg | ff_85C_1v98 (up to 78.0) | met, extracted |
 | start-up after 1 us and 100 us ramps | at most 20 us | 8.08 us | ss_0C_1v62 (from 5.23) | met, extracted |
-| supply current with ena low (idd_pd_ua) | at most 1 uA | 0.266 uA | ff_85C_1v98 (0.053 at tt_27C_1v80, 0.048 at ss_0C_1v62) | met, extracted |
-| wake-up from ena rising (wake_us) | at most 20 us | 3.09 us | ss_0C_1v62 (from 2.56) | met, extracted |
+| supply current with ena low, code 16 (idd_pd_ua) | at most 1 uA | 0.266 uA | ff_85C_1v98 (0.053 at tt_27C_1v80, 0.048 at ss_0C_1v62) | met, extracted |
+| wake-up from ena rising, code 16 (wake_us) | at most 20 us | 3.09 us | ss_0C_1v62 (from 2.59) | met, extracted |
 | bias start-up to 10% of its unit current (kelf_bias.toml) | at most 5 us | 2.22 us | ss_0C_1v62 (from 1.55) | met, extracted |
 | vref against VDD/2 (kelf_ref.toml) | -2 to 2 mV | +0.63 mV | ff_85C_1v98 (-0.50 at ss_0C_1v62, -0.11 at tt_27C_1v80) | met, extracted |
-| model f0 against transistors, codes 0, 16 and 31 | -2% to 2% | +0.439% | ff_85C_1v98, code 16 (+0.175 to +0.439) | met, model against extracted blocks |
+| model f0 against transistors, codes 0, 16 and 31 | -2% to 2% | +0.441% | ff_85C_1v98, code 16 (+0.172 to +0.441) | met, model against extracted blocks |
 | trim logic bench, 271 dice (logic_bench) | 0 failures | 0 | RTL in Icarus | met |
 | trim logic outputs unknown after reset (logic_reset) | 0 | 0 | RTL in Icarus | met |
 | flow violations (routing DRC and antenna) | 0 | 0 | stock OpenROAD flow, sky130_fd_sc_hd | met |
@@ -75,7 +78,10 @@ flow rows judge the RTL and its stock OpenROAD flow.
 | flow hold slack, slow and fast, 5% derate | at least 0 ns | 0.135 ns | fast Liberty (ff_n40C_1v95) | met |
 
 The verdict of that run is SIGNOFF PASS for all four configurations, with
-the five planted faults caught. The plan's own budgets that are still missed
+the five planted faults caught. The power-down rows hold code 16. At a
+trimmed code out can settle more than 5 mV from VDD/2 (5.35 mV above it at
+ff_85C_1v98 at code 3, the code kept there), where that wake-up is never
+reached although the macro runs. The plan's own budgets that are still missed
 stay listed in signoff/pending, with the assembled macro, which is not built.
 The KELF datasheet gathers these figures with the pins, the power-down mode
 and the trim logic's interface. The crossings, the power-down records, the
@@ -92,7 +98,7 @@ are in Results of the extracted macro, and the drawn blocks in Layout.
 | kelf_core | vdd vss in out ena vref nbias w fb trim4 trim3 trim2 trim1 trim0 | OTA, DDA, trim DAC, C1 with Rs, R1, the C array and out's hold to vss; drawn |
 | kelf_ota | vdd vss vp vn z tail | five-transistor OTA, nfet_01v8_lvt pair at gm/ID near 25, pfet mirror degenerated in res_high_po |
 | kelf_dda | vdd vss ena enb nbias z v fb vref w | two-stage Miller differential-difference buffer, its tails on a diode of their own, its second-stage gate and sink diode clamped while ena is low |
-| kelf_dac | vdd vss nbias tail trim4 trim3 trim2 trim1 trim0 | 30 base units and binary groups of 1 to 16 units steered to the tail |
+| kelf_dac | vdd vss nbias tail trim4 trim3 trim2 trim1 trim0 | 29 base units and binary groups of 1 to 16 units steered to the tail |
 | kelf_c1 | z vss | Rs (860 Ω) in series with C1 (5.1 pF) |
 | kelf_carray | vdd vss out trim4 trim3 trim2 trim1 trim0 | fixed MIM part and 31 switched 96 fF units, top plates on out, each with its own plate and switch |
 | kelf_trim | clk rst_n start stored_code[4:0] phase[7:0] phase_code[4:0] phase_valid measure trim[4:0] done timeout | trim search in synthesisable SystemVerilog (rtl/kelf_trim.sv), 50 MHz clock, run through the stock OpenROAD flow on sky130_fd_sc_hd |
