@@ -75,7 +75,7 @@ def test_doubling_one_part_moves_f0_and_q_as_the_law_says(change, f0_factor, q_f
 def test_a_lighter_load_raises_f0_as_the_law_says():
     # 0.2 pF of the 5 pF taken off out leaves 4.8 pF
     light = model.Model(ideal(), load=0.0)
-    centre, quality = closed_form(c=C - model.LOAD)
+    centre, _ = closed_form(c=C - model.LOAD)
     assert light.f0(0) == pytest.approx(centre, rel=1e-3)
     assert light.f0(0) / model.Model(ideal()).f0(0) == pytest.approx(math.sqrt(5 / 4.8), rel=1e-3)
 
